@@ -1,0 +1,52 @@
+frontend : receive, transmit burst on the mode edge, receive again
+* ----------------------------------------------------------------------------
+* frontend.sp : whole front end through a mode sequence
+* ----------------------------------------------------------------------------
+.include cells/palna_frontend.spice
+
+* ----------------------------------------------------------------------------
+* Supplies through the bond models
+* ----------------------------------------------------------------------------
+vsup     vdd_pin    0          {vdd}
+lbond    vdd_pin    vdd_bond   0.5n
+rbond    vdd_bond   VDD        0.1
+vsuppa   vddpa_pin  0          {vdd}
+lbondpa  vddpa_pin  vddpa_bond 0.5n
+rbondpa  vddpa_bond VDDPA      0.1
+iref     0          ibias_src  100u
+rref     ibias_src  IBIAS      50
+
+* ----------------------------------------------------------------------------
+* Mode sequence: receive, transmit from 100 to 300 ns, receive
+* ----------------------------------------------------------------------------
+vmode    mode_src   0          pwl(0 0 100n 0 101n {vdd} 300n {vdd} 301n 0)
+rmode    mode_src   MODE       50
+
+* Receive tone at -40 dBm available, present throughout.
+vant     ant_src    0          sin(0 6.3246m 2.44g)
+rant     ant_src    ANT        50
+
+* Transmit burst, starting on the mode edge.
+.param drive_dbm=-5
+.param drive_amp={sqrt(0.4 * pwr(10, drive_dbm / 10))}
+venv     env        0          pwl(0 0 100n 0 101n {drive_amp} 300n {drive_amp} 301n 0)
+brf      rf_src     0          v = v(env) * sin(2 * 3.14159265358979 * 2.44e9 * time)
+rs       rf_src     RFIN       50
+rout     RFOUT      0          50
+
+xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 palna_frontend
+
+.control
+set num_threads=1
+save v(ANT) v(RFOUT) v(MODE) v(xdut.lna_gate) v(xdut.lna_src) v(xdut.lna_drn) v(xdut.xlna.mid) v(xdut.xlna.casg)
+tran 5p 450n 0 5p
+let vgs1 = v(xdut.lna_gate) - v(xdut.lna_src)
+let vgd1 = v(xdut.lna_gate) - v(xdut.xlna.mid)
+let vgs2 = v(xdut.xlna.casg) - v(xdut.xlna.mid)
+let vgd2 = v(xdut.xlna.casg) - v(xdut.lna_drn)
+linearize v(ANT) v(RFOUT) v(MODE) vgs1 vgd1 vgs2 vgd2
+set wr_singlescale
+set wr_vecnames
+wrdata frontend.data v(ANT) v(RFOUT) v(MODE) vgs1 vgd1 vgs2 vgd2
+.endc
+.end

@@ -1,0 +1,158 @@
+lna_on : palna_lna in receive, S-parameters, noise and supply current
+* ----------------------------------------------------------------------------
+* lna_on.sp : palna_lna receive bench, S-parameters and noise
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Coils, gate resistance and intended source
+* ----------------------------------------------------------------------------
+* r_gate = 48.2 ohm/sq * 4 um / (12 * 0.15 um * 24 fingers), poly gate
+* contacted at both ends. x_n is the reactance the network adds to R_N at N
+* and must be negative here, because it is built as a capacitor.
+.param l_s     = 1n
+.param l_ld    = 16n
+.param l_g     = 14n
+.param r_gate  = 4.5
+.param r_n     = 200
+.param x_n     = -30
+.param fc      = 2.44e9
+.param twopi   = 6.283185307
+
+* ----------------------------------------------------------------------------
+* Two-port copy
+* ----------------------------------------------------------------------------
+vdda    vdda   0      {vdd}
+vcasa   vcasa  0      {vdd}
+irefa   0      vba    100u
+xdioda  vba    vba    0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xlnaa   ina ga gatea srca drna lda outa vba vcasa vdda 0  palna_lna
+rgatea  ga     gatea  {r_gate}
+xlsa    srca   0      palna_coil  l={l_s}
+xllda   lda    drna   palna_coil  l={l_ld}
+vport1  ina    0      dc 0 ac 1 portnum 1 z0 50
+vport2  outa   0      dc 0 ac 0 portnum 2 z0 50
+
+* ----------------------------------------------------------------------------
+* Noise copy with a swept source
+* ----------------------------------------------------------------------------
+vddb    vddb   0      {vdd}
+vcasb   vcasb  0      {vdd}
+irefb   0      vbb    100u
+xdiodb  vbb    vbb    0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xlnab   inb gb gateb srcb drnb ldb outb vbb vcasb vddb 0  palna_lna
+rgateb  gb     gateb  {r_gate}
+xlsb    srcb   0      palna_coil  l={l_s}
+xlldb   ldb    drnb   palna_coil  l={l_ld}
+vsb     nsb    0      dc 0 ac 1
+rsb     nsb    xsb    50     noisy=0
+lsb     xsb    inb    10n
+rloadb  outb   0      50
+
+* ----------------------------------------------------------------------------
+* Copy driven from R_N through L_G
+* ----------------------------------------------------------------------------
+vddc    vddc   0      {vdd}
+vcasc   vcasc  0      {vdd}
+irefc   0      vbc    100u
+xdiodc  vbc    vbc    0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xlnac   inc gc gatec srcc drnc ldc outc vbc vcasc vddc 0  palna_lna
+rgatec  gc     gatec  {r_gate}
+xlsc    srcc   0      palna_coil  l={l_s}
+xlldc   ldc    drnc   palna_coil  l={l_ld}
+vsc     nsc    0      dc 0 ac 1
+rsc     nsc    xsc    {r_n}  noisy=0
+cxn     xsc    nc     {-1/(twopi*fc*x_n)}
+xlgc    nc     inc    palna_coil  l={l_g}
+* silent DC path for the node between cxn and C_B
+rleakc  inc    0      1g     noisy=0
+rloadc  outc   0      50
+
+.control
+set noaskquit
+
+* ----------------------------------------------------------------------------
+* Supply current
+* ----------------------------------------------------------------------------
+* idd starts positive, which a supply current never is, so a failed measure
+* shows up as an error instead of a stale value.
+save i(vdda)
+tran 0.1n 20n
+let idd = 1
+meas tran idd avg i(vdda) from=15n to=20n
+if idd > 0
+  echo "Error: supply current measure failed"
+end
+let idd_ma = -1e3*idd
+echo "idd_ma = $&idd_ma"
+destroy all
+
+* ----------------------------------------------------------------------------
+* S-parameters at the band edges and the carrier
+* ----------------------------------------------------------------------------
+save all
+let index = 1
+foreach freq 2.40e9 2.44e9 2.4835e9
+  sp lin 1 $freq $freq
+  let s11_re = real(s_1_1)
+  let s11_im = imag(s_1_1)
+  let s21_re = real(s_2_1)
+  let s21_im = imag(s_2_1)
+  let s12_re = real(s_1_2)
+  let s12_im = imag(s_1_2)
+  let s22_re = real(s_2_2)
+  let s22_im = imag(s_2_2)
+  let k = const.index
+  echo "s11_re_$&k = $&s11_re"
+  echo "s11_im_$&k = $&s11_im"
+  echo "s21_re_$&k = $&s21_re"
+  echo "s21_im_$&k = $&s21_im"
+  echo "s12_re_$&k = $&s12_re"
+  echo "s12_im_$&k = $&s12_im"
+  echo "s22_re_$&k = $&s22_re"
+  echo "s22_im_$&k = $&s22_im"
+  let const.index = const.index + 1
+  destroy all
+end
+
+* ----------------------------------------------------------------------------
+* Noise factor over source impedances at IN
+* ----------------------------------------------------------------------------
+* The points surround the optimum (about 46 + j188 ohm at tt) so that a fit
+* of Fmin, Rn and Yopt is well conditioned.
+setplot const
+let boltzmann = 1.380649e-23
+compose zs_re values 20   45   45   90   180  45
+compose zs_im values 188  130  250  188  230  188
+let point = 0
+while point < length(zs_re)
+  let rval = zs_re[point]
+  let xval = zs_im[point]
+  let lval = xval/(2*pi*2.44e9)
+  alter rsb = rval
+  alter lsb = lval
+  noise v(outb) vsb lin 1 2.44e9 2.44e9
+  setplot noise1
+  let factor = 1 + inoise_spectrum^2/(4*boltzmann*290*rval)
+  let number = point + 1
+  echo "zs_re_$&number = $&rval"
+  echo "zs_im_$&number = $&xval"
+  echo "f_$&number = $&factor"
+  destroy all
+  let point = point + 1
+end
+
+* ----------------------------------------------------------------------------
+* Noise figure and gain from R_N
+* ----------------------------------------------------------------------------
+let r_n = @rsc[resistance]
+noise v(outc) vsc lin 1 2.44e9 2.44e9
+setplot noise1
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*boltzmann*290*r_n))
+echo "nf_db = $&nf_db"
+destroy all
+
+ac lin 1 2.44e9 2.44e9
+let gt_db = 10*log10(4*r_n*mag(v(outc))^2/50)
+echo "gt_db = $&gt_db"
+.endc
+.end

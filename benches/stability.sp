@@ -1,0 +1,65 @@
+stability : two-port S-parameters of each mode, 0.05 to 20 GHz
+* ----------------------------------------------------------------------------
+* stability.sp : S-parameters of both modes for mu
+* ----------------------------------------------------------------------------
+* Two copies of the front end, one in each mode, each with its own bond
+* models, so that one S-parameter sweep gives both two-ports: ports 1 and 2
+* are the receive antenna and RFOUT, ports 3 and 4 the transmit RFIN and
+* antenna.
+.include cells/palna_frontend.spice
+
+.subckt stability_fixture ANT RFIN RFOUT vmode_level=0
+vsup     vdd_pin    0          {vdd}
+lbond    vdd_pin    vdd_bond   0.5n
+rbond    vdd_bond   VDD        0.1
+vsuppa   vddpa_pin  0          {vdd}
+lbondpa  vddpa_pin  vddpa_bond 0.5n
+rbondpa  vddpa_bond VDDPA      0.1
+iref     0          ibias_src  100u
+rref     ibias_src  IBIAS      50
+vmode    mode_src   0          {vmode_level}
+rmode    mode_src   MODE       50
+xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 palna_frontend
+.ends stability_fixture
+
+* receive
+xrx      ant_rx     rfin_rx    rfout_rx   stability_fixture vmode_level=0
+rin_rx   rfin_rx    0          50
+vp1      ant_rx     0          dc 0 ac 1 portnum 1 z0 50
+vp2      rfout_rx   0          dc 0 ac 0 portnum 2 z0 50
+
+* transmit
+xtx      ant_tx     rfin_tx    rfout_tx   stability_fixture vmode_level={vdd}
+rout_tx  rfout_tx   0          50
+vp3      rfin_tx    0          dc 0 ac 0 portnum 3 z0 50
+vp4      ant_tx     0          dc 0 ac 0 portnum 4 z0 50
+
+.control
+set num_threads=1
+sp dec 40 0.05g 20g
+let s_1_1_re = real(S_1_1)
+let s_1_1_im = imag(S_1_1)
+let s_1_2_re = real(S_1_2)
+let s_1_2_im = imag(S_1_2)
+let s_2_1_re = real(S_2_1)
+let s_2_1_im = imag(S_2_1)
+let s_2_2_re = real(S_2_2)
+let s_2_2_im = imag(S_2_2)
+let s_3_3_re = real(S_3_3)
+let s_3_3_im = imag(S_3_3)
+let s_3_4_re = real(S_3_4)
+let s_3_4_im = imag(S_3_4)
+let s_4_3_re = real(S_4_3)
+let s_4_3_im = imag(S_4_3)
+let s_4_4_re = real(S_4_4)
+let s_4_4_im = imag(S_4_4)
+let gain_rx = db(S_2_1)
+let gain_tx = db(S_4_3)
+meas sp rx_gain_peak_db max gain_rx
+meas sp tx_gain_peak_db max gain_tx
+set wr_singlescale
+set wr_vecnames
+wrdata stability.data s_1_1_re s_1_1_im s_1_2_re s_1_2_im s_2_1_re s_2_1_im s_2_2_re s_2_2_im
++ s_3_3_re s_3_3_im s_3_4_re s_3_4_im s_4_3_re s_4_3_im s_4_4_re s_4_4_im
+.endc
+.end

@@ -1,0 +1,77 @@
+tx : transmit output, compression, PAE and off-LNA stress
+* ----------------------------------------------------------------------------
+* tx.sp : transmit plateaus, compression, PAE and stress
+* ----------------------------------------------------------------------------
+.include cells/palna_frontend.spice
+
+* ----------------------------------------------------------------------------
+* Supplies through the bond models
+* ----------------------------------------------------------------------------
+vsup     vdd_pin    0          {vdd}
+lbond    vdd_pin    vdd_bond   0.5n
+rbond    vdd_bond   VDD        0.1
+vsuppa   vddpa_pin  0          {vdd}
+lbondpa  vddpa_pin  vddpa_bond 0.5n
+rbondpa  vddpa_bond VDDPA      0.1
+
+* ----------------------------------------------------------------------------
+* Reference, mode and ports
+* ----------------------------------------------------------------------------
+iref     0          ibias_src  100u
+rref     ibias_src  IBIAS      50
+vmode    mode_src   0          {vdd}
+rmode    mode_src   MODE       50
+rant     ANT        0          50
+rout     RFOUT      0          50
+
+* Drive plateaus at 8 dBm - G - 1.5, + 0, + 0.5 and + 1.0 dB, amplitudes set
+* from the .ac gain in the control section below.
+.param a0=0.1 a1=0.1 a2=0.1 a3=0.1
+venv     env        0          pwl(0 0 4n 0 5n {a0} 16n {a0} 17n {a1} 28n {a1} 29n {a2} 40n {a2} 41n {a3} 52n {a3})
+brf      rf_tran    0          v = v(env) * sin(2 * 3.14159265358979 * 2.44e9 * time)
+vac      rf_ac      rf_tran    dc 0 ac 1
+rs       rf_ac      rfin_x     50
+vrfin    rfin_x     RFIN       0
+
+xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 palna_frontend
+
+.control
+set num_threads=1
+ac lin 1 2.44g 2.44g
+let gain_ac_db = db(2 * v(ANT))
+echo "gain_ac_db = $&gain_ac_db"
+
+let steps = vector(4)
+let steps[0] = -1.5
+let steps[1] = 0
+let steps[2] = 0.5
+let steps[3] = 1.0
+let amp = sqrt(0.4 * exp(ln(10) * (8 - gain_ac_db + steps) / 10))
+let amp0 = amp[0]
+let amp1 = amp[1]
+let amp2 = amp[2]
+let amp3 = amp[3]
+alterparam a0 = $&amp0
+alterparam a1 = $&amp1
+alterparam a2 = $&amp2
+alterparam a3 = $&amp3
+reset
+
+save v(ANT) v(RFIN) i(vrfin) i(vsup) i(vsuppa) v(vdd_pin) l.xdut.xl_ld.l1#branch
++ v(xdut.lna_gate) v(xdut.lna_src) v(xdut.lna_drn) v(xdut.xlna.mid) v(xdut.xlna.casg)
+tran 2p 52n 0 2p
+let pdc = v(vdd_pin) * (-i(vsup) - i(vsuppa) + 100u)
+let vgs1 = v(xdut.lna_gate) - v(xdut.lna_src)
+let vgd1 = v(xdut.lna_gate) - v(xdut.xlna.mid)
+let vgs2 = v(xdut.xlna.casg) - v(xdut.xlna.mid)
+let vgd2 = v(xdut.xlna.casg) - v(xdut.lna_drn)
+let ilna = abs(l.xdut.xl_ld.l1#branch)
+meas tran lna_a avg ilna from=47n to=52n
+let lna_ua = 1e6 * lna_a
+echo "lna_ua = $&lna_ua"
+linearize v(ANT) v(RFIN) i(vrfin) pdc vgs1 vgs2 vgd1 vgd2
+set wr_singlescale
+set wr_vecnames
+wrdata tx_plateaus.data v(ANT) v(RFIN) i(vrfin) pdc vgs1 vgs2 vgd1 vgd2
+.endc
+.end

@@ -1,0 +1,128 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst : findings of the plan review and their fixes
+.. ----------------------------------------------------------------------------
+
+PALNA front end design review
+=============================
+
+1. Findings
+-----------
+
+The plan was read by reviewers with no part in it, who worked concrete cases
+through it by hand. Every finding below was fixed in the plan before design
+started, and no requirement was eased. The table gives each failing case, its
+severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Receive at any corner: the LNA gate saw the grounded antenna through
+       L_R and L_G (60 to 90 ohm against a 10 to 20 kohm bias resistor), so it
+       sat near 0 V and the LNA drew no current while DC power read low.
+     - blocker
+     - Series DC-block MIM C_B inside palna_lna with the bias resistor behind
+       it, an optimiser variable with its plate resistance. Gate bias time
+       constant at most 20 ns.
+     - rx bench keeps ANT DC-returned through 50 ohm and prints rx.lna_ma, held
+       to 2.4 mA within 10 % by a row of the project's configuration; the
+       frontend bench reads receive gain 100 ns after MODE falls.
+   * - R2
+     - tt at 8 dBm: with only L_R and C_A, the receive resonance fixed the
+       transmit reactance of the off-LNA branch, which shunted about 20 mS at
+       the antenna (2.7 to 3.0 dB) and drove the gate to about 4 V.
+     - blocker
+     - Shunt MIM C_N at N, so that C_A, L_R and C_N form a lumped quarter-wave
+       inverter. The optimiser compares this with the plain L-section and keeps
+       a loss table for each.
+     - The loss table (doc/loss_table.rst) and the tx and rx benches at tt.
+   * - R3
+     - ff_hot at 9 dBm: the off LNA's gate swung above threshold and, with the
+       cascode gate at mid-rail, the stack conducted, with cascode Vgd of 2.0 to
+       2.5 V.
+     - blocker
+     - LNA cascode gate held at about 0.2 V in transmit. The optimiser holds
+       max(abs(Vgs), abs(Vgd)) of both LNA devices, DC included, to 1.75 V at
+       9.5 dBm at both MIM corners, from a large-signal block bench.
+     - tx bench prints tx.lna_vgs_peak_v, tx.lna_vgd_peak_v and tx.lna_ua at
+       every corner. The 0.5 dB overdrive run is not done yet (pending list).
+   * - R4
+     - ss_cold: the g5v0d10v5 cascode, sized at tt, saturated near 13 to 19 mA,
+       and the plan's 80 to 100 ohm load left no room for its drain
+       capacitance.
+     - major
+     - Load from the load line at ss_cold with the measured knee and the
+       coil's DC drop (55 to 65 ohm); cascode sized at ss_cold; drain
+       capacitance fed to the optimiser.
+     - pa_dc and pa_p1db block benches at ss_cold; tx bench at ss_cold and
+       ss_hot; rx NF at ss_hot.
+   * - R5
+     - PAE and peak voltages read at 8.7 to 9 dBm, about 11 % high.
+     - major
+     - Stepped drive plateaus; compression and PAE interpolated to 8.0 dBm;
+       peaks on the first plateau at or above 8.0 dBm.
+     - tests/test_measure.py on synthetic plateaus in both drive orders.
+   * - R6
+     - ff_cold receive: the shared VDD bond closed a loop from the LNA output
+       to the antenna through the off PA, with mu between 0.9 and 1.35.
+     - major
+     - Separate VDDPA pin and bond; damped decoupling of each rail; L_LD fed
+       through its own RC branch; local cascode gate bypass.
+     - stability bench at every corner in both modes. The undriven 200 ns
+       transient at ff_cold is not run yet (pending list).
+   * - R7
+     - ff_hot, burst on the mode edge: the PA switched on in under 1 ns while
+       the LNA cascode line took up to 100 ns, so the input device saw about
+       2.8 V of Vgd.
+     - major
+     - palna_bias orders the lines: LNA lines within 5 ns, PA enable at least
+       20 ns later; PA released first on the receive edge.
+     - frontend bench prints the peak Vgs and Vgd over the whole run, held to
+       1.98 V by rows of the project's configuration.
+   * - R8
+     - After layout, flat extraction slows transients 10 to 15 times, beyond
+       the CI budget.
+     - major
+     - Bench lengths set from extracted run times; frontend bench at most
+       500 ns; the project's own extraction with merged fingers where needed.
+     - Not built yet: layout is a later part (pending list). Schematic CI
+       times are in doc/design_notes.rst.
+
+2. Second review of the plan
+----------------------------
+
+A second reading of the plan and the specification gave two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ss_hot at 85 C: with the 50 ohm source resistor at the circuit's
+       temperature, a true 6.2 dB NF reads 5.5 dB, and a model referred to
+       290 K disagrees by 0.7 dB.
+     - major
+     - The source and load resistors of every noise bench are silent
+       (noisy=0) and F = 1 + inoise^2 / (4 k 290 K R), so NF refers to a 290 K
+       source at every corner. The optimiser's correlation matrices use the
+       same T0.
+     - tests/test_noise.py (known density, 290 K reference); rx bench.
+   * - S2
+     - ff_cold with class-AB gain expansion: no plateau lies below 8 dBm, so an
+       unbracketed interpolation returned the first plateau's PAE, up to 1.2
+       points high.
+     - major
+     - A fourth plateau 1.5 dB below the first, and the measurement fails
+       unless two plateaus bracket 8.0 dBm.
+     - tests/test_measure.py (unbracketed plateaus must fail); tx bench.

@@ -1,0 +1,10 @@
+* ----------------------------------------------------------------------------
+* coil.spice : lumped coil, Q of 10 at 2.44 GHz
+* ----------------------------------------------------------------------------
+* The series resistance is fixed at its 2.44 GHz value and is kept at DC too,
+* so bias paths through a coil see the same loss as the carrier.
+
+.subckt palna_coil a b l=1n
+L1     a  mid  {l}
+R1     mid b   {2*3.14159265*2.44e9*l/10}
+.ends palna_coil

@@ -1,0 +1,11 @@
+* ----------------------------------------------------------------------------
+* palna_coils.spice : coils and gate resistance set by the amplifiers
+* ----------------------------------------------------------------------------
+* Gate resistance: poly R_sh wf / (12 L nf), both ends contacted; the PA adds
+* 150 ohm a poly contact, one at each end of each finger.
+
+.param l_pi   = 11.4n
+.param l_s    = 1n
+.param l_ld   = 16n
+.param rg_lna = 4.5
+.param rg_pa  = 3.6

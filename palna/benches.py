@@ -1,0 +1,147 @@
+# ----------------------------------------------------------------------------
+# benches.py : figures computed after the top-level benches
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from palna import measure
+
+TX_PLATEAUS_DB = (-1.5, 0.0, 0.5, 1.0)      # drive above 8 dBm - G
+TX_START_NS = 4.0
+TX_PLATEAU_NS = 12.0
+TX_SETTLE_NS = 7.0
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    return Path(folder) if folder else Path.cwd()
+
+
+def printed(log_path, name):
+    """A figure the deck itself printed into its log."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.M)
+    matches = pattern.findall(Path(log_path).read_text()) if Path(log_path).is_file() else []
+    if not matches:
+        raise measure.MeasureError(f"{log_path}: the deck printed no {name}")
+    try:
+        return float(matches[-1])
+    except ValueError:
+        raise measure.MeasureError(f"{log_path}: {name} = {matches[-1]} is not a number") from None
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+def rx(folder):
+    table = measure.read_table(folder / "rx_noise.data", ["frequency", "inoise_spectrum"])
+    index = int(np.argmin(np.abs(table["frequency"] - measure.F0)))
+    if abs(table["frequency"][index] - measure.F0) > 1e6:
+        raise measure.MeasureError(f"no noise point at {measure.F0 / 1e9} GHz")
+    density = float(table["inoise_spectrum"][index])
+    return {"nf_db": measure.noise_figure_db(density)}
+
+
+def tx_windows():
+    windows = []
+    for index in range(len(TX_PLATEAUS_DB)):
+        start = TX_START_NS + index * TX_PLATEAU_NS
+        windows.append(((start + TX_SETTLE_NS) * 1e-9, (start + TX_PLATEAU_NS - 0.2) * 1e-9))
+    return windows
+
+
+TX_STRESS = (
+    ("lna_vgs_peak_v", "vgs1"), ("lna_vgs_peak_v", "vgs2"),
+    ("lna_vgd_peak_v", "vgd1"), ("lna_vgd_peak_v", "vgd2"),
+)
+
+
+def tx(folder):
+    """Plateau figures; those that need 8 dBm bracketed are left out when it is not."""
+    gain_db = printed(folder / "run.log", "gain_ac_db")
+    columns = ["time", "v(ant)", "v(rfin)", "i(vrfin)", "pdc", "vgs1", "vgs2", "vgd1", "vgd2"]
+    table = measure.read_table(folder / "tx_plateaus.data", columns)
+    available = [8.0 - gain_db + step for step in TX_PLATEAUS_DB]
+    rows = measure.plateau_rows(table, tx_windows(), gain_db, available)
+    figures = {"pout_dbm": rows[-1]["pout_dbm"]}
+    for index, row in enumerate(rows):
+        figures[f"pout_{index}_dbm"] = row["pout_dbm"]
+        figures[f"compression_{index}_db"] = row["compression_db"]
+    top = measure.peaks(table, rows[-1], [(column, column) for _name, column in TX_STRESS])
+    figures["lna_vgs_top_v"] = max(top["vgs1"], top["vgs2"])
+    figures["lna_vgd_top_v"] = max(top["vgd1"], top["vgd2"])
+    nodes = [(f"{name}_{column}", column) for name, column in TX_STRESS]
+    try:
+        interpolated = measure.plateau_figures(table, tx_windows(), gain_db, available, stress_nodes=nodes)
+    except measure.MeasureError as error:
+        print(f"tx: compression, PAE and stress not measured: {error}", file=sys.stderr)
+        return figures
+    for name in ("lna_vgs_peak_v", "lna_vgd_peak_v"):
+        interpolated[name] = max(value for key, value in interpolated.items() if key.startswith(name + "_"))
+    figures.update({key: value for key, value in interpolated.items() if "_v_" not in key})
+    return figures
+
+
+def stability(folder):
+    names = [f"s_{i}_{j}_{part}" for i, j in ((1, 1), (1, 2), (2, 1), (2, 2), (3, 3), (3, 4), (4, 3), (4, 4))
+             for part in ("re", "im")]
+    table = measure.read_table(folder / "stability.data", ["frequency"] + names)
+    figures = {}
+    for mode, (first, second) in (("rx", (1, 2)), ("tx", (3, 4))):
+        renamed = {"frequency": table["frequency"]}
+        for i, port_i in ((1, first), (2, second)):
+            for j, port_j in ((1, first), (2, second)):
+                for part in ("re", "im"):
+                    renamed[f"s{i}{j}_{part}"] = table[f"s_{port_i}_{port_j}_{part}"]
+        mu = measure.mu_factor(measure.s_from_table(renamed))
+        figures[f"{mode}_mu_min"] = float(np.min(mu))
+        figures[f"{mode}_mu_min_ghz"] = float(table["frequency"][np.argmin(mu)] / 1e9)
+    return figures
+
+
+FRONTEND_SOURCE_V = 6.3246e-3
+FRONTEND_WINDOWS_NS = {"rx_gain_before_db": (60.0, 99.0), "rx_gain_db": (400.0, 449.0)}
+FRONTEND_BURST_NS = (250.0, 299.0)
+
+
+def frontend(folder):
+    columns = ["time", "v(ant)", "v(rfout)", "vgs1", "vgd1", "vgs2", "vgd2"]
+    table = measure.read_table(folder / "frontend.data", columns)
+    time = table["time"]
+    figures = {}
+    for name, (start, stop) in FRONTEND_WINDOWS_NS.items():
+        v_out = measure.fundamental(time, table["v(rfout)"], start * 1e-9, stop * 1e-9)
+        figures[name] = float(20 * np.log10(2 * abs(v_out) / FRONTEND_SOURCE_V))
+    start, stop = FRONTEND_BURST_NS
+    v_ant = measure.fundamental(time, table["v(ant)"], start * 1e-9, stop * 1e-9)
+    figures["tx_pout_dbm"] = float(measure.dbm(abs(v_ant) ** 2 / (2 * measure.R_PORT)))
+    figures["lna_vgs_peak_v"] = float(max(np.max(np.abs(table[name])) for name in ("vgs1", "vgs2")))
+    figures["lna_vgd_peak_v"] = float(max(np.max(np.abs(table[name])) for name in ("vgd1", "vgd2")))
+    return figures
+
+
+BENCHES = {"rx": rx, "tx": tx, "stability": stability, "frontend": frontend}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of a top-level bench from its run folder")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=None)
+    args = parser.parse_args(argv)
+    folder = Path(args.folder) if args.folder else run_folder()
+    try:
+        figures = BENCHES[args.bench](folder)
+    except (measure.MeasureError, ValueError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

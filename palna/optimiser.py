@@ -1,0 +1,371 @@
+# ----------------------------------------------------------------------------
+# optimiser.py : loss-aware switchless PALNA network, both modes at once
+# ----------------------------------------------------------------------------
+# The network is written as ABCD matrices of each mode (Abdomerovic,
+# Silicon-Based PALNA Transmit/Receive Circuits, section 5.2, equations 5.1 to
+# 5.4) and judged by transducer gain (5.14) and the receive noise figure from
+# the LNA's noise parameters. Coil and MIM loss follow their values.
+import argparse
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+from palna import network as nw
+from palna import noise
+from palna.blocks import FREQUENCIES, Blocks
+
+SEED = 1
+GENERATIONS = 300
+POPULATION = 30
+
+# budgets the objective is normalised to
+RX_NOISE_LOSS_DB = 2.0
+TX_LOSS_DB = 1.0
+RX_GAIN_DB = 13.0
+RX_S11_DB = -10.0
+STRESS_LIMIT_V = 1.75
+STRESS_DRIVE_DBM = 9.5
+PA_POWER_DBM = 10.0
+PA_SUPPLY_MA = 11.5                    # PA supply current near 10 dBm, pa_p1db at ss_cold
+MIM_SPREAD = (0.89, 1.115)             # kit capacitor corners, low and high
+
+CAP_RANGE = (0.1e-12, 5e-12)
+COIL_RANGE = (0.5e-9, 15e-9)
+
+
+# ----------------------------------------------------------------------------
+# Topologies
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Topology:
+    name: str
+    variables: tuple
+    about: str
+
+
+INVERTER = Topology(
+    "inverter", ("c_t", "l_d", "c_a", "l_r", "c_n", "l_g"),
+    "C_A, L_R, C_N quarter-wave inverter between the antenna and the LNA")
+L_SECTION = Topology(
+    "l_section", ("c_t", "l_d", "c_a", "l_r", "l_g"),
+    "shunt C_A and series L_R only, with no C_N at the LNA side")
+TOPOLOGIES = {topology.name: topology for topology in (INVERTER, L_SECTION)}
+
+
+def bounds(topology):
+    return [CAP_RANGE if name.startswith("c_") else COIL_RANGE for name in topology.variables]
+
+
+def values_of(topology, vector):
+    values = dict(zip(topology.variables, vector))
+    values.setdefault("c_n", None)
+    return values
+
+
+def scaled(values, factor):
+    """The MIMs of the network at a capacitor corner."""
+    return {name: (value * factor if name.startswith("c_") and value is not None else value)
+            for name, value in values.items()}
+
+
+# ----------------------------------------------------------------------------
+# Load line of the PA
+# ----------------------------------------------------------------------------
+def pa_load(blocks, l_d, supply=1.62, power_dbm=PA_POWER_DBM):
+    """R = (V - V_coil - V_knee)^2 / (2 P) at the low supply."""
+    power = 1e-3 * 10 ** (power_dbm / 10)
+    v_coil = nw.coil_resistance(l_d) * PA_SUPPLY_MA * 1e-3
+    swing = supply - v_coil - blocks.pa_knee
+    if swing <= 0:
+        raise ValueError(f"no swing left: knee {blocks.pa_knee} V, coil drop {v_coil:.3f} V")
+    return swing ** 2 / (2 * power)
+
+
+# ----------------------------------------------------------------------------
+# Admittances of the off amplifiers
+# ----------------------------------------------------------------------------
+def y_pa_off(blocks, f):
+    return blocks.pa_goff + 2j * np.pi * f * blocks.pa_coff
+
+
+def y_tx_off(blocks, values, f):
+    """The off-PA branch seen from the antenna node (5.4): C_T into L_D and the off drain."""
+    y_drain = 1 / nw.z_coil(f, values["l_d"]) + y_pa_off(blocks, f)
+    return 1 / (nw.z_mim(f, values["c_t"]) + 1 / y_drain)
+
+
+def lna_branch(values, f):
+    """ABCD from the antenna node to the LNA input, the L of (5.2) and (5.3)."""
+    parts = [nw.series(nw.z_coil(f, values["l_r"]))]
+    if values["c_n"] is not None:
+        parts.append(nw.shunt(1 / nw.z_mim(f, values["c_n"])))
+    parts.append(nw.series(nw.z_coil(f, values["l_g"])))
+    return nw.cascade(*parts)
+
+
+def y_rx_off(blocks, values, f, large=True):
+    """The off-LNA branch seen from the antenna node (5.2)."""
+    z_off = blocks.complex("lna_zoff_large" if large else "lna_zoff")
+    abcd = lna_branch(values, f)
+    a, b, c, d = abcd[..., 0, 0], abcd[..., 0, 1], abcd[..., 1, 0], abcd[..., 1, 1]
+    return (c * z_off + d) / (a * z_off + b)
+
+
+# ----------------------------------------------------------------------------
+# Receive mode
+# ----------------------------------------------------------------------------
+def receive_elements(blocks, values, f):
+    """(ABCD, noise correlation) of each element from the antenna to the LNA input."""
+    t = blocks.temperature + 273.15
+    y_a = 1 / nw.z_mim(f, values["c_a"]) + y_tx_off(blocks, values, f)
+    elements = [(nw.shunt(y_a), noise.shunt_noise(y_a, t))]
+    z_r = nw.z_coil(f, values["l_r"])
+    elements.append((nw.series(z_r), noise.series_noise(z_r, t)))
+    if values["c_n"] is not None:
+        y_n = 1 / nw.z_mim(f, values["c_n"])
+        elements.append((nw.shunt(y_n), noise.shunt_noise(y_n, t)))
+    z_g = nw.z_coil(f, values["l_g"])
+    elements.append((nw.series(z_g), noise.series_noise(z_g, t)))
+    return elements
+
+
+def chain(elements):
+    abcd = np.broadcast_to(np.eye(2, dtype=complex), elements[0][0].shape).copy()
+    correlation = np.zeros_like(abcd)
+    for element, element_noise in elements:
+        correlation = noise.cascade(abcd, correlation, element_noise)
+        abcd = abcd @ element
+    return abcd, correlation
+
+
+def receive(blocks, values, frequencies=FREQUENCIES):
+    """Gain, match and noise of the whole receive path, antenna to RFOUT."""
+    f = np.asarray(frequencies)
+    net_abcd, net_noise = chain(receive_elements(blocks, values, f))
+    lna_abcd = nw.abcd_from_s(blocks.s_matrix("lna_s"))
+    total = net_abcd @ lna_abcd
+    gain = nw.db10(nw.transducer_gain(total, nw.Z0_PORT, nw.Z0_PORT))
+    z_in = nw.input_impedance(total, nw.Z0_PORT)
+    s11 = 20 * np.log10(np.abs((z_in - nw.Z0_PORT) / (z_in + nw.Z0_PORT)))
+    centre = int(np.argmin(np.abs(f - nw.F0)))
+    yopt = complex(*blocks.lna_yopt)
+    lna_noise = noise.from_parameters(blocks.lna_fmin, blocks.lna_rn, yopt)
+    correlation = noise.cascade(net_abcd[centre], net_noise[centre], lna_noise)
+    nf = nw.db10(noise.noise_factor(correlation, nw.Z0_PORT))
+    z_lna = nw.input_impedance(lna_abcd[centre], nw.Z0_PORT)
+    return {
+        "gain_db": gain,
+        "s11_db": s11,
+        "nf_db": float(nf),
+        "noise_loss_db": float(nf - nw.db10(blocks.lna_fmin)),
+        "network_loss_db": float(-nw.db10(nw.transducer_gain(net_abcd[centre], nw.Z0_PORT, z_lna))),
+        "z_source": complex(nw.output_impedance(net_abcd[centre], nw.Z0_PORT)),
+        "eta_max": float(kq_efficiency(net_abcd[centre])),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Transmit mode
+# ----------------------------------------------------------------------------
+def transmit_abcd(blocks, values, f):
+    """PA drain (port 1) to the antenna (port 2), equation 5.1 with the drain's own C."""
+    y_p = 1 / nw.z_coil(f, values["l_d"]) + 2j * np.pi * f * blocks.pa_cd
+    y_a = 1 / nw.z_mim(f, values["c_a"]) + y_rx_off(blocks, values, f)
+    return nw.cascade(nw.shunt(y_p), nw.series(nw.z_mim(f, values["c_t"])), nw.shunt(y_a))
+
+
+def transmit(blocks, values, f=nw.F0):
+    abcd = transmit_abcd(blocks, values, f)
+    r_load = pa_load(blocks, values["l_d"])
+    gain = nw.transducer_gain(abcd, r_load, nw.Z0_PORT)
+    return {
+        "loss_db": float(-nw.db10(gain)),
+        "r_opt": r_load,
+        "z_load": complex(nw.input_impedance(abcd, nw.Z0_PORT)),
+        "eta_max": float(kq_efficiency(abcd)),
+    }
+
+
+def off_lna_stress(blocks, values, drive_dbm=STRESS_DRIVE_DBM, f=nw.F0):
+    """Peak |Vgs| or |Vgd| of the off LNA with drive_dbm delivered to the antenna."""
+    v_antenna = np.sqrt(2 * nw.Z0_PORT * 1e-3 * 10 ** (drive_dbm / 10))
+    z_off = blocks.complex("lna_zoff_large")
+    abcd = lna_branch(values, f)
+    v_in = v_antenna / abs(abcd[0, 0] + abcd[0, 1] / z_off)
+    scale = v_in / blocks.lna_vin_pk
+    return max(abs(mid) + swing * scale for mid, swing in blocks.lna_stress.values())
+
+
+# ----------------------------------------------------------------------------
+# kQ bound (5.9, 5.10)
+# ----------------------------------------------------------------------------
+def kq_efficiency(abcd):
+    a, b, c, d = abcd[..., 0, 0], abcd[..., 0, 1], abcd[..., 1, 0], abcd[..., 1, 1]
+    z11, z12, z21, z22 = a / c, (a * d - b * c) / c, 1 / c, d / c
+    determinant = np.real(z11) * np.real(z22) - np.real(z12) * np.real(z21)
+    kq = np.abs(z21) / np.sqrt(determinant)
+    theta = np.arctan(kq) / 2
+    return np.tan(theta) ** 2
+
+
+# ----------------------------------------------------------------------------
+# Objective
+# ----------------------------------------------------------------------------
+def shortfalls(blocks, values):
+    """Each mode's shortfall, normalised to its budget (zero or less is met)."""
+    rx = receive(blocks, values)
+    tx = transmit(blocks, values)
+    rx_short = max(rx["noise_loss_db"] / RX_NOISE_LOSS_DB,
+                   1 + (RX_GAIN_DB - float(np.min(rx["gain_db"]))) / RX_GAIN_DB,
+                   1 + (float(np.max(rx["s11_db"])) - RX_S11_DB) / abs(RX_S11_DB))
+    tx_short = tx["loss_db"] / TX_LOSS_DB
+    return {"receive": rx_short, "transmit": tx_short}
+
+
+def worst(results):
+    """The worse mode, by value; ties keep the first name in sorted order."""
+    if not results:
+        raise ValueError("no mode results")
+    return max(sorted(results.items()), key=lambda item: item[1])
+
+
+def stress_excess(blocks, values):
+    peaks = [off_lna_stress(blocks, scaled(values, factor)) for factor in MIM_SPREAD]
+    return max(0.0, max(peaks) - STRESS_LIMIT_V)
+
+
+def objective(vector, blocks, topology):
+    values = values_of(topology, vector)
+    try:
+        mode, shortfall = worst(shortfalls(blocks, values))
+        return shortfall + 20 * stress_excess(blocks, values)
+    except (ValueError, FloatingPointError, ZeroDivisionError):
+        return 1e3
+
+
+def optimise(blocks, topology=INVERTER, generations=GENERATIONS, seed=SEED):
+    result = differential_evolution(objective, bounds(topology), args=(blocks, topology), seed=seed,
+                                    maxiter=generations, popsize=POPULATION, tol=1e-8, polish=True)
+    return values_of(topology, result.x), float(result.fun)
+
+
+def summary(blocks, values):
+    rx = receive(blocks, values)
+    tx = transmit(blocks, values)
+    return {
+        "rx_nf_db": rx["nf_db"],
+        "rx_noise_loss_db": rx["noise_loss_db"],
+        "rx_network_loss_db": rx["network_loss_db"],
+        "rx_gain_min_db": float(np.min(rx["gain_db"])),
+        "rx_s11_max_db": float(np.max(rx["s11_db"])),
+        "rx_eta_max": rx["eta_max"],
+        "tx_loss_db": tx["loss_db"],
+        "tx_r_opt": tx["r_opt"],
+        "tx_z_load": tx["z_load"],
+        "tx_eta_max": tx["eta_max"],
+        "stress_v": max(off_lna_stress(blocks, scaled(values, factor)) for factor in MIM_SPREAD),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Loss table and command
+# ----------------------------------------------------------------------------
+TABLE_ROWS = (
+    ("rx_nf_db", "receive NF, antenna to RFOUT (dB)"),
+    ("rx_noise_loss_db", "receive NF above the LNA's Fmin (dB)"),
+    ("rx_network_loss_db", "receive network transducer loss (dB)"),
+    ("rx_eta_max", "receive kQ efficiency bound"),
+    ("rx_gain_min_db", "receive gain, lowest in band (dB)"),
+    ("rx_s11_max_db", "receive S11, highest in band (dB)"),
+    ("tx_loss_db", "transmit transducer loss, drain to antenna (dB)"),
+    ("tx_eta_max", "transmit kQ efficiency bound"),
+    ("tx_r_opt", "PA load from the load line (ohm)"),
+    ("stress_v", "off-LNA peak |Vgs| or |Vgd| at 9.5 dBm (V)"),
+)
+
+
+def loss_table(results, command):
+    names = list(results)
+    width = max(len(label) for _key, label in TABLE_ROWS)
+    rule = "=" * width + "  " + "  ".join("=" * 12 for _ in names)
+    lines = [
+        ".. Generated by `" + command + "`; regenerate it rather than edit it.",
+        "",
+        "Losses of the network topologies",
+        "================================",
+        "",
+        "The optimiser was run on each topology with the same block data, seed and",
+        f"generation count. The table below gives each one's optimum at {results[names[0]]['corner']},",
+        "from the model's ABCD matrices with Q = 10 coils and MIM plate resistance.",
+        "",
+        rule,
+        f"{'figure':<{width}}  " + "  ".join(f"{name:<12}" for name in names),
+        rule,
+    ]
+    for key, label in TABLE_ROWS:
+        row = f"{label:<{width}}  "
+        row += "  ".join(f"{results[name]['summary'][key].real:<12.3f}" for name in names)
+        lines.append(row)
+    lines.append(rule)
+    lines.append("")
+    lines.append("Element values of each optimum follow.")
+    lines.append("")
+    lines.append(rule)
+    lines.append(f"{'element':<{width}}  " + "  ".join(f"{name:<12}" for name in names))
+    lines.append(rule)
+    for variable in INVERTER.variables:
+        unit, factor = ("pF", 1e12) if variable.startswith("c_") else ("nH", 1e9)
+        row = f"{variable.upper() + ' (' + unit + ')':<{width}}  "
+        cells = []
+        for name in names:
+            value = results[name]["values"].get(variable)
+            cells.append(f"{value * factor:<12.3f}" if value is not None else f"{'none':<12}")
+        lines.append(row + "  ".join(cells))
+    lines.append(rule)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="optimise the shared PALNA network")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--blocks", help="block data saved by an earlier run (JSON)")
+    parser.add_argument("--run", default="build/optimiser", help="run folder")
+    parser.add_argument("--generations", type=int, default=GENERATIONS)
+    parser.add_argument("--write", action="store_true", help="write the network files and the loss table")
+    args = parser.parse_args(argv)
+
+    from palna import blocks as block_benches
+    from palna import netlist
+    from palna.spice import ROOT
+
+    run = Path(args.run)
+    if args.blocks:
+        blocks = Blocks.load(args.blocks)
+    else:
+        blocks = block_benches.run(args.corner, run / "benches")
+        blocks.save(run / f"blocks.{args.corner}.json")
+
+    command = "make network"
+    results = {}
+    for topology in TOPOLOGIES.values():
+        values, score = optimise(blocks, topology, generations=args.generations)
+        results[topology.name] = {"values": values, "score": score, "corner": blocks.corner,
+                                  "summary": summary(blocks, values)}
+        print(f"{topology.name}: score {score:.3f}")
+        for key, value in results[topology.name]["summary"].items():
+            print(f"  {key} = {value:.4g}" if not isinstance(value, complex) else f"  {key} = {value:.4g}")
+        for key, value in values.items():
+            if value is not None:
+                print(f"  {key} = {value:.4g}")
+
+    if args.write:
+        best = results[INVERTER.name]["values"]
+        netlist.write_network(best, ROOT / "cells" / "palna_net.spice",
+                              ROOT / "models" / "palna_network.spice", command)
+        (ROOT / "doc" / "loss_table.rst").write_text(loss_table(results, command))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,159 @@
+# ----------------------------------------------------------------------------
+# spice.py : ngspice runs of block benches at a corner
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "nom"
+    cap: str = "nom"
+
+
+CORNERS = {
+    "tt":      Corner("tt",      "tt", 1.80,  27),
+    "ss_hot":  Corner("ss_hot",  "ss", 1.62,  85, "high", "high"),
+    "ss_cold": Corner("ss_cold", "ss", 1.62, -40, "high", "high"),
+    "ff_hot":  Corner("ff_hot",  "ff", 1.98,  85, "low",  "low"),
+    "ff_cold": Corner("ff_cold", "ff", 1.98, -40, "low",  "low"),
+}
+
+
+def corner_from_env():
+    """The corner that signoff sets in the environment of a command bench."""
+    try:
+        name = os.environ["SIGNOFF_CORNER"]
+    except KeyError:
+        raise SimulationError("SIGNOFF_CORNER is not set") from None
+    if name in CORNERS:
+        return CORNERS[name]
+    return Corner(name, os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
+                  float(os.environ["SIGNOFF_TEMP"]))
+
+
+def header(corner):
+    """Model cards for a corner, as the kit's combined library lays them out."""
+    rescap = {"nom": "typical"}
+    res = rescap.get(corner.res, corner.res)
+    cap = rescap.get(corner.cap, corner.cap)
+    cont = COMBINED / "continuous"
+    lines = [
+        f"* {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C",
+        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1",
+        ".param process_mc_factor=1 mismatch_factor=1",
+        f".include {cont}/parameters_fet_{corner.process}.spice",
+        f".include {cont}/parameters_res_{corner.res}.spice",
+        f".include {cont}/parameters_cap_{corner.cap}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {cont}/models_{part}.spice")
+    lines += [
+        f".include {COMBINED}/corners/{corner.process}.spice",
+        f".include {COMBINED}/corners/{corner.process}/specialized_cells.spice",
+        f".include {COMBINED}/rescap/res_{res}__cap_{cap}.spice",
+        f".include {COMBINED}/rescap/res_{res}__cap_{cap}__lin.spice",
+        ".option seed=1",
+        f".temp {corner.temp}",
+        f".param vdd={corner.vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def cell_files():
+    return sorted((ROOT / "models").glob("*.spice")) + sorted((ROOT / "cells").glob("*.spice"))
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def figures(text):
+    """Every 'name = number' line of a log; a name printed twice keeps its last value."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def run_deck(deck, corner, folder, netlist_text=None, params=None, timeout=1800):
+    """Run one deck at one corner in its own folder and return its figures.
+
+    The deck is written as signoff expects it: a title line, no models and no
+    cell netlists. netlist_text replaces the project's cells where given.
+    """
+    deck = Path(deck)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    body = deck.read_text().splitlines()
+    if not body:
+        raise SimulationError(f"{deck}: empty deck")
+    title, rest = body[0], body[1:]
+    if netlist_text is None:
+        own = {Path(name).name for name in re.findall(r"^\.include\s+(\S+)", "\n".join(rest), re.M | re.I)}
+        netlist_text = "".join(path.read_text() + "\n" for path in cell_files() if path.name not in own)
+    (folder / "cells.spice").write_text(netlist_text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    # overrides go after the deck's own .param lines, since the last one wins
+    extra = [f".param {key}={value}" for key, value in (params or {}).items()]
+    ends = [index for index, line in enumerate(rest) if line.strip().lower() == ".end"]
+    at = ends[-1] if ends else len(rest)
+    rest = rest[:at] + extra + rest[at:]
+    text = f"{title}\n{header(corner)}.include cells.spice\n" + "\n".join(rest) + "\n"
+    (folder / "run.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck}: ngspice timed out after {timeout} s") from None
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^\s*Error|fatal|simulation\(s\) aborted", log, re.M | re.I):
+        raise SimulationError(f"{deck}: ngspice failed at {corner.name}, see {folder / 'run.log'}")
+    return figures(log)
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="run a block bench at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--run", default=None, help="run folder")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
+    args = parser.parse_args(argv)
+    params = dict(item.split("=", 1) for item in args.param)
+    folder = args.run or ROOT / "build" / "runs" / f"{Path(args.deck).stem}.{args.corner}"
+    for name, value in run_deck(args.deck, CORNERS[args.corner], folder, params=params).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -37,10 +37,10 @@ XMLNA      lna_drain  lna_gate 0 0        sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf
 VMEASLNA   vdd_rail   lna_load    0
 XRLNALOAD  lna_load   lna_drain           sky130_fd_pr__res_generic_po w=2 l=13.75
 
-* PA input: 10 kohm gate resistor, 2 pF, 50 x 4 / 0.15 um device
+* PA input: 10 kohm gate resistor, 2 pF, 100 x 4 / 0.15 um device
 XRPAGATE   vb_pa      pa_gate     0       sky130_fd_pr__res_high_po w=0.35 l=9.1
 XCPAGATE   pa_gate    0                   sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25 m=2
-XMPA       pa_drain   pa_gate  0 0        sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=50 ad=29.0 as=30.16 pd=14.5 ps=23.08
+XMPA       pa_drain   pa_gate  0 0        sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=100 ad=58 as=59.16 pd=429 ps=437.58
 * 160 ohm puts the drain near 0.9 V
 VMEASPA    vddpa_rail pa_load     0
 XRPALOAD   pa_load    pa_drain            sky130_fd_pr__res_generic_po w=3 l=10

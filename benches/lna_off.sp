@@ -6,8 +6,9 @@ lna_off : palna_lna in transmit, off-state impedance and device stress
 * ----------------------------------------------------------------------------
 * Coils, gate resistance and drive
 * ----------------------------------------------------------------------------
-.param l_s     = 1n
+.param l_s     = 1.9n
 .param l_ld    = 16n
+.param l_g     = 14.5n
 .param r_gate  = 4.5
 .param ioff    = 8m
 .param fc      = 2.44e9
@@ -25,13 +26,14 @@ xlld    ld     drn    palna_coil  l={l_ld}
 rload   out    0      50
 
 * ----------------------------------------------------------------------------
-* Drive into IN
+* Drive into N
 * ----------------------------------------------------------------------------
-* The 20 kohm return only gives IN a DC path. vsense measures the current
-* that really enters IN, so the return does not bias the impedance.
+* The 20 kohm return only gives the drive a DC path. vsense measures the
+* current that really enters N, and the same current enters IN through L_G.
 idrive  0      feed   dc 0 ac 1 sin(0 {ioff} {fc})
 rreturn feed   0      20k
-vsense  feed   in     0
+vsense  feed   n      0
+xlg     n      in     palna_coil  l={l_g}
 
 .control
 set noaskquit
@@ -43,8 +45,13 @@ ac lin 1 2.44e9 2.44e9
 let zoff = v(in)/i(vsense)
 let zoff_re = real(zoff)
 let zoff_im = imag(zoff)
+let zoffn = v(n)/i(vsense)
+let zoffn_re = real(zoffn)
+let zoffn_im = imag(zoffn)
 echo "zoff_re = $&zoff_re"
 echo "zoff_im = $&zoff_im"
+echo "zoffn_re = $&zoffn_re"
+echo "zoffn_im = $&zoffn_im"
 destroy all
 
 * ----------------------------------------------------------------------------

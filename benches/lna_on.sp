@@ -9,12 +9,12 @@ lna_on : palna_lna in receive, S-parameters, noise and supply current
 * r_gate = 48.2 ohm/sq * 4 um / (12 * 0.15 um * 24 fingers), poly gate
 * contacted at both ends. x_n is the reactance the network adds to R_N at N
 * and must be negative here, because it is built as a capacitor.
-.param l_s     = 1n
+.param l_s     = 1.9n
 .param l_ld    = 16n
-.param l_g     = 14n
+.param l_g     = 14.5n
 .param r_gate  = 4.5
-.param r_n     = 200
-.param x_n     = -30
+.param r_n     = 150
+.param x_n     = -40
 .param fc      = 2.44e9
 .param twopi   = 6.283185307
 
@@ -117,12 +117,12 @@ end
 * ----------------------------------------------------------------------------
 * Noise factor over source impedances at IN
 * ----------------------------------------------------------------------------
-* The points surround the optimum (about 46 + j188 ohm at tt) so that a fit
+* The points surround the optimum (about 60 + j160 ohm at tt) so that a fit
 * of Fmin, Rn and Yopt is well conditioned.
 setplot const
 let boltzmann = 1.380649e-23
-compose zs_re values 20   45   45   90   180  45
-compose zs_im values 188  130  250  188  230  188
+compose zs_re values 30   60   60   120  200  60
+compose zs_im values 160  110  210  160  200  160
 let point = 0
 while point < length(zs_re)
   let rval = zs_re[point]
@@ -154,5 +154,36 @@ destroy all
 ac lin 1 2.44e9 2.44e9
 let gt_db = 10*log10(4*r_n*mag(v(outc))^2/50)
 echo "gt_db = $&gt_db"
+destroy ac1
+
+* ----------------------------------------------------------------------------
+* Reflection at N from the intended source
+* ----------------------------------------------------------------------------
+* The source is R_N in series with cxn, so its reactance is x_n only at the
+* carrier and follows the capacitor at the band edges.
+setplot const
+let s11n_max_db = -1000
+let index = 1
+foreach freq 2.40e9 2.44e9 2.4835e9
+  ac lin 1 $freq $freq
+  let r_s = @rsc[resistance]
+  let x_s = -1/(2*pi*$freq*@cxn[capacitance])
+  let z_n = v(nc)/(-i(vsc))
+  let z_re = real(z_n)
+  let z_im = imag(z_n)
+  let gamma_sq = ((z_re - r_s)^2 + (z_im + x_s)^2)/((z_re + r_s)^2 + (z_im + x_s)^2)
+  let s11n = 10*log10(gamma_sq)
+  if const.index = 2
+    let s11n_db = s11n
+    echo "s11n_db = $&s11n_db"
+  end
+  if s11n > const.s11n_max_db
+    let const.s11n_max_db = s11n
+  end
+  let const.index = const.index + 1
+  destroy ac1
+end
+setplot const
+echo "s11n_max_db = $&s11n_max_db"
 .endc
 .end

@@ -2,7 +2,7 @@ pa_off : PA off, drain admittance seen from the antenna network
 * ----------------------------------------------------------------------------
 * pa_off.sp : PA off, drain capacitance and loss
 * ----------------------------------------------------------------------------
-.param lpi=11.4n rg=3.6
+.param lpi=8.4n rg=1.8
 
 * ----------------------------------------------------------------------------
 * PA with both bias lines collapsed

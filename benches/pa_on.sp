@@ -2,19 +2,20 @@ pa_on : PA on, small-signal gain, match and drain admittance
 * ----------------------------------------------------------------------------
 * pa_on.sp : PA small signal, match and drain admittance
 * ----------------------------------------------------------------------------
-.param rl=55 lpi=11.4n ld=6.2n rg=3.6
+.param rl=63 lpi=8.4n ld=3.75n rg=1.8
 .csparam rl={rl}
 
 * ----------------------------------------------------------------------------
 * Gain and match with L_D and R_L
 * ----------------------------------------------------------------------------
+* PA reference of two 4 um fingers at 100 uA
 Ibias1  0       vb1     100u
-XD1     vb1     vb1     0       0      sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD1     vb1     vb1     0       0      sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Vrf1    src1    0       dc 0 ac 1
 Rsrc1   src1    rfin1   50
 XLPI1   rfin1   in1     palna_coil l={lpi}
 XPA1    in1     g1      gate1   drn1   vb1  vcas1  0  palna_pa
-* 3.6 ohm: 50 poly fingers of 4 um, both ends contacted
+* 1.8 ohm: 100 poly fingers of 4 um, both ends contacted
 RG1     g1      gate1   {rg}
 Vcas1   vcas1   0       {vdd}
 Vddpa1  vddpa1  0       {vdd}
@@ -26,7 +27,7 @@ RL1     out1    0       {rl}
 * Drain admittance, ideal supply feed
 * ----------------------------------------------------------------------------
 Ibias2  0       vb2     100u
-XD2     vb2     vb2     0       0      sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD2     vb2     vb2     0       0      sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Rsrc2   0       rfin2   50
 XLPI2   rfin2   in2     palna_coil l={lpi}
 XPA2    in2     g2      gate2   drn2   vb2  vcas2  0  palna_pa
@@ -38,7 +39,7 @@ Vdrn2   drn2    0       dc {vdd} ac 1
 * Two-port RFIN to DRN, port 1 driven
 * ----------------------------------------------------------------------------
 Ibias3  0       vb3     100u
-XD3     vb3     vb3     0       0      sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD3     vb3     vb3     0       0      sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Vp13    src3    0       dc 0 ac 1
 Rp13    src3    p13     50
 XLPI3   p13     in3     palna_coil l={lpi}
@@ -54,7 +55,7 @@ Rp23    p23     0       50
 * Two-port RFIN to DRN, port 2 driven
 * ----------------------------------------------------------------------------
 Ibias4  0       vb4     100u
-XD4     vb4     vb4     0       0      sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD4     vb4     vb4     0       0      sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Rp14    0       p14     50
 XLPI4   p14     in4     palna_coil l={lpi}
 XPA4    in4     g4      gate4   drn4   vb4  vcas4  0  palna_pa

@@ -65,9 +65,10 @@ let vgs1 = v(xdut.lna_gate) - v(xdut.lna_src)
 let vgd1 = v(xdut.lna_gate) - v(xdut.xlna.mid)
 let vgs2 = v(xdut.xlna.casg) - v(xdut.xlna.mid)
 let vgd2 = v(xdut.xlna.casg) - v(xdut.lna_drn)
-let ilna = abs(l.xdut.xl_ld.l1#branch)
+* signed average, so that the carrier in the drain coil cancels
+let ilna = l.xdut.xl_ld.l1#branch
 meas tran lna_a avg ilna from=47n to=52n
-let lna_ua = 1e6 * lna_a
+let lna_ua = 1e6 * abs(lna_a)
 echo "lna_ua = $&lna_ua"
 linearize v(ANT) v(RFIN) i(vrfin) pdc vgs1 vgs2 vgd1 vgd2
 set wr_singlescale

@@ -17,6 +17,14 @@ XMREF      IBIAS    IBIAS    VSS      VSS      sky130_fd_pr__nfet_01v8 w=4    l=
 XMDUMMY1   VSS      VSS      VSS      VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 XMDUMMY2   VSS      VSS      VSS      VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 
+* The PA mirror runs at half the LNA's density, so a second finger joins the
+* reference while the PA is enabled: 100 uA in two fingers, 5 mA in the PA's
+* 100. Its switch is in the isolated p-well like the pass switches below.
+* 4 / 0.15 um: second reference finger, matched to XMREF
+XMREFPA    ref_pa   IBIAS    VSS      VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+* 16 / 0.15 um: under 1 V of drop at 50 uA at ss_cold
+XMREFSW    IBIAS    tx_enable ref_pa  ref_pa   sky130_fd_pr__nfet_01v8 w=16   l=0.15 nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16
+
 * ----------------------------------------------------------------------------
 * Mode input
 * ----------------------------------------------------------------------------

@@ -12,39 +12,63 @@
 * Amplifier stack
 * ----------------------------------------------------------------------------
 * 24 x 4 um / 0.15 um: 2.4 mA as the 24x mirror of the 4 um reference finger
-XM1    MID   GATE  SRC  VSS  sky130_fd_pr__nfet_01v8  w=96   l=0.15  nf=24  ad=13.92  as=15.08  pd=102.96  ps=111.54
-* 32 x 4 um / 0.25 um: the longer channel keeps the off stack under 50 uA
-* when the gate swings in transmit, and the extra width restores headroom
-XM2    DRN   CASG  MID  VSS  sky130_fd_pr__nfet_01v8  w=128  l=0.25  nf=32  ad=18.56  as=19.72  pd=136.64  ps=145.22
+XM1      MID     GATE     SRC      VSS      sky130_fd_pr__nfet_01v8  w=96   l=0.15  nf=24  ad=13.92  as=15.08  pd=102.96  ps=111.54
+* 64 x 4 um / 0.15 um in an isolated p-well with the body on MID. Without the
+* body effect its Vgs leaves the input device about 0.8 V of drain at ss_cold
+* and 1.62 V, close to the reference's own 0.9 V.
+* The input device's L of 0.15 um makes its current rise by about half per
+* volt of drain, so MID sets the mirror accuracy.
+XM2      DRN     CASG     MID      MID      sky130_fd_pr__nfet_01v8  w=256  l=0.15  nf=64  ad=37.12  as=38.28  pd=274.56  ps=283.14
 
 * ----------------------------------------------------------------------------
 * Input DC block and gate bias
 * ----------------------------------------------------------------------------
-* 2 x 20 x 20 um, 1.6 pF: DC block, small reactance beside the gate
-XCB    IN    G     sky130_fd_pr__cap_mim_m3_1  w=20    l=20    mult=2  m=2
-* 11.5 x 11.5 um, 0.26 pF: gate capacitance near 0.34 pF with Cgs
-XCEX   G     SRC   sky130_fd_pr__cap_mim_m3_1  w=11.5  l=11.5
-* 7.5 kohm: 15 ns with C_B, Cex and Cgs
-XRB    VB    G     VSS   sky130_fd_pr__res_high_po  w=0.69  l=14.8
+* 3 x 20 x 20 um, 2.4 pF: keeps L_G at 14.5 nH
+XCB      IN      G        sky130_fd_pr__cap_mim_m3_1  w=20    l=20    mult=3  m=3
+* 11 x 11 um, 0.24 pF: the off gate swing is set by Cex and Cgs
+XCEX     G       SRC      sky130_fd_pr__cap_mim_m3_1  w=11    l=11
+* 6.2 kohm: 17 ns with C_B, Cex and Cgs
+XRB      VB      G        VSS      sky130_fd_pr__res_high_po  w=0.69  l=12
 
 * ----------------------------------------------------------------------------
-* Cascode gate bypass
+* Transmit hold
 * ----------------------------------------------------------------------------
-* 510 ohm and 4 pF: 16 ohm at the carrier, 2 ns on a mode edge
-XRCAS  VCAS  CASG  VSS   sky130_fd_pr__res_high_po  w=1.41  l=1
-XCCAS  CASG  VSS   sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4  mult=4  m=4
+* XMHOLD and XMHOLDM ground SRC and MID while VCAS sits at 0.2 V. Without
+* them the carrier across L_S drives SRC below ground at the gate peaks, the
+* input device pulls MID down with it, and the cascode turns on (0.26 mA at
+* tt with a 3 nH L_S). The inverter output is high only in transmit.
+* 1 x 2 um / 0.15 um inverter: no static current at either VCAS level
+XMTXN    transmit  VCAS   VSS      VSS      sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMTXP    transmit  VCAS   VDD      VDD      sky130_fd_pr__pfet_01v8  w=2    l=0.15  nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
+* 64 x 5 um / 0.15 um: a few ohms against the 9 mA drive. In receive its
+* 0.2 pF of drain sits across L_S and is part of the degeneration.
+XMHOLD   SRC     transmit VSS      VSS      sky130_fd_pr__nfet_01v8  w=320  l=0.15  nf=64  ad=46.4   as=47.85  pd=338.56  ps=349.14
+* 4 x 2 um / 0.15 um: only the displacement current of Cgd
+XMHOLDM  MID     transmit VSS      VSS      sky130_fd_pr__nfet_01v8  w=8    l=0.15  nf=4   ad=1.16   as=1.74   pd=9.16    ps=13.74
+
+* ----------------------------------------------------------------------------
+* Cascode gate bypass and clamp
+* ----------------------------------------------------------------------------
+* 1.5 kohm and 4 pF: 16 ohm at the carrier, 6 ns on a mode edge
+XRCAS    VCAS    CASG     VSS      sky130_fd_pr__res_high_po  w=1.41  l=5.3
+XCCAS    CASG    VSS      sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4  mult=4  m=4
+* Two reference-sized diodes hold CASG near 1.7 V at the fast corners, so the
+* input device's drain does not follow a 1.98 V supply (165 uA from VCAS at
+* ff_hot, 70 uA at tt). They carry no current in transmit.
+XMCLAMP1 CASG    CASG     clamp    VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=1.16   as=1.16   pd=8.58    ps=8.58
+XMCLAMP2 clamp   clamp    VSS      VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=1.16   as=1.16   pd=8.58    ps=8.58
 
 * ----------------------------------------------------------------------------
 * Drain coil supply branch
 * ----------------------------------------------------------------------------
 * 10 ohm and 10.8 pF: damps the supply bond, 24 mV drop at 2.4 mA
-XRLD   VDD   LD    sky130_fd_pr__res_generic_po  w=4.8  l=1
-XCLD   LD    VSS   sky130_fd_pr__cap_mim_m3_1  w=30    l=30    mult=6  m=6
+XRLD     VDD     LD       sky130_fd_pr__res_generic_po  w=4.8  l=1
+XCLD     LD      VSS      sky130_fd_pr__cap_mim_m3_1  w=30    l=30    mult=6  m=6
 
 * ----------------------------------------------------------------------------
 * Output match
 * ----------------------------------------------------------------------------
-* 10 x 10 um, 0.2 pF: steps 50 ohm up to the drain tank with L_LD = 16 nH
-XCOUT  DRN   OUT   sky130_fd_pr__cap_mim_m3_1  w=10    l=10
+* 9.75 x 9.75 um, 0.19 pF: steps 50 ohm up to the drain tank with L_LD = 16 nH
+XCOUT    DRN     OUT      sky130_fd_pr__cap_mim_m3_1  w=9.75  l=9.75
 
 .ends palna_lna

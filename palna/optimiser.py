@@ -28,11 +28,13 @@ RX_S11_DB = -10.0
 STRESS_LIMIT_V = 1.75
 STRESS_DRIVE_DBM = 9.5
 PA_POWER_DBM = 10.0
-PA_SUPPLY_MA = 11.5                    # PA supply current near 10 dBm, pa_p1db at ss_cold
+PA_SUPPLY_MA = 16.0                    # PA supply current at 10 dBm, pa_p1db at ss_cold
+PA_COIL_DROP_V = 0.12                  # most DC drop on L_D that the load line allows
+WIRE_RF = 30e-15                       # estimated wire load of each RF node
 MIM_SPREAD = (0.89, 1.115)             # kit capacitor corners, low and high
 
 CAP_RANGE = (0.1e-12, 5e-12)
-COIL_RANGE = (0.5e-9, 15e-9)
+COIL_RANGE = (0.5e-9, 20e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -77,6 +79,8 @@ def pa_load(blocks, l_d, supply=1.62, power_dbm=PA_POWER_DBM):
     """R = (V - V_coil - V_knee)^2 / (2 P) at the low supply."""
     power = 1e-3 * 10 ** (power_dbm / 10)
     v_coil = nw.coil_resistance(l_d) * PA_SUPPLY_MA * 1e-3
+    if v_coil > PA_COIL_DROP_V:
+        raise ValueError(f"L_D drops {v_coil:.3f} V at {PA_SUPPLY_MA} mA")
     swing = supply - v_coil - blocks.pa_knee
     if swing <= 0:
         raise ValueError(f"no swing left: knee {blocks.pa_knee} V, coil drop {v_coil:.3f} V")
@@ -86,8 +90,12 @@ def pa_load(blocks, l_d, supply=1.62, power_dbm=PA_POWER_DBM):
 # ----------------------------------------------------------------------------
 # Admittances of the off amplifiers
 # ----------------------------------------------------------------------------
+def y_wire(f):
+    return 2j * np.pi * f * WIRE_RF
+
+
 def y_pa_off(blocks, f):
-    return blocks.pa_goff + 2j * np.pi * f * blocks.pa_coff
+    return blocks.pa_goff + 2j * np.pi * f * blocks.pa_coff + y_wire(f)
 
 
 def y_tx_off(blocks, values, f):
@@ -98,11 +106,15 @@ def y_tx_off(blocks, values, f):
 
 def lna_branch(values, f):
     """ABCD from the antenna node to the LNA input, the L of (5.2) and (5.3)."""
-    parts = [nw.series(nw.z_coil(f, values["l_r"]))]
+    return nw.cascade(nw.series(nw.z_coil(f, values["l_r"])), nw.shunt(y_node_n(values, f)),
+                      nw.series(nw.z_coil(f, values["l_g"])), nw.shunt(y_wire(f)))
+
+
+def y_node_n(values, f):
+    y = y_wire(f)
     if values["c_n"] is not None:
-        parts.append(nw.shunt(1 / nw.z_mim(f, values["c_n"])))
-    parts.append(nw.series(nw.z_coil(f, values["l_g"])))
-    return nw.cascade(*parts)
+        y = y + 1 / nw.z_mim(f, values["c_n"])
+    return y
 
 
 def y_rx_off(blocks, values, f, large=True):
@@ -119,16 +131,18 @@ def y_rx_off(blocks, values, f, large=True):
 def receive_elements(blocks, values, f):
     """(ABCD, noise correlation) of each element from the antenna to the LNA input."""
     t = blocks.temperature + 273.15
-    y_a = 1 / nw.z_mim(f, values["c_a"]) + y_tx_off(blocks, values, f)
-    elements = [(nw.shunt(y_a), noise.shunt_noise(y_a, t))]
+    y_a = 1 / nw.z_mim(f, values["c_a"]) + y_tx_off(blocks, values, f) + y_wire(f)
     z_r = nw.z_coil(f, values["l_r"])
-    elements.append((nw.series(z_r), noise.series_noise(z_r, t)))
-    if values["c_n"] is not None:
-        y_n = 1 / nw.z_mim(f, values["c_n"])
-        elements.append((nw.shunt(y_n), noise.shunt_noise(y_n, t)))
+    y_n = y_node_n(values, f)
     z_g = nw.z_coil(f, values["l_g"])
-    elements.append((nw.series(z_g), noise.series_noise(z_g, t)))
-    return elements
+    y_in = y_wire(f)
+    return [
+        (nw.shunt(y_a), noise.shunt_noise(y_a, t)),
+        (nw.series(z_r), noise.series_noise(z_r, t)),
+        (nw.shunt(y_n), noise.shunt_noise(y_n, t)),
+        (nw.series(z_g), noise.series_noise(z_g, t)),
+        (nw.shunt(y_in), noise.shunt_noise(y_in, t)),
+    ]
 
 
 def chain(elements):
@@ -171,8 +185,8 @@ def receive(blocks, values, frequencies=FREQUENCIES):
 # ----------------------------------------------------------------------------
 def transmit_abcd(blocks, values, f):
     """PA drain (port 1) to the antenna (port 2), equation 5.1 with the drain's own C."""
-    y_p = 1 / nw.z_coil(f, values["l_d"]) + 2j * np.pi * f * blocks.pa_cd
-    y_a = 1 / nw.z_mim(f, values["c_a"]) + y_rx_off(blocks, values, f)
+    y_p = 1 / nw.z_coil(f, values["l_d"]) + 2j * np.pi * f * blocks.pa_cd + y_wire(f)
+    y_a = 1 / nw.z_mim(f, values["c_a"]) + y_rx_off(blocks, values, f) + y_wire(f)
     return nw.cascade(nw.shunt(y_p), nw.series(nw.z_mim(f, values["c_t"])), nw.shunt(y_a))
 
 

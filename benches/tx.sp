@@ -25,8 +25,10 @@ rant     ANT        0          50
 rout     RFOUT      0          50
 
 * Drive plateaus at 8 dBm - G - 1.5, + 0, + 0.5 and + 1.0 dB, amplitudes set
-* from the .ac gain in the control section below.
-.param a0=0.1 a1=0.1 a2=0.1 a3=0.1
+* from the .ac gain in the control section below. overdrive_db raises all
+* four, for stress runs outside sign-off.
+.param a0=0.1 a1=0.1 a2=0.1 a3=0.1 overdrive_db=0
+vover    over       0          {overdrive_db}
 venv     env        0          pwl(0 0 4n 0 5n {a0} 16n {a0} 17n {a1} 28n {a1} 29n {a2} 40n {a2} 41n {a3} 52n {a3})
 brf      rf_tran    0          v = v(env) * sin(2 * 3.14159265358979 * 2.44e9 * time)
 vac      rf_ac      rf_tran    dc 0 ac 1
@@ -46,7 +48,9 @@ let steps[0] = -1.5
 let steps[1] = 0
 let steps[2] = 0.5
 let steps[3] = 1.0
-let amp = sqrt(0.4 * exp(ln(10) * (8 - gain_ac_db + steps) / 10))
+let overdrive_db = @vover[dc]
+echo "overdrive_db = $&overdrive_db"
+let amp = sqrt(0.4 * exp(ln(10) * (8 - gain_ac_db + overdrive_db + steps) / 10))
 let amp0 = amp[0]
 let amp1 = amp[1]
 let amp2 = amp[2]

@@ -18,7 +18,14 @@ XM1      MID     GATE     SRC      VSS      sky130_fd_pr__nfet_01v8  w=96   l=0.
 * and 1.62 V, close to the reference's own 0.9 V.
 * The input device's L of 0.15 um makes its current rise by about half per
 * volt of drain, so MID sets the mirror accuracy.
-XM2      DRN     CASG     MID      MID      sky130_fd_pr__nfet_01v8  w=256  l=0.15  nf=64  ad=37.12  as=38.28  pd=274.56  ps=283.14
+XM2      DRN     CASG     MID      well     sky130_fd_pr__nfet_01v8  w=256  l=0.15  nf=64  ad=37.12  as=38.28  pd=274.56  ps=283.14
+* The p-well reaches MID through a resistor. A direct tie puts the drain
+* junction of XM2 from DRN to MID, where with Cgs of XM2 it closes a Colpitts
+* divider around the common-gate device. The drain conductance is then
+* negative from the band up (-1.5 mS at 12.6 GHz, tt). The resistor damps
+* that path and carries no DC.
+* 1 x 3 um poly, 150 ohm: damps the loop above 5 GHz and still ties the well in band
+XRWELL   well     MID      sky130_fd_pr__res_generic_po  w=1     l=3
 
 * ----------------------------------------------------------------------------
 * Input DC block and gate bias
@@ -68,7 +75,12 @@ XCLD     LD      VSS      sky130_fd_pr__cap_mim_m3_1  w=30    l=30    mult=6  m=
 * ----------------------------------------------------------------------------
 * Output match
 * ----------------------------------------------------------------------------
-* 9.75 x 9.75 um, 0.19 pF: steps 50 ohm up to the drain tank with L_LD = 16 nH
-XCOUT    DRN     OUT      sky130_fd_pr__cap_mim_m3_1  w=9.75  l=9.75
+* 9.5 x 9.5 um, 0.186 pF: steps 50 ohm up to the drain tank with L_LD = 16 nH.
+* The well resistor adds about 10 fF at the drain, taken off here.
+XCOUT    DRN     OUT      sky130_fd_pr__cap_mim_m3_1  w=9.5   l=9.5
+* RFOUT needs some loss where XCOUT isolates it from the drain, below 1 GHz
+* and above 10 GHz, to keep the receive mu above 1 with margin.
+* 1.41 x 5.3 um poly, 1.5 kohm: 0.15 dB of gain in band
+XRSHUNT  OUT     VSS      VSS      sky130_fd_pr__res_high_po  w=1.41  l=5.3
 
 .ends palna_lna

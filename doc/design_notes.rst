@@ -63,7 +63,7 @@ table gives the block, what failed, its cause and the fix.
      - The g5v0d10v5 cascode needs about 1.15 V of Vgs at ss_cold, which
        leaves the input device 0.3 to 0.47 V of Vds, and the input device at
        25 uA/um compresses by itself in class AB.
-     - Open in the first cut (see section 2).
+     - Second PA cut, see D17 and D18.
    * - D8
      - palna_bias
      - Mirror pass switch of 34 to 280 kohm at ss_cold.
@@ -104,14 +104,113 @@ table gives the block, what failed, its cause and the fix.
      - front end
      - Receive S11 -6.7 dB at tt (limit -7 dB).
      - The inverter must present 150 to 250 ohm at N to hold the off-LNA
-       gate swing, while Re(Zin) of the LNA at IN is only 54 ohm, so the LNA
-       itself is mismatched with a reflection near 0.45.
-     - Open in the first cut (see section 2).
+       gate swing, while Re(Zin) of the LNA at IN was only 54 ohm, so the LNA
+       itself was mismatched with a reflection near 0.45.
+     - Second LNA cut: L_S = 1.9 nH raises Re(Zin) to 96 ohm at IN (118 ohm at
+       N with L_G's loss), matched within 0.20 to a 150 ohm source at every
+       corner. Front-end S11 -12.0 dB at tt.
+   * - D15
+     - palna_lna
+     - With L_S = 3 nH the off stack drew 257 uA at tt and the cascode Vgd
+       reached 1.87 V.
+     - The carrier across L_S pulled SRC 0.37 V below ground at the gate
+       peaks, and the input device dragged MID with it.
+     - Transmit hold switches on SRC and MID, driven from VCAS, and L_S held
+       at 1.9 nH: at most 1.7 uA at 9 mA of drive.
+   * - D16
+     - palna_lna
+     - LNA current 2.09 mA at ss_cold, 13 % low.
+     - At L = 0.15 um the input device's current moves 1.3 mA a volt of drain,
+       and at 1.62 V the cascode holds its drain below the reference's 0.9 V;
+       the coil's DC resistance degenerates the mirror too.
+     - Wide body-tied cascode with a gate clamp: 2.17 mA at ss_cold (the ss_cold
+       margin stays thin).
+   * - D17
+     - palna_pa
+     - Still compressed with a one-finger reference (P1dB 1.9 to 9 dBm).
+     - At 25 uA/um the input device's gain falls as it cuts off.
+     - A two-finger PA reference (12.5 uA/um) lets the gain expand against the
+       cut-off: P1dB 11.3 dBm at ss_cold and 10.25 dBm at ss_hot. Three or four
+       fingers over-expanded and lost 1.5 dB of gain.
+   * - D18
+     - palna_pa
+     - ss_hot became the worst corner, then its gain fell to 14.5 dB.
+     - The knee is higher when hot, and fT is lower at 12.5 uA/um.
+     - 250 cascode fingers with a 3.75 nH L_D, a 21.6 pF cascode bypass, a
+       63 ohm load and a lighter gate shunt: 15.5 dB at ss_hot.
+   * - D19
+     - tx bench
+     - Off-LNA supply current read 65 to 260 uA.
+     - The bench averaged the magnitude of the drain coil's current, which
+       rectified the carrier in it.
+     - The signed average is taken: 0.9 to 4.3 uA.
+   * - D20
+     - front end
+     - Receive mu 0.94 to 0.97 from 5 to 20 GHz at every corner.
+     - The LNA cascode's body, tied straight to MID, put its drain-to-well
+       junction between DRN and MID; with the cascode's Cgs and L_LD this
+       made a Colpitts-like negative conductance at the drain (-1.5 mS at
+       12.6 GHz). Grounding the cascode gate ideally did not help, grounding
+       MID did.
+     - 153 ohm poly resistor from the cascode's well to MID (no DC current),
+       a 1.5 kohm shunt at OUT for the remaining margin and the band below
+       1 GHz, and the output MIM trimmed to 0.186 pF: receive mu at least
+       1.036 at every corner.
 
-2. Open items of the first cut
-------------------------------
+2. Runs outside CI
+------------------
 
-The transmit rows, the receive match at three corners, the LNA current at
-ss_cold and the off-LNA supply current in transmit were missed in the first
-sign-off run on the schematic. They stand in signoff/pending with their best
-figures.
+The checks below are kept out of CI and are run by `make stress`. Their
+figures come from the schematic, by `signoff sim` at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Run
+     - Corner
+     - Result
+   * - Undriven 200 ns transient in receive, kicked by 1 mA for 50 ps at
+       ANT and RFIN
+     - ff_cold
+     - RFOUT swings 36.8 mV just after the kick and 1.1e-7 mV peak to peak
+       over the last 100 ns: it rings down.
+   * - The same in transmit
+     - ff_cold
+     - PA drain 8.3e-5 mV and ANT 2.4e-7 mV peak to peak over the last
+       100 ns.
+   * - Transmit stress at 0.5 dB more drive (top plateau 9.64 dBm out)
+     - ff_hot
+     - Off-LNA peak Vgs 1.56 V, Vgd 1.78 V, off-LNA supply current 4.3 uA.
+   * - The same
+     - ff_cold
+     - Top plateau 9.57 dBm; peak Vgs 1.54 V, Vgd 1.78 V, 1.6 uA.
+
+3. Run times
+------------
+
+Each bench was timed once at tt on the schematic netlists, by `signoff sim`
+on an unloaded machine with 8 cores, one ngspice thread a run. The whole CI
+run is timed by .ci/run itself, which prints its wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20
+
+   * - Bench
+     - Wall time (s)
+   * - rx
+     - 3.6
+   * - tx
+     - 17.9
+   * - stability
+     - 2.1
+   * - network
+     - 3.9
+   * - frontend
+     - 64.9
+
+A whole `make test` on 8 cores took 3 min 31 s, of which about 1 min 45 s was
+the network rebuild and about 1 min 50 s the sign-off run (10 CPU minutes).
+Extraction will slow the transients, so the bench lengths are to be set again
+from extracted run times when the blocks are drawn.

@@ -41,7 +41,8 @@ severity, the fix and the run that covers it.
      - Shunt MIM C_N at N, so that C_A, L_R and C_N form a lumped quarter-wave
        inverter. The optimiser compares this with the plain L-section and keeps
        a loss table for each.
-     - The loss table (doc/loss_table.rst) and the tx and rx benches at tt.
+     - The loss table of the network topologies (Losses of the network
+       topologies, written by `make network`) and the tx and rx benches.
    * - R3
      - ff_hot at 9 dBm: the off LNA's gate swung above threshold and, with the
        cascode gate at mid-rail, the stack conducted, with cascode Vgd of 2.0 to
@@ -51,7 +52,8 @@ severity, the fix and the run that covers it.
        max(abs(Vgs), abs(Vgd)) of both LNA devices, DC included, to 1.75 V at
        9.5 dBm at both MIM corners, from a large-signal block bench.
      - tx bench prints tx.lna_vgs_peak_v, tx.lna_vgd_peak_v and tx.lna_ua at
-       every corner. The 0.5 dB overdrive run is not done yet (pending list).
+       every corner; `make stress` runs it at 0.5 dB more drive at ff_hot and
+       ff_cold (design notes, section 2).
    * - R4
      - ss_cold: the g5v0d10v5 cascode, sized at tt, saturated near 13 to 19 mA,
        and the plan's 80 to 100 ohm load left no room for its drain
@@ -74,8 +76,9 @@ severity, the fix and the run that covers it.
      - major
      - Separate VDDPA pin and bond; damped decoupling of each rail; L_LD fed
        through its own RC branch; local cascode gate bypass.
-     - stability bench at every corner in both modes. The undriven 200 ns
-       transient at ff_cold is not run yet (pending list).
+     - stability bench at every corner in both modes; the undriven 200 ns
+       transient in each mode at ff_cold by `make stress` (design notes,
+       section 2).
    * - R7
      - ff_hot, burst on the mode edge: the PA switched on in under 1 ns while
        the LNA cascode line took up to 100 ns, so the input device saw about
@@ -91,8 +94,8 @@ severity, the fix and the run that covers it.
      - major
      - Bench lengths set from extracted run times; frontend bench at most
        500 ns; the project's own extraction with merged fingers where needed.
-     - Not built yet: layout is a later part (pending list). Schematic CI
-       times are in doc/design_notes.rst.
+     - Schematic bench and CI times are in the design notes, section 3. The
+       extracted times wait for the layout (pending list).
 
 2. Second review of the plan
 ----------------------------

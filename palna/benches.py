@@ -63,9 +63,10 @@ TX_STRESS = (
 def tx(folder):
     """Plateau figures; those that need 8 dBm bracketed are left out when it is not."""
     gain_db = printed(folder / "run.log", "gain_ac_db")
+    overdrive_db = printed(folder / "run.log", "overdrive_db")
     columns = ["time", "v(ant)", "v(rfin)", "i(vrfin)", "pdc", "vgs1", "vgs2", "vgd1", "vgd2"]
     table = measure.read_table(folder / "tx_plateaus.data", columns)
-    available = [8.0 - gain_db + step for step in TX_PLATEAUS_DB]
+    available = [8.0 - gain_db + overdrive_db + step for step in TX_PLATEAUS_DB]
     rows = measure.plateau_rows(table, tx_windows(), gain_db, available)
     figures = {"pout_dbm": rows[-1]["pout_dbm"]}
     for index, row in enumerate(rows):

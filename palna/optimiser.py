@@ -17,7 +17,7 @@ from palna import noise
 from palna.blocks import FREQUENCIES, Blocks
 
 SEED = 1
-GENERATIONS = 300
+GENERATIONS = 150
 POPULATION = 30
 
 # budgets the objective is normalised to
@@ -348,6 +348,7 @@ def main(argv=None):
     parser.add_argument("--run", default="build/optimiser", help="run folder")
     parser.add_argument("--generations", type=int, default=GENERATIONS)
     parser.add_argument("--write", action="store_true", help="write the network files and the loss table")
+    parser.add_argument("--out", help="folder for the written files (default: their places in the tree)")
     args = parser.parse_args(argv)
 
     from palna import blocks as block_benches
@@ -375,10 +376,14 @@ def main(argv=None):
                 print(f"  {key} = {value:.4g}")
 
     if args.write:
+        places = {"cell": ROOT / "cells", "coils": ROOT / "models", "table": ROOT / "doc"}
+        if args.out:
+            places = {key: Path(args.out) for key in places}
+            Path(args.out).mkdir(parents=True, exist_ok=True)
         best = results[INVERTER.name]["values"]
-        netlist.write_network(best, ROOT / "cells" / "palna_net.spice",
-                              ROOT / "models" / "palna_network.spice", command)
-        (ROOT / "doc" / "loss_table.rst").write_text(loss_table(results, command))
+        netlist.write_network(best, places["cell"] / "palna_net.spice",
+                              places["coils"] / "palna_network.spice", command)
+        (places["table"] / "loss_table.rst").write_text(loss_table(results, command))
 
 
 if __name__ == "__main__":

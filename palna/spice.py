@@ -121,6 +121,11 @@ def run_deck(deck, corner, folder, netlist_text=None, params=None, timeout=1800)
         netlist_text = "".join(path.read_text() + "\n" for path in cell_files() if path.name not in own)
     (folder / "cells.spice").write_text(netlist_text)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    # project-relative includes, since ngspice runs in the run folder
+    rest = [re.sub(r"^(\.include\s+)(\S+)", lambda match: match.group(1) + str(ROOT / match.group(2))
+                   if (ROOT / match.group(2)).is_file() else match.group(0), line, flags=re.I)
+            for line in rest]
+
     # overrides go after the deck's own .param lines, since the last one wins
     extra = [f".param {key}={value}" for key, value in (params or {}).items()]
     ends = [index for index, line in enumerate(rest) if line.strip().lower() == ".end"]

@@ -25,12 +25,13 @@ test: setup unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# The pending list is printed first, so that the verdicts end the output.
 signoff: setup rebuild
+	@echo "== pending (signoff/pending)"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; \
-	echo "== pending (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 
 # ----------------------------------------------------------------------------

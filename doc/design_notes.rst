@@ -190,8 +190,7 @@ figures come from the schematic, by `signoff sim` at the corner named.
 ------------
 
 Each bench was timed once at tt on the schematic netlists, by `signoff sim`
-on an unloaded machine with 8 cores, one ngspice thread a run. The whole CI
-run is timed by .ci/run itself, which prints its wall time.
+on an unloaded machine with 8 cores, one ngspice thread a run.
 
 .. list-table::
    :header-rows: 1

@@ -209,7 +209,9 @@ on an unloaded machine with 8 cores, one ngspice thread a run.
    * - frontend
      - 64.9
 
-A whole `make test` on 8 cores took 3 min 31 s, of which about 1 min 45 s was
-the network rebuild and about 1 min 50 s the sign-off run (10 CPU minutes).
+The whole of .ci/run, from a clean clone with an empty HOME and with the
+Python environment installed from PyPI, took 4 min 43 s on 8 cores and
+15.7 CPU minutes. The network rebuild takes about 1 min 45 s of it on one
+core, and the sign-off run about 2 min spread over the cores.
 Extraction will slow the transients, so the bench lengths are to be set again
 from extracted run times when the blocks are drawn.

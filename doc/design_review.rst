@@ -42,7 +42,10 @@ severity, the fix and the run that covers it.
        inverter. The optimiser compares this with the plain L-section and keeps
        a loss table for each.
      - The loss table of the network topologies (Losses of the network
-       topologies, written by `make network`) and the tx and rx benches.
+       topologies, written by `make network`); the network bench, which holds
+       the antenna at 9 dBm and prints the off-LNA branch's conductance, its
+       share of the power and the gate voltages, with the stress held to
+       1.98 V by rows of the project's configuration; the tx and rx benches.
    * - R3
      - ff_hot at 9 dBm: the off LNA's gate swung above threshold and, with the
        cascode gate at mid-rail, the stack conducted, with cascode Vgd of 2.0 to

@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # measure.py : bench figures from ngspice data files
 # ----------------------------------------------------------------------------
-import os
-import sys
 from pathlib import Path
 
 import numpy as np

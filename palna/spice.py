@@ -8,8 +8,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -43,24 +41,20 @@ CORNERS = {
 }
 
 
-def corner_from_env():
-    """The corner that signoff sets in the environment of a command bench."""
+def combined_library():
     try:
-        name = os.environ["SIGNOFF_CORNER"]
+        return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     except KeyError:
-        raise SimulationError("SIGNOFF_CORNER is not set") from None
-    if name in CORNERS:
-        return CORNERS[name]
-    return Corner(name, os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
-                  float(os.environ["SIGNOFF_TEMP"]))
+        raise SimulationError("PDK_ROOT is not set") from None
 
 
 def header(corner):
     """Model cards for a corner, as the kit's combined library lays them out."""
+    combined = combined_library()
     rescap = {"nom": "typical"}
     res = rescap.get(corner.res, corner.res)
     cap = rescap.get(corner.cap, corner.cap)
-    cont = COMBINED / "continuous"
+    cont = combined / "continuous"
     lines = [
         f"* {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C",
         ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1",
@@ -72,10 +66,10 @@ def header(corner):
     for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
         lines.append(f".include {cont}/models_{part}.spice")
     lines += [
-        f".include {COMBINED}/corners/{corner.process}.spice",
-        f".include {COMBINED}/corners/{corner.process}/specialized_cells.spice",
-        f".include {COMBINED}/rescap/res_{res}__cap_{cap}.spice",
-        f".include {COMBINED}/rescap/res_{res}__cap_{cap}__lin.spice",
+        f".include {combined}/corners/{corner.process}.spice",
+        f".include {combined}/corners/{corner.process}/specialized_cells.spice",
+        f".include {combined}/rescap/res_{res}__cap_{cap}.spice",
+        f".include {combined}/rescap/res_{res}__cap_{cap}__lin.spice",
         ".option seed=1",
         f".temp {corner.temp}",
         f".param vdd={corner.vdd}",

@@ -9,7 +9,12 @@ PALNA front end design notes
 ---------------------
 
 Each failure below was seen in simulation while the first cut was built. The
-table gives the block, what failed, its cause and the fix.
+table gives the block, what failed, its cause and the fix. Its figures come
+from the schematic: block figures from the block benches (lna_on, lna_off,
+pa_dc, pa_on, pa_p1db, bias_modes) run by `python3 -m palna.spice
+benches/NAME.sp --corner CORNER` on the cell as it stood at the time, and
+front-end figures from `signoff sim signoff/palna.toml BENCH --corner CORNER`.
+The corner is tt unless the row names another.
 
 .. list-table::
    :header-rows: 1

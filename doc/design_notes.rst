@@ -161,6 +161,19 @@ The corner is tt unless the row names another.
        a 1.5 kohm shunt at OUT for the remaining margin and the band below
        1 GHz, and the output MIM trimmed to 0.186 pF: receive mu at least
        1.036 at every corner.
+   * - D21
+     - rx bench
+     - The NF post-processing rejected the noise data file.
+     - The noise analysis runs at the carrier alone, so the file holds one
+       row, and the reader asked for at least two.
+     - The reader asks for one row, and the NF step checks that the row is
+       at 2.44 GHz.
+   * - D22
+     - idle bench
+     - ngspice found no top cell when the deck ran outside sign-off.
+     - The block runner works in its own run folder, so the deck's
+       project-relative include did not resolve.
+     - The runner rewrites project-relative includes to the project root.
 
 2. Runs outside CI
 ------------------

@@ -54,10 +54,15 @@ def tx_windows():
     return windows
 
 
-TX_STRESS = (
-    ("lna_vgs_peak_v", "vgs1"), ("lna_vgs_peak_v", "vgs2"),
-    ("lna_vgd_peak_v", "vgd1"), ("lna_vgd_peak_v", "vgd2"),
-)
+TX_STRESS = {"lna_vgs": ("vgs1", "vgs2"), "lna_vgd": ("vgd1", "vgd2")}
+TX_TARGET_DBM = 8.0
+
+
+def worst_stress(table, row, suffix):
+    """Peak |Vgs| and |Vgd| over both LNA devices on one plateau."""
+    columns = [column for pair in TX_STRESS.values() for column in pair]
+    values = measure.peaks(table, row, [(column, column) for column in columns])
+    return {f"{name}_{suffix}": max(values[column] for column in pair) for name, pair in TX_STRESS.items()}
 
 
 def tx(folder):
@@ -66,24 +71,20 @@ def tx(folder):
     overdrive_db = printed(folder / "run.log", "overdrive_db")
     columns = ["time", "v(ant)", "v(rfin)", "i(vrfin)", "pdc", "vgs1", "vgs2", "vgd1", "vgd2"]
     table = measure.read_table(folder / "tx_plateaus.data", columns)
-    available = [8.0 - gain_db + overdrive_db + step for step in TX_PLATEAUS_DB]
+    available = [TX_TARGET_DBM - gain_db + overdrive_db + step for step in TX_PLATEAUS_DB]
     rows = measure.plateau_rows(table, tx_windows(), gain_db, available)
     figures = {"pout_dbm": rows[-1]["pout_dbm"]}
     for index, row in enumerate(rows):
         figures[f"pout_{index}_dbm"] = row["pout_dbm"]
         figures[f"compression_{index}_db"] = row["compression_db"]
-    top = measure.peaks(table, rows[-1], [(column, column) for _name, column in TX_STRESS])
-    figures["lna_vgs_top_v"] = max(top["vgs1"], top["vgs2"])
-    figures["lna_vgd_top_v"] = max(top["vgd1"], top["vgd2"])
-    nodes = [(f"{name}_{column}", column) for name, column in TX_STRESS]
+    figures.update(worst_stress(table, rows[-1], "top_v"))
     try:
-        interpolated = measure.plateau_figures(table, tx_windows(), gain_db, available, stress_nodes=nodes)
+        at_target = measure.interpolated(rows, TX_TARGET_DBM)
+        at_target.update(worst_stress(table, measure.first_reaching(rows, TX_TARGET_DBM), "peak_v"))
     except measure.MeasureError as error:
         print(f"tx: compression, PAE and stress not measured: {error}", file=sys.stderr)
         return figures
-    for name in ("lna_vgs_peak_v", "lna_vgd_peak_v"):
-        interpolated[name] = max(value for key, value in interpolated.items() if key.startswith(name + "_"))
-    figures.update({key: value for key, value in interpolated.items() if "_v_" not in key})
+    figures.update(at_target)
     return figures
 
 

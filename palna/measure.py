@@ -122,6 +122,23 @@ def peaks(table, row, stress_nodes):
     return {name: float(np.max(np.abs(table[column][mask]))) for name, column in stress_nodes}
 
 
+def interpolated(rows, target_dbm=8.0):
+    """Compression and PAE at target_dbm, between two plateaus that bracket it."""
+    outputs = [row["pout_dbm"] for row in rows]
+    return {
+        "compression_db": interpolate_at(target_dbm, outputs, [row["compression_db"] for row in rows]),
+        "pae_pct": interpolate_at(target_dbm, outputs, [row["pae_pct"] for row in rows]),
+    }
+
+
+def first_reaching(rows, target_dbm=8.0):
+    """The weakest drive whose output reaches target_dbm."""
+    for row in rows:
+        if row["pout_dbm"] >= target_dbm:
+            return row
+    raise MeasureError(f"no plateau reaches {target_dbm} dBm")
+
+
 def plateau_figures(table, plateaus, gain_ac_db, available_dbm, target_dbm=8.0,
                     stress_nodes=()):
     """Output, compression, PAE and LNA stress of a stepped-drive transient.
@@ -131,18 +148,10 @@ def plateau_figures(table, plateaus, gain_ac_db, available_dbm, target_dbm=8.0,
     and PAE are interpolated to target_dbm at the antenna, and stress is taken
     on the weakest drive whose output reaches it.
     """
-    by_drive = plateau_rows(table, plateaus, gain_ac_db, available_dbm)
-    outputs = [row["pout_dbm"] for row in by_drive]
-    figures = {
-        "pout_dbm": by_drive[-1]["pout_dbm"],
-        "compression_db": interpolate_at(target_dbm, outputs, [row["compression_db"] for row in by_drive]),
-        "pae_pct": interpolate_at(target_dbm, outputs, [row["pae_pct"] for row in by_drive]),
-    }
+    rows = plateau_rows(table, plateaus, gain_ac_db, available_dbm)
+    figures = {"pout_dbm": rows[-1]["pout_dbm"], **interpolated(rows, target_dbm)}
     if stress_nodes:
-        above = [row for row in by_drive if row["pout_dbm"] >= target_dbm]
-        if not above:
-            raise MeasureError(f"no plateau reaches {target_dbm} dBm")
-        figures.update(peaks(table, above[0], stress_nodes))
+        figures.update(peaks(table, first_reaching(rows, target_dbm), stress_nodes))
     return figures
 
 

@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------------
 # Makefile : set-up, design runs and sign-off of the PALNA front end
 # ----------------------------------------------------------------------------
-PYTHON  ?= .venv/bin/python
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON     ?= .venv/bin/python
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := rx tx stability frontend
+DRAWN      := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup test unit signoff tt network rebuild stress clean
+.PHONY: setup test unit signoff tt network rebuild stress layout extract clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -20,7 +22,7 @@ setup: .venv/done
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: setup unit signoff
+test: setup unit layout signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +35,28 @@ signoff: setup rebuild
 	    signoff run $$config || status=1; \
 	done; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Layout and extraction
+# ----------------------------------------------------------------------------
+# Each script draws its cell into the current folder; Magic exits 0 even when
+# a script fails, so the GDS is removed first and must come back.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/$*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "layout: $< wrote no GDS" >&2; exit 1; }
+
+# Magic's flat extraction of every drawn block, then the same netlist with
+# parallel fingers merged, which sign-off and the optimiser both simulate.
+extract: setup layout
+	@mkdir -p build/extracted build/merged
+	signoff extract signoff/palna.toml -D merged= --to build/extracted $(DRAWN)
+	@for cell in $(DRAWN); do \
+	    $(PYTHON) -m palna.extraction build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Design runs

@@ -38,11 +38,11 @@ xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 palna_frontend
 
 .control
 set num_threads=1
-save v(ANT) v(RFOUT) v(MODE) v(xdut.lna_gate) v(xdut.lna_src) v(xdut.lna_drn) v(xdut.xlna.mid) v(xdut.xlna.casg)
+save v(ANT) v(RFOUT) v(MODE) v(xdut.lna_gate) v(xdut.lna_src) v(xdut.lna_drn) v(xdut.lna_mid) v(xdut.xlna.casg)
 tran 5p 450n 0 5p
 let vgs1 = v(xdut.lna_gate) - v(xdut.lna_src)
-let vgd1 = v(xdut.lna_gate) - v(xdut.xlna.mid)
-let vgs2 = v(xdut.xlna.casg) - v(xdut.xlna.mid)
+let vgd1 = v(xdut.lna_gate) - v(xdut.lna_mid)
+let vgs2 = v(xdut.xlna.casg) - v(xdut.lna_mid)
 let vgd2 = v(xdut.xlna.casg) - v(xdut.lna_drn)
 linearize v(ANT) v(RFOUT) v(MODE) vgs1 vgd1 vgs2 vgd2
 set wr_singlescale

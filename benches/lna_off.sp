@@ -19,7 +19,7 @@ lna_off : palna_lna in transmit, off-state impedance and device stress
 vdd     vdd    0      {vdd}
 vb      vb     0      0
 vcas    vcas   0      0.2
-xlna    in g gate src drn ld out vb vcas vdd 0  palna_lna
+xlna    in g gate src mid drn ld out vb vcas vdd 0  palna_lna
 rgate   g      gate   {r_gate}
 xls     src    0      palna_coil  l={l_s}
 xlld    ld     drn    palna_coil  l={l_ld}
@@ -57,7 +57,7 @@ destroy all
 * ----------------------------------------------------------------------------
 * Large-signal drive
 * ----------------------------------------------------------------------------
-save v(in) i(vsense) v(gate) v(src) v(xlna.mid) v(xlna.casg) v(drn) i(vdd)
+save v(in) i(vsense) v(gate) v(src) v(mid) v(xlna.casg) v(drn) i(vdd)
 tran 1p 20n 15n 1p
 linearize
 
@@ -87,8 +87,8 @@ echo "vin_pk = $&vin_pk"
 
 * device voltages
 let vgs1 = v(gate)[first,last] - v(src)[first,last]
-let vgd1 = v(gate)[first,last] - v(xlna.mid)[first,last]
-let vgs2 = v(xlna.casg)[first,last] - v(xlna.mid)[first,last]
+let vgd1 = v(gate)[first,last] - v(mid)[first,last]
+let vgs2 = v(xlna.casg)[first,last] - v(mid)[first,last]
 let vgd2 = v(xlna.casg)[first,last] - v(drn)[first,last]
 let vgs1_max = vecmax(vgs1)
 let vgs1_min = vecmin(vgs1)

@@ -25,7 +25,7 @@ vdda    vdda   0      {vdd}
 vcasa   vcasa  0      {vdd}
 irefa   0      vba    100u
 xdioda  vba    vba    0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xlnaa   ina ga gatea srca drna lda outa vba vcasa vdda 0  palna_lna
+xlnaa   ina ga gatea srca mida drna lda outa vba vcasa vdda 0  palna_lna
 rgatea  ga     gatea  {r_gate}
 xlsa    srca   0      palna_coil  l={l_s}
 xllda   lda    drna   palna_coil  l={l_ld}
@@ -39,7 +39,7 @@ vddb    vddb   0      {vdd}
 vcasb   vcasb  0      {vdd}
 irefb   0      vbb    100u
 xdiodb  vbb    vbb    0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xlnab   inb gb gateb srcb drnb ldb outb vbb vcasb vddb 0  palna_lna
+xlnab   inb gb gateb srcb midb drnb ldb outb vbb vcasb vddb 0  palna_lna
 rgateb  gb     gateb  {r_gate}
 xlsb    srcb   0      palna_coil  l={l_s}
 xlldb   ldb    drnb   palna_coil  l={l_ld}
@@ -55,7 +55,7 @@ vddc    vddc   0      {vdd}
 vcasc   vcasc  0      {vdd}
 irefc   0      vbc    100u
 xdiodc  vbc    vbc    0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xlnac   inc gc gatec srcc drnc ldc outc vbc vcasc vddc 0  palna_lna
+xlnac   inc gc gatec srcc midc drnc ldc outc vbc vcasc vddc 0  palna_lna
 rgatec  gc     gatec  {r_gate}
 xlsc    srcc   0      palna_coil  l={l_s}
 xlldc   ldc    drnc   palna_coil  l={l_ld}

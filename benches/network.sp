@@ -20,7 +20,7 @@ rp_n     gn       0        {r_c_n}
 vbranch  A        ar       0
 xl_r     ar       N        palna_coil l={l_r}
 xl_g     N        lna_in   palna_coil l={l_g}
-xlna     lna_in g gate src drn ld out vb vcas vdd 0  palna_lna
+xlna     lna_in g gate src mid drn ld out vb vcas vdd 0  palna_lna
 rg       g        gate     {rg_lna}
 xl_s     src      0        palna_coil l={l_s}
 xl_ld    ld       drn      palna_coil l={l_ld}
@@ -37,7 +37,7 @@ echo "goff_small_ms = $&goff_small_ms"
 destroy all
 
 * large signal, last ten carrier periods of 20 ns
-save v(A) i(vbranch) v(gate) v(src) v(xlna.mid) v(xlna.casg) v(drn)
+save v(A) i(vbranch) v(gate) v(src) v(mid) v(xlna.casg) v(drn)
 tran 1p 20n 15n 1p
 linearize
 let count = floor(10 / 2.44e9 / 1e-12)
@@ -66,8 +66,8 @@ echo "branch_loss_db = $&branch_loss_db"
 
 * gate stress
 let vgs1 = v(gate)[first,last] - v(src)[first,last]
-let vgd1 = v(gate)[first,last] - v(xlna.mid)[first,last]
-let vgs2 = v(xlna.casg)[first,last] - v(xlna.mid)[first,last]
+let vgd1 = v(gate)[first,last] - v(mid)[first,last]
+let vgs2 = v(xlna.casg)[first,last] - v(mid)[first,last]
 let vgd2 = v(xlna.casg)[first,last] - v(drn)[first,last]
 let vgs1_peak_v = vecmax(abs(vgs1))
 let vgd1_peak_v = vecmax(abs(vgd1))

@@ -62,12 +62,12 @@ alterparam a3 = $&amp3
 reset
 
 save v(ANT) v(RFIN) i(vrfin) i(vsup) i(vsuppa) v(vdd_pin) l.xdut.xl_ld.l1#branch
-+ v(xdut.lna_gate) v(xdut.lna_src) v(xdut.lna_drn) v(xdut.xlna.mid) v(xdut.xlna.casg)
++ v(xdut.lna_gate) v(xdut.lna_src) v(xdut.lna_drn) v(xdut.lna_mid) v(xdut.xlna.casg)
 tran 2p 52n 0 2p
 let pdc = v(vdd_pin) * (-i(vsup) - i(vsuppa) + 100u)
 let vgs1 = v(xdut.lna_gate) - v(xdut.lna_src)
-let vgd1 = v(xdut.lna_gate) - v(xdut.xlna.mid)
-let vgs2 = v(xdut.xlna.casg) - v(xdut.xlna.mid)
+let vgd1 = v(xdut.lna_gate) - v(xdut.lna_mid)
+let vgs2 = v(xdut.xlna.casg) - v(xdut.lna_mid)
 let vgd2 = v(xdut.xlna.casg) - v(xdut.lna_drn)
 * signed average, so that the carrier in the drain coil cancels
 let ilna = l.xdut.xl_ld.l1#branch

@@ -4,9 +4,10 @@
 * Junction areas follow one rule for nf fingers of width wf, with the source
 * on both outer strips: ad = int((nf+1)/2)*wf*0.29, pd = 2*int((nf+1)/2)*(wf+0.29),
 * as = int((nf+2)/2)*wf*0.29, ps = 2*int((nf+2)/2)*(wf+0.29).
-* The top cell joins G to GATE through the gate-resistance estimate.
+* The top cell joins G to GATE through the gate-resistance estimate. MID is
+* a pin only so that the top cell can hang the drain strip estimate on it.
 
-.subckt palna_lna IN G GATE SRC DRN LD OUT VB VCAS VDD VSS
+.subckt palna_lna IN G GATE SRC MID DRN LD OUT VB VCAS VDD VSS
 
 * ----------------------------------------------------------------------------
 * Amplifier stack

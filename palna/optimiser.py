@@ -213,6 +213,27 @@ def off_lna_stress(blocks, values, drive_dbm=STRESS_DRIVE_DBM, f=nw.F0):
 
 
 # ----------------------------------------------------------------------------
+# Terminations that the network presents to the drawn amplifiers
+# ----------------------------------------------------------------------------
+def source_at_n(blocks, values, f=nw.F0):
+    """Receive: the antenna, the off PA and the inverter seen from N."""
+    elements = receive_elements(blocks, values, np.asarray([f]))[:3]
+    abcd = chain(elements)[0][0]
+    return complex(nw.output_impedance(abcd, nw.Z0_PORT))
+
+
+def load_at_p(blocks, values, f=nw.F0):
+    """Transmit: C_T, the off LNA and the antenna seen from P, without L_D and the drain."""
+    y_a = 1 / nw.z_mim(f, values["c_a"]) + y_rx_off(blocks, values, f) + y_wire(f) + 1 / nw.Z0_PORT
+    return complex(1 / (y_wire(f) + 1 / (nw.z_mim(f, values["c_t"]) + 1 / y_a)))
+
+
+def terminations(blocks, values):
+    z_n, z_p = source_at_n(blocks, values), load_at_p(blocks, values)
+    return {"z_n_re": z_n.real, "z_n_im": z_n.imag, "z_p_re": z_p.real, "z_p_im": z_p.imag}
+
+
+# ----------------------------------------------------------------------------
 # kQ bound (5.9, 5.10)
 # ----------------------------------------------------------------------------
 def kq_efficiency(abcd):
@@ -382,7 +403,8 @@ def main(argv=None):
             Path(args.out).mkdir(parents=True, exist_ok=True)
         best = results[INVERTER.name]["values"]
         netlist.write_network(best, places["cell"] / "palna_net.spice",
-                              places["coils"] / "palna_network.spice", command)
+                              places["coils"] / "palna_network.spice", command,
+                              terminations(blocks, best))
         (places["table"] / "loss_table.rst").write_text(loss_table(results, command))
 
 

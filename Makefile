@@ -7,7 +7,7 @@ TT_BENCHES := rx tx stability frontend
 DRAWN      := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup test unit signoff tt network rebuild stress layout extract clean
+.PHONY: setup test unit signoff tt network rebuild stress crossings layout extract clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -22,7 +22,7 @@ setup: .venv/done
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: setup unit layout signoff
+test: setup unit extract signoff
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
@@ -43,20 +43,21 @@ signoff: setup rebuild
 # a script fails, so the GDS is removed first and must come back.
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl cells/%.spice
 	@mkdir -p build/layout
 	@rm -f $@ build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "layout: $< wrote no GDS" >&2; exit 1; }
 
-# Magic's flat extraction of every drawn block, then the same netlist with
-# parallel fingers merged, which sign-off and the optimiser both simulate.
-extract: setup layout
+# Magic's flat extraction of every drawn block, from its own configuration,
+# then the same netlist with parallel fingers merged, which sign-off and the
+# optimiser both simulate.
+extract: $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds cells/%.spice palna/extraction.py | setup
 	@mkdir -p build/extracted build/merged
-	signoff extract signoff/palna.toml -D merged= --to build/extracted $(DRAWN)
-	@for cell in $(DRAWN); do \
-	    $(PYTHON) -m palna.extraction build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
-	done
+	signoff extract signoff/$*.toml -D merged= --to build/extracted $*
+	$(PYTHON) -m palna.extraction build/extracted/$*.spice $@
 
 # ----------------------------------------------------------------------------
 # Design runs
@@ -70,13 +71,13 @@ tt: setup
 	    tail -n +3 build/signoff/palna.sim.$$bench/spec/table.md; \
 	done
 
-network: setup
-	$(PYTHON) -m palna.optimiser --corner tt --run build/optimiser --write
+network: setup extract
+	$(PYTHON) -m palna.optimiser --run build/optimiser --write
 
 # The network views again from the block benches, for sign-off to compare
 # with the committed ones.
-rebuild: setup
-	$(PYTHON) -m palna.optimiser --corner tt --run build/optimiser --write --out build/network
+rebuild: setup extract
+	$(PYTHON) -m palna.optimiser --run build/optimiser --write --out build/network
 
 # Runs outside CI: ring-down in each mode at ff_cold, and the transmit stress
 # at 0.5 dB more drive at the fast corners.
@@ -84,6 +85,10 @@ stress: setup
 	signoff sim signoff/palna.toml idle --corner ff_cold --samples 0 --at mode_level=0,1.98
 	signoff sim signoff/palna.toml tx --corner ff_hot --samples 0 --at overdrive_db=0.5
 	signoff sim signoff/palna.toml tx --corner ff_cold --samples 0 --at overdrive_db=0.5
+
+# Each block's own bench at the three crossings of the ranges, outside CI.
+crossings: setup extract
+	$(PYTHON) -m palna.crossings --run build/crossings
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@ network : off-LNA branch of the shared network at 9 dBm
 * ----------------------------------------------------------------------------
 * The antenna node is held at the 0.891 V peak of 9 dBm in 50 ohm, so the
 * current into L_R is what the off LNA draws in transmit there.
+.include cells/palna_lna.spice
 
 vdd      vdd      0        {vdd}
 vb       vb       0        0
@@ -81,7 +82,12 @@ let vgd_peak_v = vgd1_peak_v
 if vgd2_peak_v > vgd_peak_v
   let vgd_peak_v = vgd2_peak_v
 end
+let stress_peak_v = vgs_peak_v
+if vgd_peak_v > stress_peak_v
+  let stress_peak_v = vgd_peak_v
+end
 echo "vgs_peak_v = $&vgs_peak_v"
 echo "vgd_peak_v = $&vgd_peak_v"
+echo "stress_peak_v = $&stress_peak_v"
 .endc
 .end

@@ -108,6 +108,12 @@ def stability(folder):
 FRONTEND_SOURCE_V = 6.3246e-3
 FRONTEND_WINDOWS_NS = {"rx_gain_before_db": (60.0, 99.0), "rx_gain_db": (400.0, 449.0)}
 FRONTEND_BURST_NS = (250.0, 299.0)
+# MODE crosses half its swing at 100.5 and 300.5 ns; each time ends where the
+# carrier stays within 1 dB of its amplitude at the end of that mode
+FRONTEND_EDGES_NS = {
+    "tx_turn_on_ns": (100.5, 299.0, FRONTEND_BURST_NS, "v(ant)"),
+    "rx_recovery_ns": (300.5, 449.0, FRONTEND_WINDOWS_NS["rx_gain_db"], "v(rfout)"),
+}
 
 
 def frontend(folder):
@@ -121,6 +127,9 @@ def frontend(folder):
     start, stop = FRONTEND_BURST_NS
     v_ant = measure.fundamental(time, table["v(ant)"], start * 1e-9, stop * 1e-9)
     figures["tx_pout_dbm"] = float(measure.dbm(abs(v_ant) ** 2 / (2 * measure.R_PORT)))
+    for name, (edge, stop, final, node) in FRONTEND_EDGES_NS.items():
+        figures[name] = 1e9 * measure.settling_time(time, table[node], edge * 1e-9, stop * 1e-9,
+                                                    (final[0] * 1e-9, final[1] * 1e-9))
     figures["lna_vgs_peak_v"] = float(max(np.max(np.abs(table[name])) for name in ("vgs1", "vgs2")))
     figures["lna_vgd_peak_v"] = float(max(np.max(np.abs(table[name])) for name in ("vgd1", "vgd2")))
     return figures

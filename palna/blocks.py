@@ -2,6 +2,8 @@
 # blocks.py : block bench figures the optimiser and model read
 # ----------------------------------------------------------------------------
 import json
+import os
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -121,18 +123,32 @@ def from_figures(corner, lna_on, lna_off, pa_on, pa_off, pa_dc):
 # ----------------------------------------------------------------------------
 # Running the benches
 # ----------------------------------------------------------------------------
-def run(corner_name, folder, knee_corner="ss_cold", netlist_text=None):
-    """Block benches at one corner; the PA knee always at knee_corner."""
-    corner = spice.CORNERS[corner_name]
+CORNER_BENCHES = ("lna_on", "lna_off", "pa_on", "pa_off")
+KNEE_BENCH = "pa_dc"
+
+
+def run_corners(corner_names, folder, knee_corner="ss_cold", workers=None):
+    """Block benches at every corner, each in its own run folder and ngspice
+    process; the PA knee only once, at knee_corner."""
     folder = Path(folder)
     benches = spice.ROOT / "benches"
-    figures = {}
-    for name in ("lna_on", "lna_off", "pa_on", "pa_off"):
-        figures[name] = spice.run_deck(benches / f"{name}.sp", corner, folder / f"{name}.{corner.name}",
-                                       netlist_text=netlist_text)
-    figures["pa_dc"] = spice.run_deck(benches / "pa_dc.sp", spice.CORNERS[knee_corner],
-                                      folder / f"pa_dc.{knee_corner}", netlist_text=netlist_text)
-    blocks = from_figures(corner, figures["lna_on"], figures["lna_off"], figures["pa_on"],
-                          figures["pa_off"], figures["pa_dc"])
-    blocks.sources = {name: f"benches/{name}.sp" for name in figures}
-    return blocks
+    jobs = [(name, spice.CORNERS[corner]) for corner in corner_names for name in CORNER_BENCHES]
+    jobs.append((KNEE_BENCH, spice.CORNERS[knee_corner]))
+    workers = workers or min(len(jobs), os.cpu_count() or 1)
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {job: pool.submit(spice.run_deck, benches / f"{job[0]}.sp", job[1],
+                                    folder / f"{job[0]}.{job[1].name}") for job in jobs}
+        figures = {(name, corner.name): future.result() for (name, corner), future in futures.items()}
+    found = []
+    for corner_name in corner_names:
+        blocks = from_figures(spice.CORNERS[corner_name],
+                              *(figures[name, corner_name] for name in CORNER_BENCHES),
+                              figures[KNEE_BENCH, knee_corner])
+        blocks.sources = {name: f"benches/{name}.sp" for name in (*CORNER_BENCHES, KNEE_BENCH)}
+        found.append(blocks)
+    return found
+
+
+def run(corner_name, folder, knee_corner="ss_cold"):
+    """Block benches at one corner; the PA knee always at knee_corner."""
+    return run_corners([corner_name], folder, knee_corner)[0]

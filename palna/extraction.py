@@ -6,7 +6,8 @@
 # as one instance with m (the device count) and mult (its mismatch area).
 # Alternate fingers have drain and source swapped, so the pair is put in
 # order first, with its areas and perimeters. Every capacitor and resistor
-# that Magic found is kept as it is.
+# that Magic found is kept as it is, and comments outside the subcircuit are
+# replaced by this tool's own header.
 import argparse
 import re
 import sys
@@ -100,6 +101,8 @@ def merge(text):
                 groups[key] = []
                 order.append(key)
             groups[key].append(values)
+            continue
+        if not inside and stripped.startswith("*"):
             continue
         out.append(stripped)
     if inside:

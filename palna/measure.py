@@ -66,6 +66,38 @@ def fundamental(time, values, start, stop, frequency=F0, points_per_period=64):
     return 2 * np.trapezoid(samples * phasor, grid) / (grid[-1] - grid[0])
 
 
+def envelope(time, values, start, stop, frequency=F0, periods=2):
+    """Carrier amplitude over consecutive windows of a few periods: (centres, amplitudes)."""
+    span = periods / frequency
+    count = int(np.floor((stop - start) / span + 1e-9))
+    if count < 1:
+        raise MeasureError(f"{start:.3g} to {stop:.3g} s holds no window of {periods} periods")
+    centres, amplitudes = [], []
+    for index in range(count):
+        first = start + index * span
+        centres.append(first + span / 2)
+        amplitudes.append(abs(fundamental(time, values, first, first + span, frequency)))
+    return np.array(centres), np.array(amplitudes)
+
+
+def settling_time(time, values, edge, stop, final, tolerance_db=1.0, frequency=F0):
+    """Time from edge until the carrier amplitude stays within tolerance_db of
+    its mean over the window final (start, stop)."""
+    target = abs(fundamental(time, values, final[0], final[1], frequency))
+    if target <= 0:
+        raise MeasureError("no carrier in the final window")
+    centres, amplitudes = envelope(time, values, edge, stop, frequency)
+    with np.errstate(divide="ignore"):
+        error_db = np.abs(20 * np.log10(amplitudes / target))
+    outside = np.nonzero(error_db > tolerance_db)[0]
+    if outside.size and outside[-1] == len(centres) - 1:
+        raise MeasureError(f"the carrier is still {error_db[-1]:.2f} dB off at {centres[-1]:.4g} s")
+    if not outside.size:
+        return 0.0
+    # the end of the last window outside the band
+    return float(centres[outside[-1]] + (centres[1] - centres[0]) / 2 - edge) if len(centres) > 1 else 0.0
+
+
 def mean(time, values, start, stop):
     mask = window(time, start, stop)
     t, v = time[mask], values[mask]

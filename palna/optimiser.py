@@ -6,6 +6,7 @@
 # 5.4) and judged by transducer gain (5.14) and the receive noise figure from
 # the LNA's noise parameters. Coil and MIM loss follow their values.
 import argparse
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,12 +21,22 @@ SEED = 1
 GENERATIONS = 150
 POPULATION = 30
 
-# budgets the objective is normalised to
-RX_NOISE_LOSS_DB = 2.0
-TX_LOSS_DB = 1.0
-RX_GAIN_DB = 13.0
-RX_S11_DB = -10.0
-STRESS_LIMIT_V = 1.75
+# budgets the objective is normalised to, at tt and at the other corners
+# At 1.98 V the off cascode's gate-drain voltage is already 1.78 V of DC
+# (VDD against its 0.2 V gate), so the fast corners keep 0.1 V under the
+# 1.98 V rating instead of the 1.75 V that tt keeps.
+@dataclass(frozen=True)
+class Budget:
+    rx_noise_loss_db: float
+    rx_gain_db: float
+    rx_s11_db: float
+    tx_loss_db: float
+    stress_v: float
+
+
+TYPICAL = Budget(rx_noise_loss_db=2.0, rx_gain_db=13.0, rx_s11_db=-10.0, tx_loss_db=1.0, stress_v=1.75)
+EXTREME = Budget(rx_noise_loss_db=2.5, rx_gain_db=11.0, rx_s11_db=-8.0, tx_loss_db=1.25, stress_v=1.88)
+OPTIMISER_CORNERS = ("tt", "ss_hot", "ff_hot")
 STRESS_DRIVE_DBM = 9.5
 PA_POWER_DBM = 10.0
 PA_SUPPLY_MA = 16.0                    # PA supply current at 10 dBm, pa_p1db at ss_cold
@@ -35,6 +46,9 @@ MIM_SPREAD = (0.89, 1.115)             # kit capacitor corners, low and high
 
 CAP_RANGE = (0.1e-12, 5e-12)
 COIL_RANGE = (0.5e-9, 20e-9)
+# C_T may reach 10 pF, an array of 20 unit plates beside the PA; C_A may fall
+# to 20 fF, a single 3 um plate
+WIDER = {"c_t": (0.1e-12, 10e-12), "c_a": (0.02e-12, 5e-12)}
 
 
 # ----------------------------------------------------------------------------
@@ -56,8 +70,24 @@ L_SECTION = Topology(
 TOPOLOGIES = {topology.name: topology for topology in (INVERTER, L_SECTION)}
 
 
+def bound(name):
+    return WIDER.get(name, CAP_RANGE if name.startswith("c_") else COIL_RANGE)
+
+
 def bounds(topology):
-    return [CAP_RANGE if name.startswith("c_") else COIL_RANGE for name in topology.variables]
+    return [bound(name) for name in topology.variables]
+
+
+def active_bounds(topology, values, margin=0.005):
+    """(variable, 'lower' or 'upper') for each value on a bound."""
+    found = []
+    for name in topology.variables:
+        low, high = bound(name)
+        if values[name] <= low * (1 + margin):
+            found.append((name, "lower"))
+        elif values[name] >= high * (1 - margin):
+            found.append((name, "upper"))
+    return found
 
 
 def values_of(topology, vector):
@@ -248,45 +278,61 @@ def kq_efficiency(abcd):
 # ----------------------------------------------------------------------------
 # Objective
 # ----------------------------------------------------------------------------
+def budget_of(blocks):
+    return TYPICAL if blocks.corner == "tt" else EXTREME
+
+
 def shortfalls(blocks, values):
-    """Each mode's shortfall, normalised to its budget (zero or less is met)."""
+    """Each mode's shortfall, normalised to its corner's budget (zero or less is met)."""
+    budget = budget_of(blocks)
     rx = receive(blocks, values)
     tx = transmit(blocks, values)
-    rx_short = max(rx["noise_loss_db"] / RX_NOISE_LOSS_DB,
-                   1 + (RX_GAIN_DB - float(np.min(rx["gain_db"]))) / RX_GAIN_DB,
-                   1 + (float(np.max(rx["s11_db"])) - RX_S11_DB) / abs(RX_S11_DB))
-    tx_short = tx["loss_db"] / TX_LOSS_DB
+    rx_short = max(rx["noise_loss_db"] / budget.rx_noise_loss_db,
+                   1 + (budget.rx_gain_db - float(np.min(rx["gain_db"]))) / budget.rx_gain_db,
+                   1 + (float(np.max(rx["s11_db"])) - budget.rx_s11_db) / abs(budget.rx_s11_db))
+    tx_short = tx["loss_db"] / budget.tx_loss_db
     return {"receive": rx_short, "transmit": tx_short}
 
 
 def worst(results):
-    """The worse mode, by value; ties keep the first name in sorted order."""
+    """The worst entry, by value; ties keep the first name in sorted order."""
     if not results:
-        raise ValueError("no mode results")
+        raise ValueError("no results")
     return max(sorted(results.items()), key=lambda item: item[1])
 
 
+def stress_peak(blocks, values):
+    return max(off_lna_stress(blocks, scaled(values, factor)) for factor in MIM_SPREAD)
+
+
 def stress_excess(blocks, values):
-    peaks = [off_lna_stress(blocks, scaled(values, factor)) for factor in MIM_SPREAD]
-    return max(0.0, max(peaks) - STRESS_LIMIT_V)
+    return max(0.0, stress_peak(blocks, values) - budget_of(blocks).stress_v)
 
 
-def objective(vector, blocks, topology):
+def objective(vector, corners, topology):
+    """The worst mode at the worst corner, with the stress of every corner as a penalty."""
     values = values_of(topology, vector)
     try:
-        mode, shortfall = worst(shortfalls(blocks, values))
-        return shortfall + 20 * stress_excess(blocks, values)
+        modes = {f"{blocks.corner} {mode}": shortfall for blocks in corners
+                 for mode, shortfall in shortfalls(blocks, values).items()}
+        excess = max(stress_excess(blocks, values) for blocks in corners)
+        return worst(modes)[1] + 20 * excess
     except (ValueError, FloatingPointError, ZeroDivisionError):
         return 1e3
 
 
-def optimise(blocks, topology=INVERTER, generations=GENERATIONS, seed=SEED):
-    result = differential_evolution(objective, bounds(topology), args=(blocks, topology), seed=seed,
-                                    maxiter=generations, popsize=POPULATION, tol=1e-8, polish=True)
+def optimise(corners, topology=INVERTER, generations=GENERATIONS, seed=SEED, workers=1):
+    """Differential evolution over every corner's block data at once.
+
+    With deferred updating the result does not depend on the worker count.
+    """
+    result = differential_evolution(objective, bounds(topology), args=(corners, topology), seed=seed,
+                                    maxiter=generations, popsize=POPULATION, tol=1e-8, polish=True,
+                                    updating="deferred", workers=workers)
     return values_of(topology, result.x), float(result.fun)
 
 
-def summary(blocks, values):
+def corner_summary(blocks, values):
     rx = receive(blocks, values)
     tx = transmit(blocks, values)
     return {
@@ -298,10 +344,24 @@ def summary(blocks, values):
         "rx_eta_max": rx["eta_max"],
         "tx_loss_db": tx["loss_db"],
         "tx_r_opt": tx["r_opt"],
-        "tx_z_load": tx["z_load"],
+        "tx_load_re": tx["z_load"].real,
+        "tx_load_im": tx["z_load"].imag,
         "tx_eta_max": tx["eta_max"],
-        "stress_v": max(off_lna_stress(blocks, scaled(values, factor)) for factor in MIM_SPREAD),
+        "stress_v": stress_peak(blocks, values),
     }
+
+
+# worst of each figure over the corners, and which way is worse
+WORST = {"rx_nf_db": max, "rx_gain_min_db": min, "rx_s11_max_db": max, "tx_loss_db": max, "stress_v": max}
+
+
+def summary(corners, values):
+    """Figures at tt (the first corner) and the worst of some over all corners."""
+    each = {blocks.corner: corner_summary(blocks, values) for blocks in corners}
+    figures = dict(each[corners[0].corner])
+    for key, pick in WORST.items():
+        figures[f"{key}_worst"] = pick(figures_at[key] for figures_at in each.values())
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -317,11 +377,28 @@ TABLE_ROWS = (
     ("tx_loss_db", "transmit transducer loss, drain to antenna (dB)"),
     ("tx_eta_max", "transmit kQ efficiency bound"),
     ("tx_r_opt", "PA load from the load line (ohm)"),
+    ("tx_load_re", "load at the PA drain, real part (ohm)"),
+    ("tx_load_im", "load at the PA drain, imaginary part (ohm)"),
     ("stress_v", "off-LNA peak |Vgs| or |Vgd| at 9.5 dBm (V)"),
+    ("rx_nf_db_worst", "receive NF, worst corner (dB)"),
+    ("rx_gain_min_db_worst", "receive gain, worst corner (dB)"),
+    ("rx_s11_max_db_worst", "receive S11, worst corner (dB)"),
+    ("tx_loss_db_worst", "transmit loss, worst corner (dB)"),
+    ("stress_v_worst", "off-LNA stress, worst corner (V)"),
 )
 
+# why a value may end on its bound
+BOUND_REASONS = {
+    ("c_t", "upper"): "C_T wants to be a near-short at the carrier, so that the PA drain coil "
+                      "alone sets the drain load and the off PA's drain capacitance works as "
+                      "the inverter's shunt capacitance at A.",
+    ("c_a", "lower"): "the off PA's drain capacitance, seen through C_T, already gives A more "
+                      "shunt capacitance than the inverter needs, so C_A is left as small as "
+                      "it can be drawn.",
+}
 
-def loss_table(results, command):
+
+def loss_table(results, command, corners):
     names = list(results)
     width = max(len(label) for _key, label in TABLE_ROWS)
     rule = "=" * width + "  " + "  ".join("=" * 12 for _ in names)
@@ -332,8 +409,9 @@ def loss_table(results, command):
         "================================",
         "",
         "The optimiser was run on each topology with the same block data, seed and",
-        f"generation count. The table below gives each one's optimum at {results[names[0]]['corner']},",
-        "from the model's ABCD matrices with Q = 10 coils and MIM plate resistance.",
+        "generation count, against the worst of the corners " + ", ".join(corners) + ".",
+        "The table below gives each optimum at " + corners[0] + " and the worst corner's",
+        "figures, from the ABCD matrices with Q = 10 coils and MIM plate resistance.",
         "",
         rule,
         f"{'figure':<{width}}  " + "  ".join(f"{name:<12}" for name in names),
@@ -341,15 +419,16 @@ def loss_table(results, command):
     ]
     for key, label in TABLE_ROWS:
         row = f"{label:<{width}}  "
-        row += "  ".join(f"{results[name]['summary'][key].real:<12.3f}" for name in names)
+        row += "  ".join(f"{results[name]['summary'][key]:<12.3f}" for name in names)
         lines.append(row)
     lines.append(rule)
     lines.append("")
-    lines.append("Element values of each optimum follow.")
+    lines.append("Element values of each optimum follow, with the optimiser's bounds.")
     lines.append("")
-    lines.append(rule)
-    lines.append(f"{'element':<{width}}  " + "  ".join(f"{name:<12}" for name in names))
-    lines.append(rule)
+    bound_rule = rule + "  " + "=" * 14
+    lines.append(bound_rule)
+    lines.append(f"{'element':<{width}}  " + "  ".join(f"{name:<12}" for name in names) + "  bounds")
+    lines.append(bound_rule)
     for variable in INVERTER.variables:
         unit, factor = ("pF", 1e12) if variable.startswith("c_") else ("nH", 1e9)
         row = f"{variable.upper() + ' (' + unit + ')':<{width}}  "
@@ -357,17 +436,33 @@ def loss_table(results, command):
         for name in names:
             value = results[name]["values"].get(variable)
             cells.append(f"{value * factor:<12.3f}" if value is not None else f"{'none':<12}")
-        lines.append(row + "  ".join(cells))
-    lines.append(rule)
-    return "\n".join(lines) + "\n"
+        low, high = bound(variable)
+        lines.append(row + "  ".join(cells) + f"  {low * factor:g} to {high * factor:g}")
+    lines.append(bound_rule)
+    lines.append("")
+    for name in names:
+        active = active_bounds(TOPOLOGIES[name], results[name]["values"])
+        if not active:
+            lines.append(f"No value of the {name} optimum sits on a bound.")
+            lines.append("")
+            continue
+        lines.append(f"Values of the {name} optimum on a bound:")
+        lines.append("")
+        for variable, side in active:
+            reason = BOUND_REASONS.get((variable, side), "no reason is recorded for this bound.")
+            lines.append(f"- {variable.upper()} on its {side} bound: {reason}")
+        lines.append("")
+    return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="optimise the shared PALNA network")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--blocks", help="block data saved by an earlier run (JSON)")
+    parser.add_argument("--corners", default=",".join(OPTIMISER_CORNERS),
+                        help="corners of the block data, typical first")
+    parser.add_argument("--blocks", nargs="+", help="block data saved by an earlier run (JSON), typical first")
     parser.add_argument("--run", default="build/optimiser", help="run folder")
     parser.add_argument("--generations", type=int, default=GENERATIONS)
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--write", action="store_true", help="write the network files and the loss table")
     parser.add_argument("--out", help="folder for the written files (default: their places in the tree)")
     args = parser.parse_args(argv)
@@ -378,20 +473,20 @@ def main(argv=None):
 
     run = Path(args.run)
     if args.blocks:
-        blocks = Blocks.load(args.blocks)
+        corners = [Blocks.load(path) for path in args.blocks]
     else:
-        blocks = block_benches.run(args.corner, run / "benches")
-        blocks.save(run / f"blocks.{args.corner}.json")
+        corners = block_benches.run_corners(args.corners.split(","), run / "benches")
+        for blocks in corners:
+            blocks.save(run / f"blocks.{blocks.corner}.json")
 
     command = "make network"
     results = {}
     for topology in TOPOLOGIES.values():
-        values, score = optimise(blocks, topology, generations=args.generations)
-        results[topology.name] = {"values": values, "score": score, "corner": blocks.corner,
-                                  "summary": summary(blocks, values)}
+        values, score = optimise(corners, topology, generations=args.generations, workers=args.workers)
+        results[topology.name] = {"values": values, "score": score, "summary": summary(corners, values)}
         print(f"{topology.name}: score {score:.3f}")
         for key, value in results[topology.name]["summary"].items():
-            print(f"  {key} = {value:.4g}" if not isinstance(value, complex) else f"  {key} = {value:.4g}")
+            print(f"  {key} = {value:.4g}")
         for key, value in values.items():
             if value is not None:
                 print(f"  {key} = {value:.4g}")
@@ -404,8 +499,9 @@ def main(argv=None):
         best = results[INVERTER.name]["values"]
         netlist.write_network(best, places["cell"] / "palna_net.spice",
                               places["coils"] / "palna_network.spice", command,
-                              terminations(blocks, best))
-        (places["table"] / "loss_table.rst").write_text(loss_table(results, command))
+                              terminations(corners[0], best))
+        (places["table"] / "loss_table.rst").write_text(
+            loss_table(results, command, [blocks.corner for blocks in corners]))
 
 
 if __name__ == "__main__":

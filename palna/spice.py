@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -77,8 +78,27 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
+def extracted_cells(config=ROOT / "signoff" / "palna.toml"):
+    """The drawn blocks and the extracted netlists that sign-off simulates for them."""
+    try:
+        entries = tomllib.loads(Path(config).read_text()).get("cell", [])
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{config}: {error}") from None
+    drawn = {}
+    for entry in entries:
+        if entry.get("extracted"):
+            path = ROOT / entry["extracted"]
+            if not path.is_file():
+                raise SimulationError(f"{entry['extracted']} is missing; run make extract")
+            drawn[entry["name"]] = path
+    return drawn
+
+
 def cell_files():
-    return sorted((ROOT / "models").glob("*.spice")) + sorted((ROOT / "cells").glob("*.spice"))
+    """Models and cells, with each drawn block's extraction in place of its schematic."""
+    drawn = extracted_cells()
+    cells = [drawn.get(path.stem, path) for path in sorted((ROOT / "cells").glob("*.spice"))]
+    return sorted((ROOT / "models").glob("*.spice")) + cells
 
 
 # ----------------------------------------------------------------------------
@@ -111,11 +131,14 @@ def run_deck(deck, corner, folder, netlist_text=None, params=None, timeout=1800)
         raise SimulationError(f"{deck}: empty deck")
     title, rest = body[0], body[1:]
     if netlist_text is None:
-        own = {Path(name).name for name in re.findall(r"^\.include\s+(\S+)", "\n".join(rest), re.M | re.I)}
-        netlist_text = "".join(path.read_text() + "\n" for path in cell_files() if path.name not in own)
+        netlist_text = "".join(path.read_text() + "\n" for path in cell_files())
     (folder / "cells.spice").write_text(netlist_text)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    # project-relative includes, since ngspice runs in the run folder
+
+    # The deck's own copies of the cells are dropped, as sign-off does, so
+    # that a drawn block is simulated from its extraction. Other includes
+    # are made project-relative, since ngspice runs in the run folder.
+    rest = [line for line in rest if not re.match(r"^\.include\s+cells/", line, re.I)]
     rest = [re.sub(r"^(\.include\s+)(\S+)", lambda match: match.group(1) + str(ROOT / match.group(2))
                    if (ROOT / match.group(2)).is_file() else match.group(0), line, flags=re.I)
             for line in rest]

@@ -120,3 +120,45 @@ def test_data_file_garbled_or_missing_fails(tmp_path):
     short.write_text("time v(ant)\n0 1\n1e-12 2\n2e-12 3\n")
     with pytest.raises(measure.MeasureError):
         measure.read_table(short, ["time", "v(rfin)"])
+
+
+# ----------------------------------------------------------------------------
+# Settling of a carrier after an edge
+# ----------------------------------------------------------------------------
+def rising_carrier(tau, edge=20e-9, stop=200e-9, amplitude=0.8):
+    time = np.arange(0, stop, STEP)
+    grown = np.where(time > edge, 1 - np.exp(-(time - edge) / tau), 0.0)
+    return time, amplitude * grown * np.sin(2 * np.pi * F0 * time)
+
+
+def test_settling_of_a_known_exponential():
+    tau = 10e-9
+    time, wave = rising_carrier(tau)
+    settled = measure.settling_time(time, wave, 20e-9, 199e-9, (150e-9, 199e-9))
+    # within 1 dB once 1 - exp(-t/tau) reaches 10^(-1/20)
+    expected = -tau * np.log(1 - 10 ** (-1 / 20))
+    assert settled == pytest.approx(expected, abs=1.2e-9)
+
+
+def test_settling_doubles_with_the_time_constant():
+    times = []
+    for tau in (5e-9, 10e-9):
+        time, wave = rising_carrier(tau)
+        times.append(measure.settling_time(time, wave, 20e-9, 199e-9, (150e-9, 199e-9)))
+    assert times[1] / times[0] == pytest.approx(2.0, rel=0.1)
+
+
+def test_settling_of_a_falling_carrier():
+    time = np.arange(0, 200e-9, STEP)
+    level = np.where(time > 20e-9, 0.1 + 0.9 * np.exp(-(time - 20e-9) / 10e-9), 1.0)
+    wave = level * np.sin(2 * np.pi * F0 * time)
+    settled = measure.settling_time(time, wave, 20e-9, 199e-9, (150e-9, 199e-9))
+    # 0.1 + 0.9 exp(-t/tau) reaches 0.1 * 10^(1/20)
+    expected = -10e-9 * np.log(0.1 * (10 ** (1 / 20) - 1) / 0.9)
+    assert settled == pytest.approx(expected, abs=1.2e-9)
+
+
+def test_a_carrier_that_never_settles_fails():
+    time, wave = rising_carrier(500e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, wave, 20e-9, 150e-9, (150e-9, 199e-9))

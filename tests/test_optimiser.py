@@ -7,6 +7,7 @@ import skrf
 
 from palna import network as nw
 from palna import optimiser
+from palna.blocks import Blocks
 
 F0 = nw.F0
 OMEGA = 2 * np.pi * F0
@@ -121,3 +122,35 @@ def test_mim_resistance_falls_with_value():
     side, units = nw.mim_layout(1.3e-12)
     assert units == 3
     assert units * (side + nw.MIM_EDGE_UM) ** 2 * nw.MIM_DENSITY == pytest.approx(1.3e-12, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Worst case over corners
+# ----------------------------------------------------------------------------
+def corner_blocks(name, fmin, cascode_dc=-1.6):
+    """Round-number block data: a nearly unilateral LNA, a lossy off PA and an off LNA."""
+    s = [[[0.3, -0.2], [0.01, 0.0]], [[4.0, 1.0], [0.2, -0.1]]]
+    return Blocks(corner=name, temperature=27.0, vdd=1.8, lna_s=[s, s, s], lna_fmin=fmin, lna_rn=20.0,
+                  lna_yopt=[0.004, -0.006], lna_current_ma=2.4, lna_zoff=[5.0, 20.0],
+                  lna_zoff_large=[6.0, 22.0], lna_vin_pk=0.4,
+                  lna_stress={"vgs1": [0.0, 0.5], "vgd2": [cascode_dc, 0.1]},
+                  pa_s=[s, s, s], pa_cd=1.1e-12, pa_gd=2e-3, pa_coff=0.95e-12, pa_goff=0.5e-3,
+                  pa_knee=0.4, pa_current_ma=5.0)
+
+
+VECTOR = [5e-12, 4.5e-9, 0.2e-12, 6.4e-9, 0.65e-12, 13.4e-9]
+
+
+def test_corner_objective_is_the_same_in_either_order():
+    quiet, noisy = corner_blocks("ss_hot", 1.3), corner_blocks("ff_hot", 2.6, cascode_dc=-1.9)
+    forward = optimiser.objective(VECTOR, [quiet, noisy], optimiser.INVERTER)
+    backward = optimiser.objective(VECTOR, [noisy, quiet], optimiser.INVERTER)
+    assert forward == backward
+    alone = [optimiser.objective(VECTOR, [blocks], optimiser.INVERTER) for blocks in (quiet, noisy)]
+    assert forward == pytest.approx(max(alone))
+    assert alone[0] != alone[1]
+
+
+def test_active_bounds_are_named():
+    values = optimiser.values_of(optimiser.INVERTER, [10e-12, 4.5e-9, 0.02e-12, 6.4e-9, 0.65e-12, 13.4e-9])
+    assert optimiser.active_bounds(optimiser.INVERTER, values) == [("c_t", "upper"), ("c_a", "lower")]

@@ -3,14 +3,13 @@ pa_dc : PA stack output characteristic at full gate drive
 * pa_dc.sp : PA stack drain sweep, knee and peak current
 * ----------------------------------------------------------------------------
 * The gate is held at the peak it reaches near 10 dBm out at ss_cold.
-.param vdrive=1.20 rg=1.8
+.param vdrive=1.20
 .csparam supply={vdd}
 
 Vgate   gate   0      {vdrive}
 Vbias   vb     0      {vdrive}
 XPA     0      g      gate   drn  vb  vcas  0  palna_pa
-* 1.8 ohm: 100 poly fingers of 4 um, both ends contacted
-RG      g      gate   {rg}
+RG      g      gate   {rg_pa}
 Vcas    vcas   0      {vdd}
 Vdrn    drn    0      {vdd}
 

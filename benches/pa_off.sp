@@ -2,15 +2,13 @@ pa_off : PA off, drain admittance seen from the antenna network
 * ----------------------------------------------------------------------------
 * pa_off.sp : PA off, drain capacitance and loss
 * ----------------------------------------------------------------------------
-.param lpi=8.4n rg=1.8
-
 * ----------------------------------------------------------------------------
 * PA with both bias lines collapsed
 * ----------------------------------------------------------------------------
 Rsrc    0      rfin   50
-XLPI    rfin   in     palna_coil l={lpi}
+XLPI    rfin   in     palna_coil l={l_pi}
 XPA     in     g      gate drn vb vcas 0 palna_pa
-RG      g      gate   {rg}
+RG      g      gate   {rg_pa}
 Vb      vb     0      0
 Vcas    vcas   0      0
 Vdrn    drn    0      dc {vdd} ac 1

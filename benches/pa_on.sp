@@ -2,36 +2,40 @@ pa_on : PA on, small-signal gain, match and drain admittance
 * ----------------------------------------------------------------------------
 * pa_on.sp : PA small signal, match and drain admittance
 * ----------------------------------------------------------------------------
-.param rl=63 lpi=8.4n ld=3.75n rg=1.8
-.csparam rl={rl}
+.param w_c={2*3.14159265*2.44e9}
+* network load at P: a series capacitor of at least 10 ohm and an inductor
+.param x_blk={10 + max(0, -z_p_im)}
+.param c_blk={1/(w_c*x_blk)}
+.param l_blk={(z_p_im + x_blk)/w_c}
+.csparam rl={z_p_re}
 
 * ----------------------------------------------------------------------------
-* Gain and match with L_D and R_L
+* Gain and match with L_D and the network load
 * ----------------------------------------------------------------------------
 * PA reference of two 4 um fingers at 100 uA
 Ibias1  0       vb1     100u
-XD1     vb1     vb1     0       0      sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XD1     vb1     vb1     0       0      sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
 Vrf1    src1    0       dc 0 ac 1
 Rsrc1   src1    rfin1   50
-XLPI1   rfin1   in1     palna_coil l={lpi}
+XLPI1   rfin1   in1     palna_coil l={l_pi}
 XPA1    in1     g1      gate1   drn1   vb1  vcas1  0  palna_pa
-* 1.8 ohm: 100 poly fingers of 4 um, both ends contacted
-RG1     g1      gate1   {rg}
+RG1     g1      gate1   {rg_pa}
 Vcas1   vcas1   0       {vdd}
 Vddpa1  vddpa1  0       {vdd}
-XLD1    vddpa1  drn1    palna_coil l={ld}
-Cblk1   drn1    out1    1
-RL1     out1    0       {rl}
+XLD1    vddpa1  drn1    palna_coil l={l_d}
+Cblk1   drn1    mid1    {c_blk}
+Lblk1   mid1    out1    {l_blk}
+RL1     out1    0       {z_p_re}
 
 * ----------------------------------------------------------------------------
 * Drain admittance, ideal supply feed
 * ----------------------------------------------------------------------------
 Ibias2  0       vb2     100u
-XD2     vb2     vb2     0       0      sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XD2     vb2     vb2     0       0      sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
 Rsrc2   0       rfin2   50
-XLPI2   rfin2   in2     palna_coil l={lpi}
+XLPI2   rfin2   in2     palna_coil l={l_pi}
 XPA2    in2     g2      gate2   drn2   vb2  vcas2  0  palna_pa
-RG2     g2      gate2   {rg}
+RG2     g2      gate2   {rg_pa}
 Vcas2   vcas2   0       {vdd}
 Vdrn2   drn2    0       dc {vdd} ac 1
 
@@ -39,12 +43,12 @@ Vdrn2   drn2    0       dc {vdd} ac 1
 * Two-port RFIN to DRN, port 1 driven
 * ----------------------------------------------------------------------------
 Ibias3  0       vb3     100u
-XD3     vb3     vb3     0       0      sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XD3     vb3     vb3     0       0      sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
 Vp13    src3    0       dc 0 ac 1
 Rp13    src3    p13     50
-XLPI3   p13     in3     palna_coil l={lpi}
+XLPI3   p13     in3     palna_coil l={l_pi}
 XPA3    in3     g3      gate3   drn3   vb3  vcas3  0  palna_pa
-RG3     g3      gate3   {rg}
+RG3     g3      gate3   {rg_pa}
 Vcas3   vcas3   0       {vdd}
 Vfeed3  feed3   0       {vdd}
 Lfeed3  feed3   drn3    1
@@ -55,11 +59,11 @@ Rp23    p23     0       50
 * Two-port RFIN to DRN, port 2 driven
 * ----------------------------------------------------------------------------
 Ibias4  0       vb4     100u
-XD4     vb4     vb4     0       0      sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XD4     vb4     vb4     0       0      sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
 Rp14    0       p14     50
-XLPI4   p14     in4     palna_coil l={lpi}
+XLPI4   p14     in4     palna_coil l={l_pi}
 XPA4    in4     g4      gate4   drn4   vb4  vcas4  0  palna_pa
-RG4     g4      gate4   {rg}
+RG4     g4      gate4   {rg_pa}
 Vcas4   vcas4   0       {vdd}
 Vfeed4  feed4   0       {vdd}
 Lfeed4  feed4   drn4    1

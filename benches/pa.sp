@@ -1,14 +1,21 @@
-pa_p1db : PA drive sweep in one transient, compression and efficiency at the drain
+pa : PA output 1 dB compression point at the drain into the network's load
 * ----------------------------------------------------------------------------
-* pa_p1db.sp : PA output power, supply current and PAE against drive
+* pa.sp : PA compression and efficiency into the network's drain load
 * ----------------------------------------------------------------------------
-.param rl=63 lpi=8.4n ld=3.75n rg=1.8
-.param fc=2.44e9 pstart=-25 plateau={10/fc} pcheck=10
-.csparam rl={rl}
+* The load is the impedance that the network presents at P in transmit,
+* z_p_re + j z_p_im at the carrier, taken from the network parameters.
+.param fc=2.44e9 pstart=-22 steps=28 plateau={10/fc}
+.param w_c={2*3.14159265*fc}
+* a series capacitor of at least 10 ohm blocks DC, the inductor makes up the rest
+.param x_blk={10 + max(0, -z_p_im)}
+.param c_blk={1/(w_c*x_blk)}
+.param l_blk={(z_p_im + x_blk)/w_c}
+.csparam rl={z_p_re}
 .csparam fc={fc}
 .csparam pstart={pstart}
+.csparam steps={steps}
 .csparam plateau={plateau}
-.csparam pcheck={pcheck}
+.csparam pcheck=10
 .csparam supply={vdd}
 
 * ----------------------------------------------------------------------------
@@ -20,32 +27,31 @@ Bsrc    src    0      v = sqrt(400*pow(10, (pstart + floor(time/plateau) - 30)/1
 Rsrc    src    rfin   50
 
 * ----------------------------------------------------------------------------
-* PA with bias, L_PI and L_D
+* PA with bias, L_PI, gate resistance and L_D
 * ----------------------------------------------------------------------------
-* PA reference of two 4 um fingers at 100 uA
+* PA reference: two 4 um fingers at 100 uA, as in palna_bias
 Ibias   0      vb     100u
-XD      vb     vb     0      0     sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XLPI    rfin   in     palna_coil l={lpi}
+XD      vb     vb     0      0     sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XLPI    rfin   in     palna_coil l={l_pi}
 XPA     in     g      gate   drn   vb  vcas  0  palna_pa
-* 1.8 ohm: 100 poly fingers of 4 um, both ends contacted
-RG      g      gate   {rg}
+RG      g      gate   {rg_pa}
 Vcas    vcas   0      {vdd}
 Vddpa   vddpa  0      {vdd}
-XLD     vddpa  drn    palna_coil l={ld}
-* 100 pF rather than an ideal block, so the shift of the drain's DC level
-* under drive settles within one plateau.
-Cblk    drn    out    100p
-RL      out    0      {rl}
+XLD     vddpa  drn    palna_coil l={l_d}
+
+* network load at P
+Cblk    drn    mid    {c_blk}
+Lblk    mid    out    {l_blk}
+RL      out    0      {z_p_re}
 
 .control
+set num_threads=1
 save out rfin src i(Vddpa)
-let steps = 36
 let stop = steps*plateau
 tran 4p $&stop
 
-* per-plateau figures over the last five cycles
+* fundamental output power of each plateau over its last five cycles
 let pout = vector(steps)
-let pin = vector(steps)
 let idd = vector(steps)
 let pdrive = vector(steps)
 let pinst = v(rfin)*(v(src) - v(rfin))/50
@@ -64,16 +70,15 @@ while k < steps
   meas tran iavg avg i(Vddpa) from=$&t1 to=$&t2
   meas tran pavg avg pinst from=$&t1 to=$&t2
   if iavg = 0
-    echo "error: supply current not measured"
+    echo "error: plateau $&k not measured"
   end
   let amp = 2*fc/5*sqrt(ic^2 + is^2)
   let pout[k] = 10*log10(amp^2/(2*rl)) + 30
-  let pin[k] = pstart + k
   let idd[k] = -iavg
   let pdrive[k] = pavg
   let k = k + 1
 end
-let gain = pout - pin
+let gain = pout - pstart - vector(steps)
 
 * 1 dB compression against the lowest plateau
 let small = gain[0]
@@ -91,9 +96,11 @@ end
 if p1db_dbm = 0
   echo "error: no 1 dB compression within the sweep"
 end
+let gain_db = small
 let pout_sat_dbm = maximum(pout)
 
-* supply current and PAE at pcheck, or at P1dB if that is lower
+* supply current and PAE at pcheck, or at P1dB if that is lower; the
+* reference current is counted at the supply voltage
 let ptarget = pcheck
 if p1db_dbm < pcheck
   let ptarget = p1db_dbm
@@ -114,12 +121,12 @@ end
 if idd_avg_ma = 0
   echo "error: output never reaches the check power"
 end
-
-* The reference current is counted at the supply voltage.
 let pae_pct = 100*(1e-3*10^(ptarget/10) - pdrivet)/(supply*(iddt + 100e-6))
-echo "p1db_dbm = $&p1db_dbm"
+
+echo "gain_db = $&gain_db"
 echo "pout_sat_dbm = $&pout_sat_dbm"
 echo "idd_avg_ma = $&idd_avg_ma"
 echo "pae_pct = $&pae_pct"
+echo "p1db_dbm = $&p1db_dbm"
 .endc
 .end

@@ -1,0 +1,280 @@
+# ----------------------------------------------------------------------------
+# palna_pa.tcl : Magic layout of the class-AB cascode PA core
+# ----------------------------------------------------------------------------
+# Coordinates are in um in the top cell. Each kit device is drawn by its own
+# generator into a cell of its own, which is placed by its origin.
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+# Any cell left over from an earlier run is removed first, because load would
+# read it back and the generator would draw over it.
+proc device {cell kind values} {
+    file delete -force $cell.mag
+    load $cell -force
+    set p [sky130::${kind}_defaults]
+    foreach {key value} $values {
+        dict set p $key $value
+    }
+    box 0um 0um 0um 0um
+    sky130::${kind}_draw $p
+    save $cell
+}
+
+proc place {cell x y} {
+    getcell $cell child 0 0 parent ${x}um ${y}um
+}
+
+proc um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Stacked vias from metal1 up to the named metal. Every metal is drawn
+# 0.1 um larger than the cuts, since the vias' own outlines leave no
+# enclosure for the level above.
+proc stack {top x1 y1 x2 y2} {
+    set levels {metal2 via1 metal3 via2 metal4 via3 metal5 via4}
+    rect metal1 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    foreach {metal cut} $levels {
+        rect $metal [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+        if {$metal eq $top} {
+            break
+        }
+    }
+    foreach {metal cut} $levels {
+        rect $cut $x1 $y1 $x2 $y2
+        if {$metal eq $top} {
+            return
+        }
+    }
+}
+
+# via1 on a 0.23 um source or drain strip, which is widened to the cut's
+# enclosure
+proc strip_via {x y1 y2} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y2 + 0.06}]
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+proc pin {name index layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+}
+
+proc tag {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+# Input row: 100 active fingers and one dummy finger at each end, one
+# generator call so that the dummies share the end strips.
+device palna_pa_m1  sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 102 guard 1}
+# Cascode: two arrays of five rows of 25 fingers, the rows sharing their gate
+# contact rows. Two arrays keep every finger within 15 um of a tap.
+device palna_pa_m2  sky130_fd_pr__nfet_g5v0d10v5 {w 10 l 0.5 nf 25 m 5 poverlap 1 guard 1}
+device palna_pa_cc  sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 4 ny 3}
+device palna_pa_cdc sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 2 ny 1}
+device palna_pa_csh sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 1 ny 1}
+device palna_pa_cvb sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 1 ny 1}
+device palna_pa_rsh sky130_fd_pr__res_high_po_1p41 {l 3.97}
+device palna_pa_rb  sky130_fd_pr__res_high_po_1p41 {l 8.9}
+device palna_pa_rc  sky130_fd_pr__res_high_po_1p41 {l 1.15}
+
+file delete -force palna_pa.mag
+load palna_pa -force
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+set x0   165.0                 ;# centre line of both transistor arrays
+set y1   14.0                  ;# input row centre
+set y2   45.08                 ;# cascode array centre, 1 um of tap to tap
+set p1   0.48                  ;# input finger pitch
+set p2   0.79                  ;# cascode finger pitch
+set row  10.55                 ;# cascode row pitch
+
+place palna_pa_m1  $x0 $y1
+place palna_pa_m2  [expr {$x0 - 11.0}] $y2
+place palna_pa_m2  [expr {$x0 + 11.0}] $y2
+place palna_pa_cc  74.48 98.8
+place palna_pa_cvb 17.93 18.2
+place palna_pa_csh 51.43 18.2
+place palna_pa_cdc 101.46 18.2
+place palna_pa_rb  28.0 42.0
+place palna_pa_rsh 62.0 40.0
+place palna_pa_rc  152.0 90.0
+
+# ----------------------------------------------------------------------------
+# Input row: X on the inner even strips, VSS on the rest
+# ----------------------------------------------------------------------------
+for {set j 0} {$j <= 102} {incr j} {
+    set x [expr {$x0 + ($j - 51) * $p1}]
+    if {$j % 2 == 0 && $j >= 2 && $j <= 100} {
+        strip_via $x [expr {$y1 + 0.3}] [expr {$y1 + 1.7}]
+    } else {
+        strip_via $x [expr {$y1 - 1.7}] [expr {$y1 - 0.3}]
+    }
+}
+
+# dummy gates tied to their outer strips in li
+set xd0 [expr {$x0 - 50.5 * $p1}]
+set xd1 [expr {$x0 + 50.5 * $p1}]
+rect locali [expr {$xd0 - 0.325}] [expr {$y1 - 2.36}] [expr {$xd0 - 0.02}] [expr {$y1 - 1.95}]
+rect locali [expr {$xd1 + 0.02}] [expr {$y1 + 1.95}] [expr {$xd1 + 0.325}] [expr {$y1 + 2.36}]
+
+# The dummy contacts are alone on metal1, so they are grown to its minimum area.
+rect metal1 [expr {$xd0 - 0.145}] [expr {$y1 - 2.6}] [expr {$xd0 + 0.145}] [expr {$y1 - 2.16}]
+rect metal1 [expr {$xd1 - 0.145}] [expr {$y1 + 2.16}] [expr {$xd1 + 0.145}] [expr {$y1 + 2.6}]
+
+# Gate bars: odd fingers are contacted on top, even ones below. The top bar
+# leaves on the left and the bottom bar on the right, clear of the dummy
+# contacts, and the two meet in a loop below the row.
+set top_end [expr {$x0 + 48.5 * $p1 + 0.145}]
+set bottom_start [expr {$x0 - 48.5 * $p1 - 0.145}]
+rect metal1 138.0 [expr {$y1 + 2.16}] $top_end [expr {$y1 + 3.6}]
+rect metal1 $bottom_start [expr {$y1 - 3.6}] 192.0 [expr {$y1 - 2.16}]
+rect metal1 138.0 [expr {$y1 - 5.5}] 139.0 [expr {$y1 + 3.6}]
+rect metal1 191.0 [expr {$y1 - 5.5}] 192.0 [expr {$y1 - 2.16}]
+rect metal1 138.0 [expr {$y1 - 5.5}] 192.0 [expr {$y1 - 4.5}]
+
+# Source strap and tap ring to the wide VSS bus below
+rect metal2 134.5 0.0 195.0 [expr {$y1 - 0.25}]
+foreach xr {-25.05 25.05} {
+    set x [expr {$x0 + $xr}]
+    rect mcon [expr {$x - 0.085}] [expr {$y1 - 1.8}] [expr {$x + 0.085}] [expr {$y1 - 0.2}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y1 - 1.9}] [expr {$x + 0.15}] [expr {$y1 - 0.1}]
+    rect via1 [expr {$x - 0.13}] [expr {$y1 - 1.7}] [expr {$x + 0.13}] [expr {$y1 - 0.3}]
+}
+
+# X strap, carried up as one sheet to the cascode's lowest source strap
+rect metal2 [expr {$x0 - 23.7}] [expr {$y1 + 0.25}] [expr {$x0 + 23.7}] [expr {$y2 - 2 * $row - 0.3}]
+
+# ----------------------------------------------------------------------------
+# Cascode rows: X on even strips below the row centre, DRN on odd ones above
+# ----------------------------------------------------------------------------
+set drn_columns {-17.0 -8.5 0.0 8.5 17.0}
+set x_columns   {-12.75 -4.25 4.25 12.75}
+for {set r 0} {$r < 5} {incr r} {
+    set c [expr {$y2 + ($r - 2) * $row}]
+    rect metal2 [expr {$x0 - 21.3}] [expr {$c - 4.7}] [expr {$x0 + 21.3}] [expr {$c - 0.3}]
+    rect metal2 [expr {$x0 - 21.3}] [expr {$c + 0.3}] [expr {$x0 + 21.3}] [expr {$c + 4.7}]
+    foreach xa [list [expr {$x0 - 11.0}] [expr {$x0 + 11.0}]] {
+        for {set j 0} {$j <= 25} {incr j} {
+            set x [expr {$xa + ($j - 12.5) * $p2}]
+            if {$j % 2 == 0} {
+                strip_via $x [expr {$c - 4.6}] [expr {$c - 0.4}]
+            } else {
+                strip_via $x [expr {$c + 0.4}] [expr {$c + 4.6}]
+            }
+        }
+    }
+    # metal3 columns, DRN and X interleaved
+    foreach dx $drn_columns {
+        set x [expr {$x0 + $dx}]
+        rect via2 [expr {$x - 1.1}] [expr {$c + 0.4}] [expr {$x + 1.1}] [expr {$c + 4.6}]
+    }
+    foreach dx $x_columns {
+        set x [expr {$x0 + $dx}]
+        rect via2 [expr {$x - 1.1}] [expr {$c - 4.6}] [expr {$x + 1.1}] [expr {$c - 0.4}]
+    }
+}
+foreach dx $drn_columns {
+    set x [expr {$x0 + $dx}]
+    rect metal3 [expr {$x - 1.2}] [expr {$y2 - 2 * $row + 0.3}] [expr {$x + 1.2}] 79.0
+}
+foreach dx $x_columns {
+    set x [expr {$x0 + $dx}]
+    rect metal3 [expr {$x - 1.2}] [expr {$y2 - 2 * $row - 4.7}] [expr {$x + 1.2}] [expr {$y2 + 2 * $row - 0.3}]
+}
+
+# Drain strap: metal3 and metal4 stacked, 4 um wide, to the right edge
+rect metal3 [expr {$x0 - 18.2}] 75.0 196.0 79.0
+rect metal4 [expr {$x0 - 18.2}] 75.0 196.0 79.0
+rect via3 [expr {$x0 - 18.0}] 75.2 195.8 78.8
+
+# Cascode gate: six contact rows joined by rails on both sides
+for {set r 0} {$r <= 5} {incr r} {
+    set y [expr {$y2 + ($r - 2.5) * $row}]
+    rect metal1 141.6 [expr {$y - 0.115}] 188.4 [expr {$y + 0.115}]
+}
+set cg_low [expr {$y2 - 2.5 * $row - 0.115}]
+set cg_high [expr {$y2 + 2.5 * $row + 0.115}]
+rect metal1 141.6 $cg_low 143.0 89.3
+rect metal1 187.0 $cg_low 188.4 $cg_high
+
+# ----------------------------------------------------------------------------
+# Cascode gate bypass
+# ----------------------------------------------------------------------------
+# Bottom plates are VSS and are merged into one metal3 sheet. The top plate
+# columns are joined on metal5 between the first two rows of plates, where
+# no MIM contact lies under the via, and dropped onto the left gate rail.
+rect metal3 8.96 52.0 140.0 145.6
+rect metal5 9.0 82.0 143.1 84.0
+for {set k 0} {$k < 4} {incr k} {
+    set left [expr {8.96 + 33.06 * $k}]
+    rect via4 [expr {$left + 1.0}] 82.41 [expr {$left + 29.4}] 83.59
+}
+stack metal5 141.71 82.41 142.89 83.59
+
+# VSS from the sheet down to the bus
+rect metal3 134.5 2.0 137.0 52.0
+rect via2 134.6 2.1 136.9 13.0
+
+# Cascode gate resistor: CG below, VCAS above to the top edge
+rect metal1 141.6 87.6 152.655 89.3
+rect metal1 151.5 90.52 152.5 148.0
+
+# ----------------------------------------------------------------------------
+# Input match and gate bias
+# ----------------------------------------------------------------------------
+# VSS plates of XCVB and XCSH joined and carried up to the bypass sheet
+rect metal3 33.86 3.0 35.5 33.4
+rect metal3 9.5 33.4 14.5 52.0
+
+# XCDC: bottom plates (G) joined, top plate columns (IN) joined below
+rect metal3 100.86 3.0 102.06 33.4
+rect metal4 69.395 0.0 99.005 4.0
+rect metal4 102.455 0.0 132.065 4.0
+rect metal4 69.395 0.0 132.065 1.8
+
+# G: XCDC plates, XRB and XRSH on one metal3 bar
+rect metal3 70.0 33.4 73.0 48.5
+rect metal3 27.0 46.5 73.0 48.5
+stack metal3 27.5 46.7 28.5 48.2
+rect metal3 61.5 42.3 62.5 48.5
+stack metal3 61.5 42.3 62.5 43.7
+
+# VB: XRB into the XCVB top plate
+rect metal4 26.0 32.5 30.0 37.3
+stack metal4 27.5 35.8 28.5 37.3
+
+# SH: XRSH into the XCSH top plate
+rect metal4 60.0 32.5 64.0 37.7
+stack metal4 61.5 36.3 62.5 37.7
+
+# ----------------------------------------------------------------------------
+# Ports and probed nets
+# ----------------------------------------------------------------------------
+pin IN   1 metal4 70.0 0.0 75.0 1.8
+pin G    2 metal3 30.0 46.5 35.0 48.5
+pin GATE 3 metal1 138.0 10.0 139.0 16.0
+pin DRN  4 metal4 194.0 75.0 196.0 79.0
+pin VB   5 metal4 26.0 34.0 30.0 35.0
+pin VCAS 6 metal1 151.5 146.0 152.5 148.0
+pin VSS  7 metal2 150.0 0.0 180.0 2.0
+tag X    metal2 [expr {$x0 - 10.0}] 20.0 [expr {$x0 + 10.0}] 21.0
+tag CG   metal1 141.6 78.0 143.0 80.0
+tag SH   metal4 60.0 34.0 64.0 35.0
+
+save palna_pa
+gds write palna_pa.gds
+quit -noprompt

@@ -79,8 +79,10 @@ proc tag {name layer x1 y1 x2 y2} {
 # generator call so that the dummies share the end strips.
 device palna_pa_m1  sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 102 guard 1}
 # Cascode: two arrays of five rows of 25 fingers, the rows sharing their gate
-# contact rows. Two arrays keep every finger within 15 um of a tap.
-device palna_pa_m2  sky130_fd_pr__nfet_g5v0d10v5 {w 10 l 0.5 nf 25 m 5 poverlap 1 guard 1}
+# contact rows. Two arrays keep every finger within 15 um of a tap. Metal1
+# covers the lower 45 % of the X strips and the upper 45 % of the DRN strips,
+# so that no DRN metal faces X metal along the fingers.
+device palna_pa_m2  sky130_fd_pr__nfet_g5v0d10v5 {w 10 l 0.5 nf 25 m 5 poverlap 1 guard 1 viadrn +45 viasrc -45}
 device palna_pa_cc  sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 4 ny 3}
 device palna_pa_cdc sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 2 ny 1}
 device palna_pa_csh sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 1 ny 1}
@@ -155,51 +157,46 @@ foreach xr {-25.05 25.05} {
     rect via1 [expr {$x - 0.13}] [expr {$y1 - 1.7}] [expr {$x + 0.13}] [expr {$y1 - 0.3}]
 }
 
-# X strap, carried up as one sheet to the cascode's lowest source strap
-rect metal2 [expr {$x0 - 23.7}] [expr {$y1 + 0.25}] [expr {$x0 + 23.7}] [expr {$y2 - 2 * $row - 0.3}]
+# X strap, carried up as one sheet over the lower half of the cascode's first
+# row, where it takes that row's X strips directly
+set c0 [expr {$y2 - 2 * $row}]
+set c4 [expr {$y2 + 2 * $row}]
+rect metal2 [expr {$x0 - 23.7}] [expr {$y1 + 0.25}] [expr {$x0 + 23.7}] [expr {$c0 - 0.44}]
 
 # ----------------------------------------------------------------------------
-# Cascode rows: X on even strips below the row centre, DRN on odd ones above
+# Cascode strips: X on even strips, DRN on odd ones
 # ----------------------------------------------------------------------------
-set drn_columns {-17.0 -8.5 0.0 8.5 17.0}
-set x_columns   {-12.75 -4.25 4.25 12.75}
-for {set r 0} {$r < 5} {incr r} {
-    set c [expr {$y2 + ($r - 2) * $row}]
-    rect metal2 [expr {$x0 - 21.3}] [expr {$c - 4.7}] [expr {$x0 + 21.3}] [expr {$c - 0.3}]
-    rect metal2 [expr {$x0 - 21.3}] [expr {$c + 0.3}] [expr {$x0 + 21.3}] [expr {$c + 4.7}]
-    foreach xa [list [expr {$x0 - 11.0}] [expr {$x0 + 11.0}]] {
-        for {set j 0} {$j <= 25} {incr j} {
-            set x [expr {$xa + ($j - 12.5) * $p2}]
-            if {$j % 2 == 0} {
-                strip_via $x [expr {$c - 4.6}] [expr {$c - 0.4}]
-            } else {
-                strip_via $x [expr {$c + 0.4}] [expr {$c + 4.6}]
+# X strips rise to a metal3 line each, which drops into the X sheet below the
+# array; DRN strips have a metal2 line each up into the drain strap. The DRN
+# to X coupling along the fingers is then only the diffusion contacts'.
+foreach xa [list [expr {$x0 - 11.0}] [expr {$x0 + 11.0}]] {
+    for {set j 0} {$j <= 25} {incr j} {
+        set x [expr {$xa + ($j - 12.5) * $p2}]
+        if {$j % 2 == 0} {
+            for {set r 0} {$r < 5} {incr r} {
+                set c [expr {$y2 + ($r - 2) * $row}]
+                strip_via $x [expr {$c - 4.8}] [expr {$c - 0.5}]
+                rect metal2 [expr {$x - 0.15}] [expr {$c - 4.85}] [expr {$x + 0.15}] [expr {$c - 0.44}]
+                rect via2 [expr {$x - 0.14}] [expr {$c - 4.75}] [expr {$x + 0.14}] [expr {$c - 0.54}]
             }
+            rect metal3 [expr {$x - 0.17}] [expr {$c0 - 8.0}] [expr {$x + 0.17}] [expr {$c4 - 0.4}]
+            rect via2 [expr {$x - 0.14}] [expr {$c0 - 7.9}] [expr {$x + 0.14}] [expr {$c0 - 5.1}]
+        } else {
+            for {set r 0} {$r < 5} {incr r} {
+                set c [expr {$y2 + ($r - 2) * $row}]
+                strip_via $x [expr {$c + 0.5}] [expr {$c + 4.8}]
+            }
+            rect metal2 [expr {$x - 0.13}] [expr {$c0 + 0.44}] [expr {$x + 0.13}] 79.0
+            rect metal2 [expr {$x - 0.15}] 75.0 [expr {$x + 0.15}] 79.0
+            rect via2 [expr {$x - 0.14}] 75.1 [expr {$x + 0.14}] 78.9
         }
     }
-    # metal3 columns, DRN and X interleaved
-    foreach dx $drn_columns {
-        set x [expr {$x0 + $dx}]
-        rect via2 [expr {$x - 1.1}] [expr {$c + 0.4}] [expr {$x + 1.1}] [expr {$c + 4.6}]
-    }
-    foreach dx $x_columns {
-        set x [expr {$x0 + $dx}]
-        rect via2 [expr {$x - 1.1}] [expr {$c - 4.6}] [expr {$x + 1.1}] [expr {$c - 0.4}]
-    }
-}
-foreach dx $drn_columns {
-    set x [expr {$x0 + $dx}]
-    rect metal3 [expr {$x - 1.2}] [expr {$y2 - 2 * $row + 0.3}] [expr {$x + 1.2}] 79.0
-}
-foreach dx $x_columns {
-    set x [expr {$x0 + $dx}]
-    rect metal3 [expr {$x - 1.2}] [expr {$y2 - 2 * $row - 4.7}] [expr {$x + 1.2}] [expr {$y2 + 2 * $row - 0.3}]
 }
 
 # Drain strap: metal3 and metal4 stacked, 4 um wide, to the right edge
-rect metal3 [expr {$x0 - 18.2}] 75.0 196.0 79.0
-rect metal4 [expr {$x0 - 18.2}] 75.0 196.0 79.0
-rect via3 [expr {$x0 - 18.0}] 75.2 195.8 78.8
+rect metal3 [expr {$x0 - 21.2}] 75.0 196.0 79.0
+rect metal4 [expr {$x0 - 21.2}] 75.0 196.0 79.0
+rect via3 [expr {$x0 - 21.0}] 75.2 195.8 78.8
 
 # Cascode gate: six contact rows joined by rails on both sides
 for {set r 0} {$r <= 5} {incr r} {
@@ -271,7 +268,7 @@ pin DRN  4 metal4 194.0 75.0 196.0 79.0
 pin VB   5 metal4 26.0 34.0 30.0 35.0
 pin VCAS 6 metal1 151.5 146.0 152.5 148.0
 pin VSS  7 metal2 150.0 0.0 180.0 2.0
-tag X    metal2 [expr {$x0 - 10.0}] 20.0 [expr {$x0 + 10.0}] 21.0
+tag X    metal2 [expr {$x0 - 10.0}] 15.0 [expr {$x0 + 10.0}] 16.0
 tag CG   metal1 141.6 78.0 143.0 80.0
 tag SH   metal4 60.0 34.0 64.0 35.0
 

@@ -23,8 +23,9 @@ XM2   DRN   CG    X    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5   nf=1  m=2
 * ----------------------------------------------------------------------------
 * Input match and gate bias
 * ----------------------------------------------------------------------------
-* 3.6 pF: DC block, 18 ohm at the carrier
-XCDC  IN    G     sky130_fd_pr__cap_mim_m3_1  w=30  l=30  m=2
+* 3.6 pF: DC block, 18 ohm at the carrier. Its top plate is on G, so the
+* bottom plate's substrate capacitance loads IN rather than the gate.
+XCDC  G     IN    sky130_fd_pr__cap_mim_m3_1  w=30  l=30  m=2
 * 1.2 kohm with 1.8 pF: real part of the gate node, sets gain and match
 XRSH  G     SH    VSS  sky130_fd_pr__res_high_po_1p41  l=3.97
 XCSH  SH    VSS   sky130_fd_pr__cap_mim_m3_1  w=30  l=30

@@ -137,19 +137,38 @@ rect locali [expr {$xd1 + 0.02}] [expr {$y1 + 1.95}] [expr {$xd1 + 0.325}] [expr
 rect metal1 [expr {$xd0 - 0.145}] [expr {$y1 - 2.6}] [expr {$xd0 + 0.145}] [expr {$y1 - 2.16}]
 rect metal1 [expr {$xd1 - 0.145}] [expr {$y1 + 2.16}] [expr {$xd1 + 0.145}] [expr {$y1 + 2.6}]
 
-# Gate bars: odd fingers are contacted on top, even ones below. The top bar
-# leaves on the left and the bottom bar on the right, clear of the dummy
-# contacts, and the two meet in a loop below the row.
-set top_end [expr {$x0 + 48.5 * $p1 + 0.145}]
-set bottom_start [expr {$x0 - 48.5 * $p1 - 0.145}]
-rect metal1 138.0 [expr {$y1 + 2.16}] $top_end [expr {$y1 + 3.6}]
-rect metal1 $bottom_start [expr {$y1 - 3.6}] 192.0 [expr {$y1 - 2.16}]
-rect metal1 138.0 [expr {$y1 - 5.5}] 139.0 [expr {$y1 + 3.6}]
-rect metal1 191.0 [expr {$y1 - 5.5}] 192.0 [expr {$y1 - 2.16}]
-rect metal1 138.0 [expr {$y1 - 5.5}] 192.0 [expr {$y1 - 4.5}]
+# Poly ladder: the generator contacts odd fingers on top and even ones below.
+# Poly bars between the contact heads join the open ends too, so that every
+# active finger is fed from both ends. The bars stop 0.24 um short of the
+# dummies.
+proc xf {k} {
+    return [expr {$::x0 + ($k - 50.5) * $::p1}]
+}
+for {set k 1} {$k <= 97} {incr k 2} {
+    rect poly [expr {[xf $k] + 0.165}] [expr {$y1 + 2.11}] [expr {[xf [expr {$k + 2}]] - 0.165}] [expr {$y1 + 2.44}]
+}
+rect poly [expr {[xf 99] + 0.165}] [expr {$y1 + 2.11}] [expr {[xf 100] + 0.075}] [expr {$y1 + 2.44}]
+rect poly [expr {[xf 1] - 0.075}] [expr {$y1 - 2.44}] [expr {[xf 2] - 0.165}] [expr {$y1 - 2.11}]
+for {set k 2} {$k <= 98} {incr k 2} {
+    rect poly [expr {[xf $k] + 0.165}] [expr {$y1 - 2.44}] [expr {[xf [expr {$k + 2}]] - 0.165}] [expr {$y1 - 2.11}]
+}
 
-# Source strap and tap ring to the wide VSS bus below
-rect metal2 134.5 0.0 195.0 [expr {$y1 - 0.25}]
+# Gate bars on metal1 over the contact heads, closed into a loop by a rail at
+# each end. Each bar steps out past the dummy contact at its far end.
+set top_end [expr {[xf 99] + 0.145}]
+set bottom_start [expr {[xf 2] - 0.145}]
+rect metal1 138.0 [expr {$y1 + 2.16}] $top_end [expr {$y1 + 3.6}]
+rect metal1 $top_end [expr {$y1 + 2.8}] 192.0 [expr {$y1 + 3.6}]
+rect metal1 $bottom_start [expr {$y1 - 3.6}] 192.0 [expr {$y1 - 2.16}]
+rect metal1 138.0 [expr {$y1 - 3.6}] $bottom_start [expr {$y1 - 2.8}]
+rect metal1 138.0 [expr {$y1 - 3.6}] 139.0 [expr {$y1 + 3.6}]
+rect metal1 191.0 [expr {$y1 - 3.6}] 192.0 [expr {$y1 + 3.6}]
+
+# Source strap and tap ring on metal2, then a metal3 sheet down to the cell's
+# bottom edge. Metal3 over the gate bar adds a quarter of metal2's coupling.
+rect metal2 139.6 [expr {$y1 - 1.75}] 190.4 [expr {$y1 - 0.25}]
+rect via2 140.5 [expr {$y1 - 1.65}] 189.5 [expr {$y1 - 0.35}]
+rect metal3 134.5 0.0 195.0 [expr {$y1 - 0.25}]
 foreach xr {-25.05 25.05} {
     set x [expr {$x0 + $xr}]
     rect mcon [expr {$x - 0.085}] [expr {$y1 - 1.8}] [expr {$x + 0.085}] [expr {$y1 - 0.2}]
@@ -157,17 +176,16 @@ foreach xr {-25.05 25.05} {
     rect via1 [expr {$x - 0.13}] [expr {$y1 - 1.7}] [expr {$x + 0.13}] [expr {$y1 - 0.3}]
 }
 
-# X strap, carried up as one sheet over the lower half of the cascode's first
-# row, where it takes that row's X strips directly
+# X strap on metal2; the cascode's X lines drop onto it on metal3
 set c0 [expr {$y2 - 2 * $row}]
 set c4 [expr {$y2 + 2 * $row}]
-rect metal2 [expr {$x0 - 23.7}] [expr {$y1 + 0.25}] [expr {$x0 + 23.7}] [expr {$c0 - 0.44}]
+rect metal2 [expr {$x0 - 23.7}] [expr {$y1 + 0.25}] [expr {$x0 + 23.7}] [expr {$y1 + 1.75}]
 
 # ----------------------------------------------------------------------------
 # Cascode strips: X on even strips, DRN on odd ones
 # ----------------------------------------------------------------------------
-# X strips rise to a metal3 line each, which drops into the X sheet below the
-# array; DRN strips have a metal2 line each up into the drain strap. The DRN
+# X strips rise to a metal3 line each, which drops onto the input row's X
+# strap; DRN strips have a metal2 line each up into the drain strap. The DRN
 # to X coupling along the fingers is then only the diffusion contacts'.
 foreach xa [list [expr {$x0 - 11.0}] [expr {$x0 + 11.0}]] {
     for {set j 0} {$j <= 25} {incr j} {
@@ -179,8 +197,8 @@ foreach xa [list [expr {$x0 - 11.0}] [expr {$x0 + 11.0}]] {
                 rect metal2 [expr {$x - 0.15}] [expr {$c - 4.85}] [expr {$x + 0.15}] [expr {$c - 0.44}]
                 rect via2 [expr {$x - 0.14}] [expr {$c - 4.75}] [expr {$x + 0.14}] [expr {$c - 0.54}]
             }
-            rect metal3 [expr {$x - 0.17}] [expr {$c0 - 8.0}] [expr {$x + 0.17}] [expr {$c4 - 0.4}]
-            rect via2 [expr {$x - 0.14}] [expr {$c0 - 7.9}] [expr {$x + 0.14}] [expr {$c0 - 5.1}]
+            rect metal3 [expr {$x - 0.17}] [expr {$y1 + 0.25}] [expr {$x + 0.17}] [expr {$c4 - 0.4}]
+            rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.35}] [expr {$x + 0.14}] [expr {$y1 + 1.65}]
         } else {
             for {set r 0} {$r < 5} {incr r} {
                 set c [expr {$y2 + ($r - 2) * $row}]
@@ -222,9 +240,8 @@ for {set k 0} {$k < 4} {incr k} {
 }
 stack metal5 141.71 82.41 142.89 83.59
 
-# VSS from the sheet down to the bus
+# VSS from the sheet down to the source sheet
 rect metal3 134.5 2.0 137.0 52.0
-rect via2 134.6 2.1 136.9 13.0
 
 # Cascode gate resistor: CG below, VCAS above to the top edge
 rect metal1 141.6 87.6 152.655 89.3
@@ -237,18 +254,21 @@ rect metal1 151.5 90.52 152.5 148.0
 rect metal3 33.86 3.0 35.5 33.4
 rect metal3 9.5 33.4 14.5 52.0
 
-# XCDC: bottom plates (G) joined, top plate columns (IN) joined below
+# XCDC: top plates on G, so that the bottom plates' substrate capacitance
+# falls on IN rather than on the gate. Bottom plates (IN) joined and taken to
+# the bottom edge; top plate columns (G) joined above the plates.
 rect metal3 100.86 3.0 102.06 33.4
-rect metal4 69.395 0.0 99.005 4.0
-rect metal4 102.455 0.0 132.065 4.0
-rect metal4 69.395 0.0 132.065 1.8
+rect metal3 70.0 0.0 132.0 3.0
+rect metal4 69.395 33.0 99.005 35.2
+rect metal4 102.455 33.0 132.065 35.2
+rect metal4 69.395 34.0 132.065 35.2
 
-# G: XCDC plates, XRB and XRSH on one metal3 bar
-rect metal3 70.0 33.4 73.0 48.5
-rect metal3 27.0 46.5 73.0 48.5
-stack metal3 27.5 46.7 28.5 48.2
-rect metal3 61.5 42.3 62.5 48.5
-stack metal3 61.5 42.3 62.5 43.7
+# G: XCDC top plates, XRB and XRSH on one metal4 bar
+rect metal4 70.0 35.2 73.0 48.5
+rect metal4 27.0 46.5 73.0 48.5
+stack metal4 27.5 46.7 28.5 48.2
+rect metal4 61.5 42.3 62.5 48.5
+stack metal4 61.5 42.3 62.5 43.7
 
 # VB: XRB into the XCVB top plate
 rect metal4 26.0 32.5 30.0 37.3
@@ -261,14 +281,14 @@ stack metal4 61.5 36.3 62.5 37.7
 # ----------------------------------------------------------------------------
 # Ports and probed nets
 # ----------------------------------------------------------------------------
-pin IN   1 metal4 70.0 0.0 75.0 1.8
-pin G    2 metal3 30.0 46.5 35.0 48.5
-pin GATE 3 metal1 138.0 10.0 139.0 16.0
+pin IN   1 metal3 75.0 0.0 80.0 2.0
+pin G    2 metal4 30.0 46.5 35.0 48.5
+pin GATE 3 metal1 138.0 11.0 139.0 16.0
 pin DRN  4 metal4 194.0 75.0 196.0 79.0
 pin VB   5 metal4 26.0 34.0 30.0 35.0
 pin VCAS 6 metal1 151.5 146.0 152.5 148.0
-pin VSS  7 metal2 150.0 0.0 180.0 2.0
-tag X    metal2 [expr {$x0 - 10.0}] 15.0 [expr {$x0 + 10.0}] 16.0
+pin VSS  7 metal3 150.0 0.0 180.0 2.0
+tag X    metal2 [expr {$x0 - 10.0}] 14.5 [expr {$x0 + 10.0}] 15.5
 tag CG   metal1 141.6 78.0 143.0 80.0
 tag SH   metal4 60.0 34.0 64.0 35.0
 

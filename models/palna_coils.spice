@@ -1,11 +1,12 @@
 * ----------------------------------------------------------------------------
 * palna_coils.spice : coils and gate resistance set by the amplifiers
 * ----------------------------------------------------------------------------
-* Gate resistance: poly R_sh wf / (12 L nf), both ends contacted; the PA adds
-* 150 ohm a poly contact, one at each end of each finger.
+* Gate resistance: poly R_sh wf / (12 L nf), both ends contacted. The drawn
+* PA has 100 fingers fed at both ends through poly bars, one 152 ohm contact
+* a finger (1.5 ohm), 1.1 ohm of fingers and 0.9 ohm of its metal1 gate loop.
 
-.param l_pi   = 7.7n
+.param l_pi   = 7.0n
 .param l_s    = 1.9n
 .param l_ld   = 16n
 .param rg_lna = 4.5
-.param rg_pa  = 1.8
+.param rg_pa  = 3.8

@@ -4,7 +4,7 @@ pa : PA output 1 dB compression point at the drain into the network's load
 * ----------------------------------------------------------------------------
 * The load is the impedance that the network presents at P in transmit,
 * z_p_re + j z_p_im at the carrier, taken from the network parameters.
-.param fc=2.44e9 pstart=-22 steps=28 plateau={10/fc}
+.param fc=2.44e9 steps=16 plateau={10/fc}
 .param w_c={2*3.14159265*fc}
 * a series capacitor of at least 10 ohm blocks DC, the inductor makes up the rest
 .param x_blk={10 + max(0, -z_p_im)}
@@ -12,7 +12,6 @@ pa : PA output 1 dB compression point at the drain into the network's load
 .param l_blk={(z_p_im + x_blk)/w_c}
 .csparam rl={z_p_re}
 .csparam fc={fc}
-.csparam pstart={pstart}
 .csparam steps={steps}
 .csparam plateau={plateau}
 .csparam pcheck=10
@@ -21,9 +20,11 @@ pa : PA output 1 dB compression point at the drain into the network's load
 * ----------------------------------------------------------------------------
 * Stepped drive
 * ----------------------------------------------------------------------------
-* The available power rises by 1 dB every ten carrier cycles, and each step
-* falls on a zero crossing of the carrier.
-Bsrc    src    0      v = sqrt(400*pow(10, (pstart + floor(time/plateau) - 30)/10)) * sin(2*pi*fc*time)
+* The available power steps every ten carrier cycles, each step on a zero
+* crossing of the carrier: -22 dBm for the small-signal reference, -14 and
+* -10 dBm, then 1 dB steps from -8 to +4 dBm through the compression point.
+.func level(k) {k < 1 ? -22 : (k < 2 ? -14 : (k < 3 ? -10 : k - 11))}
+Bsrc    src    0      v = sqrt(400*pow(10, (level(floor(time/plateau)) - 30)/10)) * sin(2*pi*fc*time)
 Rsrc    src    rfin   50
 
 * ----------------------------------------------------------------------------
@@ -48,7 +49,7 @@ RL      out    0      {z_p_re}
 set num_threads=1
 save out rfin src i(Vddpa)
 let stop = steps*plateau
-tran 4p $&stop
+tran 5p $&stop
 
 * fundamental output power of each plateau over its last five cycles
 let pout = vector(steps)
@@ -78,7 +79,11 @@ while k < steps
   let pdrive[k] = pavg
   let k = k + 1
 end
-let gain = pout - pstart - vector(steps)
+let pin = vector(steps) - 11
+let pin[0] = -22
+let pin[1] = -14
+let pin[2] = -10
+let gain = pout - pin
 
 * 1 dB compression against the lowest plateau
 let small = gain[0]

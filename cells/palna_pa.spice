@@ -44,4 +44,15 @@ XRC   VCAS  CG    VSS  sky130_fd_pr__res_high_po_1p41  l=1.15
 * Cgd, or the drain conductance rises and the gain falls by 0.5 dB.
 XCC   CG    VSS   sky130_fd_pr__cap_mim_m3_1  w=30  l=30  m=12
 
+* ----------------------------------------------------------------------------
+* Drain damping
+* ----------------------------------------------------------------------------
+* The drawn cascode couples DRN to X through its diffusion contacts (about
+* 0.18 pF), and with the source node's capacitance this makes the drain
+* conductance negative from 4 GHz up (-1.8 mS at 13 GHz, ss_hot), enough to
+* take the transmit mu below 1. The series RC restores it there.
+* 0.15 pF and 100 ohm: +1.2 mS at 6 GHz, 0.5 mS at the carrier
+XCD   DRN   DD    sky130_fd_pr__cap_mim_m3_1  w=8.4  l=8.4
+XRD   DD    VSS   VSS  sky130_fd_pr__res_high_po_5p73  l=0.52
+
 .ends palna_pa

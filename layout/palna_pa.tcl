@@ -90,6 +90,8 @@ device palna_pa_cvb sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 1 ny 1}
 device palna_pa_rsh sky130_fd_pr__res_high_po_1p41 {l 3.97}
 device palna_pa_rb  sky130_fd_pr__res_high_po_1p41 {l 8.9}
 device palna_pa_rc  sky130_fd_pr__res_high_po_1p41 {l 1.15}
+device palna_pa_cd  sky130_fd_pr__cap_mim_m3_1 {w 8.4 l 8.4}
+device palna_pa_rd  sky130_fd_pr__res_high_po_5p73 {l 0.52}
 
 file delete -force palna_pa.mag
 load palna_pa -force
@@ -114,6 +116,8 @@ place palna_pa_cdc 101.46 18.2
 place palna_pa_rb  28.0 42.0
 place palna_pa_rsh 62.0 40.0
 place palna_pa_rc  152.0 90.0
+place palna_pa_cd  186.0 86.5
+place palna_pa_rd  186.0 97.0
 
 # ----------------------------------------------------------------------------
 # Input row: X on the inner even strips, VSS on the rest
@@ -176,7 +180,7 @@ foreach xr {-25.05 25.05} {
     rect via1 [expr {$x - 0.13}] [expr {$y1 - 1.7}] [expr {$x + 0.13}] [expr {$y1 - 0.3}]
 }
 
-# X strap on metal2; the cascode's X lines drop onto it on metal3
+# X strap on metal2, under the cascode's X columns
 set c0 [expr {$y2 - 2 * $row}]
 set c4 [expr {$y2 + 2 * $row}]
 rect metal2 [expr {$x0 - 23.7}] [expr {$y1 + 0.25}] [expr {$x0 + 23.7}] [expr {$y1 + 1.75}]
@@ -184,31 +188,51 @@ rect metal2 [expr {$x0 - 23.7}] [expr {$y1 + 0.25}] [expr {$x0 + 23.7}] [expr {$
 # ----------------------------------------------------------------------------
 # Cascode strips: X on even strips, DRN on odd ones
 # ----------------------------------------------------------------------------
-# X strips rise to a metal3 line each, which drops onto the input row's X
-# strap; DRN strips have a metal2 line each up into the drain strap. The DRN
-# to X coupling along the fingers is then only the diffusion contacts'.
-foreach xa [list [expr {$x0 - 11.0}] [expr {$x0 + 11.0}]] {
-    for {set j 0} {$j <= 25} {incr j} {
-        set x [expr {$xa + ($j - 12.5) * $p2}]
-        if {$j % 2 == 0} {
-            for {set r 0} {$r < 5} {incr r} {
-                set c [expr {$y2 + ($r - 2) * $row}]
+# Each row has an X strap over its lower half and a DRN strap over its upper
+# half, where only that net's strips carry metal1. Metal4 columns join the
+# straps: X columns drop onto the input row's X strap, DRN columns rise into
+# the drain strap. This keeps the DRN to X coupling near the diffusion
+# contacts' own, which turns the drain conductance negative above 4 GHz when
+# it grows.
+set x_columns   {-16.5 -5.5 5.5 16.5}
+set drn_columns {-11.0 0.0 11.0}
+for {set r 0} {$r < 5} {incr r} {
+    set c [expr {$y2 + ($r - 2) * $row}]
+    rect metal2 [expr {$x0 - 21.3}] [expr {$c - 4.85}] [expr {$x0 + 20.4}] [expr {$c - 0.45}]
+    rect metal2 [expr {$x0 - 20.4}] [expr {$c + 0.45}] [expr {$x0 + 21.3}] [expr {$c + 4.85}]
+    foreach xa [list [expr {$x0 - 11.0}] [expr {$x0 + 11.0}]] {
+        for {set j 0} {$j <= 25} {incr j} {
+            set x [expr {$xa + ($j - 12.5) * $p2}]
+            if {$j % 2 == 0} {
                 strip_via $x [expr {$c - 4.8}] [expr {$c - 0.5}]
-                rect metal2 [expr {$x - 0.15}] [expr {$c - 4.85}] [expr {$x + 0.15}] [expr {$c - 0.44}]
-                rect via2 [expr {$x - 0.14}] [expr {$c - 4.75}] [expr {$x + 0.14}] [expr {$c - 0.54}]
-            }
-            rect metal3 [expr {$x - 0.17}] [expr {$y1 + 0.25}] [expr {$x + 0.17}] [expr {$c4 - 0.4}]
-            rect via2 [expr {$x - 0.14}] [expr {$y1 + 0.35}] [expr {$x + 0.14}] [expr {$y1 + 1.65}]
-        } else {
-            for {set r 0} {$r < 5} {incr r} {
-                set c [expr {$y2 + ($r - 2) * $row}]
+            } else {
                 strip_via $x [expr {$c + 0.5}] [expr {$c + 4.8}]
             }
-            rect metal2 [expr {$x - 0.13}] [expr {$c0 + 0.44}] [expr {$x + 0.13}] 79.0
-            rect metal2 [expr {$x - 0.15}] 75.0 [expr {$x + 0.15}] 79.0
-            rect via2 [expr {$x - 0.14}] 75.1 [expr {$x + 0.14}] 78.9
         }
     }
+    foreach dx $x_columns {
+        set x [expr {$x0 + $dx}]
+        rect metal3 [expr {$x - 1.1}] [expr {$c - 4.75}] [expr {$x + 1.1}] [expr {$c - 0.55}]
+        rect via2 [expr {$x - 1.0}] [expr {$c - 4.65}] [expr {$x + 1.0}] [expr {$c - 0.65}]
+        rect via3 [expr {$x - 1.0}] [expr {$c - 4.65}] [expr {$x + 1.0}] [expr {$c - 0.65}]
+    }
+    foreach dx $drn_columns {
+        set x [expr {$x0 + $dx}]
+        rect metal3 [expr {$x - 1.1}] [expr {$c + 0.55}] [expr {$x + 1.1}] [expr {$c + 4.75}]
+        rect via2 [expr {$x - 1.0}] [expr {$c + 0.65}] [expr {$x + 1.0}] [expr {$c + 4.65}]
+        rect via3 [expr {$x - 1.0}] [expr {$c + 0.65}] [expr {$x + 1.0}] [expr {$c + 4.65}]
+    }
+}
+foreach dx $x_columns {
+    set x [expr {$x0 + $dx}]
+    rect metal4 [expr {$x - 1.2}] [expr {$y1 + 0.25}] [expr {$x + 1.2}] [expr {$c4 - 0.45}]
+    rect metal3 [expr {$x - 1.1}] [expr {$y1 + 0.25}] [expr {$x + 1.1}] [expr {$y1 + 1.75}]
+    rect via2 [expr {$x - 1.0}] [expr {$y1 + 0.35}] [expr {$x + 1.0}] [expr {$y1 + 1.65}]
+    rect via3 [expr {$x - 1.0}] [expr {$y1 + 0.35}] [expr {$x + 1.0}] [expr {$y1 + 1.65}]
+}
+foreach dx $drn_columns {
+    set x [expr {$x0 + $dx}]
+    rect metal4 [expr {$x - 1.2}] [expr {$c0 + 0.45}] [expr {$x + 1.2}] 79.0
 }
 
 # Drain strap: metal3 and metal4 stacked, 4 um wide, to the right edge
@@ -246,6 +270,18 @@ rect metal3 134.5 2.0 137.0 52.0
 # Cascode gate resistor: CG below, VCAS above to the top edge
 rect metal1 141.6 87.6 152.655 89.3
 rect metal1 151.5 90.52 152.5 148.0
+
+# ----------------------------------------------------------------------------
+# Drain damping above the drain strap
+# ----------------------------------------------------------------------------
+# XCD's top plate drops onto the strap; its bottom plate (DD) rises to XRD,
+# whose far end joins the bypass sheet (VSS) on metal3.
+rect metal4 182.5 79.0 188.0 82.6
+rect metal3 184.0 90.9 188.0 96.6
+stack metal3 184.0 95.0 188.0 96.5
+stack metal3 184.0 97.5 188.0 99.0
+rect metal3 184.0 97.4 188.0 104.0
+rect metal3 139.0 102.0 188.0 104.0
 
 # ----------------------------------------------------------------------------
 # Input match and gate bias
@@ -291,6 +327,7 @@ pin VSS  7 metal3 150.0 0.0 180.0 2.0
 tag X    metal2 [expr {$x0 - 10.0}] 14.5 [expr {$x0 + 10.0}] 15.5
 tag CG   metal1 141.6 78.0 143.0 80.0
 tag SH   metal4 60.0 34.0 64.0 35.0
+tag DD   metal3 184.0 92.0 188.0 93.0
 
 save palna_pa
 gds write palna_pa.gds

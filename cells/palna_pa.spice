@@ -4,8 +4,8 @@
 * Both devices are written one finger a instance, as the extraction sees
 * them, with the count in m and the mismatch area in mult. Junction areas are
 * the drawn strips shared between neighbouring fingers: the input row puts X
-* on its 50 inner strips (0.33 x 4 um) and VSS on the rest, the cascode rows
-* put DRN on 120 strips (0.29 x 10 um) and X on 130.
+* on its 50 inner strips (0.33 x 4 um) and VSS on the rest, the cascode's
+* two arrays of 25-finger rows put DRN and X on 130 strips each (0.29 x 10 um).
 
 .subckt palna_pa IN G GATE DRN VB VCAS VSS
 
@@ -16,9 +16,8 @@
 * The low density lets the gain expand against the cut-off and cancel the
 * early compression of the velocity-saturated device.
 XM1   X     GATE  VSS  VSS  sky130_fd_pr__nfet_01v8      w=4   l=0.15  nf=1  m=100  mult=100  ad=0.66   as=0.66   pd=4.33   ps=4.33
-* 250 x 10 um: 50 mA with a 0.39 V knee at ss_cold, 1.20 V on the gate.
-* Its 1.1 pF drain needs only a 3.75 nH coil, which drops 0.09 V at 10 dBm.
-XM2   DRN   CG    X    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5   nf=1  m=250  mult=250  ad=1.392  as=1.508  pd=9.878  ps=10.70
+* 250 x 10 um: 50 mA with a 0.39 V knee at ss_cold, 1.20 V on the gate
+XM2   DRN   CG    X    VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5   nf=1  m=250  mult=250  ad=1.508  as=1.508  pd=10.70  ps=10.70
 
 * ----------------------------------------------------------------------------
 * Input match and gate bias

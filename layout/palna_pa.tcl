@@ -191,9 +191,8 @@ rect metal2 [expr {$x0 - 23.7}] [expr {$y1 + 0.25}] [expr {$x0 + 23.7}] [expr {$
 # Each row has an X strap over its lower half and a DRN strap over its upper
 # half, where only that net's strips carry metal1. Metal4 columns join the
 # straps: X columns drop onto the input row's X strap, DRN columns rise into
-# the drain strap. This keeps the DRN to X coupling near the diffusion
-# contacts' own, which turns the drain conductance negative above 4 GHz when
-# it grows.
+# the drain strap. DRN to X coupling stays near the diffusion contacts' own;
+# more of it turns the drain conductance negative above 4 GHz.
 set x_columns   {-16.5 -5.5 5.5 16.5}
 set drn_columns {-11.0 0.0 11.0}
 for {set r 0} {$r < 5} {incr r} {

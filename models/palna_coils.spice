@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * Gate resistance: poly R_sh wf / (12 L nf), both ends contacted. The drawn
 * PA has 100 fingers fed at both ends through poly bars, one 152 ohm contact
-* a finger (1.5 ohm), 1.1 ohm of fingers and 0.9 ohm of its metal1 gate loop.
+* a finger (1.5 ohm), 1.1 ohm of fingers, 0.9 ohm of its metal1 gate loop
+* and 0.3 ohm of poly bars and metal1 contacts.
 
 .param l_pi   = 7.0n
 .param l_s    = 1.9n

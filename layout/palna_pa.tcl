@@ -1,0 +1,333 @@
+# ----------------------------------------------------------------------------
+# palna_pa.tcl : Magic layout of the class-AB cascode PA core
+# ----------------------------------------------------------------------------
+# Coordinates are in um in the top cell. Each kit device is drawn by its own
+# generator into a cell of its own, which is placed by its origin.
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+# Any cell left over from an earlier run is removed first, because load would
+# read it back and the generator would draw over it.
+proc device {cell kind values} {
+    file delete -force $cell.mag
+    load $cell -force
+    set p [sky130::${kind}_defaults]
+    foreach {key value} $values {
+        dict set p $key $value
+    }
+    box 0um 0um 0um 0um
+    sky130::${kind}_draw $p
+    save $cell
+}
+
+proc place {cell x y} {
+    getcell $cell child 0 0 parent ${x}um ${y}um
+}
+
+proc um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Stacked vias from metal1 up to the named metal. Every metal is drawn
+# 0.1 um larger than the cuts, since the vias' own outlines leave no
+# enclosure for the level above.
+proc stack {top x1 y1 x2 y2} {
+    set levels {metal2 via1 metal3 via2 metal4 via3 metal5 via4}
+    rect metal1 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    foreach {metal cut} $levels {
+        rect $metal [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+        if {$metal eq $top} {
+            break
+        }
+    }
+    foreach {metal cut} $levels {
+        rect $cut $x1 $y1 $x2 $y2
+        if {$metal eq $top} {
+            return
+        }
+    }
+}
+
+# via1 on a 0.23 um source or drain strip, which is widened to the cut's
+# enclosure
+proc strip_via {x y1 y2} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y2 + 0.06}]
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+proc pin {name index layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+}
+
+proc tag {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+# Input row: 100 active fingers and one dummy finger at each end, one
+# generator call so that the dummies share the end strips.
+device palna_pa_m1  sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 102 guard 1}
+# Cascode: two arrays of five rows of 25 fingers, the rows sharing their gate
+# contact rows. Two arrays keep every finger within 15 um of a tap. Metal1
+# covers the lower 45 % of the X strips and the upper 45 % of the DRN strips,
+# so that no DRN metal faces X metal along the fingers.
+device palna_pa_m2  sky130_fd_pr__nfet_g5v0d10v5 {w 10 l 0.5 nf 25 m 5 poverlap 1 guard 1 viadrn +45 viasrc -45}
+device palna_pa_cc  sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 4 ny 3}
+device palna_pa_cdc sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 2 ny 1}
+device palna_pa_csh sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 1 ny 1}
+device palna_pa_cvb sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 1 ny 1}
+device palna_pa_rsh sky130_fd_pr__res_high_po_1p41 {l 3.97}
+device palna_pa_rb  sky130_fd_pr__res_high_po_1p41 {l 8.9}
+device palna_pa_rc  sky130_fd_pr__res_high_po_1p41 {l 1.15}
+device palna_pa_cd  sky130_fd_pr__cap_mim_m3_1 {w 8.4 l 8.4}
+device palna_pa_rd  sky130_fd_pr__res_high_po_5p73 {l 0.52}
+
+file delete -force palna_pa.mag
+load palna_pa -force
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+set x0   165.0                 ;# centre line of both transistor arrays
+set y1   14.0                  ;# input row centre
+set y2   45.08                 ;# cascode array centre, 1 um of tap to tap
+set p1   0.48                  ;# input finger pitch
+set p2   0.79                  ;# cascode finger pitch
+set row  10.55                 ;# cascode row pitch
+
+place palna_pa_m1  $x0 $y1
+place palna_pa_m2  [expr {$x0 - 11.0}] $y2
+place palna_pa_m2  [expr {$x0 + 11.0}] $y2
+place palna_pa_cc  74.48 98.8
+place palna_pa_cvb 17.93 18.2
+place palna_pa_csh 51.43 18.2
+place palna_pa_cdc 101.46 18.2
+place palna_pa_rb  28.0 42.0
+place palna_pa_rsh 62.0 40.0
+place palna_pa_rc  152.0 90.0
+place palna_pa_cd  186.0 86.5
+place palna_pa_rd  186.0 97.0
+
+# ----------------------------------------------------------------------------
+# Input row: X on the inner even strips, VSS on the rest
+# ----------------------------------------------------------------------------
+for {set j 0} {$j <= 102} {incr j} {
+    set x [expr {$x0 + ($j - 51) * $p1}]
+    if {$j % 2 == 0 && $j >= 2 && $j <= 100} {
+        strip_via $x [expr {$y1 + 0.3}] [expr {$y1 + 1.7}]
+    } else {
+        strip_via $x [expr {$y1 - 1.7}] [expr {$y1 - 0.3}]
+    }
+}
+
+# dummy gates tied to their outer strips in li
+set xd0 [expr {$x0 - 50.5 * $p1}]
+set xd1 [expr {$x0 + 50.5 * $p1}]
+rect locali [expr {$xd0 - 0.325}] [expr {$y1 - 2.36}] [expr {$xd0 - 0.02}] [expr {$y1 - 1.95}]
+rect locali [expr {$xd1 + 0.02}] [expr {$y1 + 1.95}] [expr {$xd1 + 0.325}] [expr {$y1 + 2.36}]
+
+# The dummy contacts are alone on metal1, so they are grown to its minimum area.
+rect metal1 [expr {$xd0 - 0.145}] [expr {$y1 - 2.6}] [expr {$xd0 + 0.145}] [expr {$y1 - 2.16}]
+rect metal1 [expr {$xd1 - 0.145}] [expr {$y1 + 2.16}] [expr {$xd1 + 0.145}] [expr {$y1 + 2.6}]
+
+# Poly ladder: the generator contacts odd fingers on top and even ones below.
+# Poly bars between the contact heads join the open ends too, so that every
+# active finger is fed from both ends. The bars stop 0.24 um short of the
+# dummies.
+proc xf {k} {
+    return [expr {$::x0 + ($k - 50.5) * $::p1}]
+}
+for {set k 1} {$k <= 97} {incr k 2} {
+    rect poly [expr {[xf $k] + 0.165}] [expr {$y1 + 2.11}] [expr {[xf [expr {$k + 2}]] - 0.165}] [expr {$y1 + 2.44}]
+}
+rect poly [expr {[xf 99] + 0.165}] [expr {$y1 + 2.11}] [expr {[xf 100] + 0.075}] [expr {$y1 + 2.44}]
+rect poly [expr {[xf 1] - 0.075}] [expr {$y1 - 2.44}] [expr {[xf 2] - 0.165}] [expr {$y1 - 2.11}]
+for {set k 2} {$k <= 98} {incr k 2} {
+    rect poly [expr {[xf $k] + 0.165}] [expr {$y1 - 2.44}] [expr {[xf [expr {$k + 2}]] - 0.165}] [expr {$y1 - 2.11}]
+}
+
+# Gate bars on metal1 over the contact heads, closed into a loop by a rail at
+# each end. Each bar steps out past the dummy contact at its far end.
+set top_end [expr {[xf 99] + 0.145}]
+set bottom_start [expr {[xf 2] - 0.145}]
+rect metal1 138.0 [expr {$y1 + 2.16}] $top_end [expr {$y1 + 3.6}]
+rect metal1 $top_end [expr {$y1 + 2.8}] 192.0 [expr {$y1 + 3.6}]
+rect metal1 $bottom_start [expr {$y1 - 3.6}] 192.0 [expr {$y1 - 2.16}]
+rect metal1 138.0 [expr {$y1 - 3.6}] $bottom_start [expr {$y1 - 2.8}]
+rect metal1 138.0 [expr {$y1 - 3.6}] 139.0 [expr {$y1 + 3.6}]
+rect metal1 191.0 [expr {$y1 - 3.6}] 192.0 [expr {$y1 + 3.6}]
+
+# Source strap and tap ring on metal2, then a metal3 sheet down to the cell's
+# bottom edge. Metal3 over the gate bar adds a quarter of metal2's coupling.
+rect metal2 139.6 [expr {$y1 - 1.75}] 190.4 [expr {$y1 - 0.25}]
+rect via2 140.5 [expr {$y1 - 1.65}] 189.5 [expr {$y1 - 0.35}]
+rect metal3 134.5 0.0 195.0 [expr {$y1 - 0.25}]
+foreach xr {-25.05 25.05} {
+    set x [expr {$x0 + $xr}]
+    rect mcon [expr {$x - 0.085}] [expr {$y1 - 1.8}] [expr {$x + 0.085}] [expr {$y1 - 0.2}]
+    rect metal1 [expr {$x - 0.15}] [expr {$y1 - 1.9}] [expr {$x + 0.15}] [expr {$y1 - 0.1}]
+    rect via1 [expr {$x - 0.13}] [expr {$y1 - 1.7}] [expr {$x + 0.13}] [expr {$y1 - 0.3}]
+}
+
+# X strap on metal2, under the cascode's X columns
+set c0 [expr {$y2 - 2 * $row}]
+set c4 [expr {$y2 + 2 * $row}]
+rect metal2 [expr {$x0 - 23.7}] [expr {$y1 + 0.25}] [expr {$x0 + 23.7}] [expr {$y1 + 1.75}]
+
+# ----------------------------------------------------------------------------
+# Cascode strips: X on even strips, DRN on odd ones
+# ----------------------------------------------------------------------------
+# Each row has an X strap over its lower half and a DRN strap over its upper
+# half, where only that net's strips carry metal1. Metal4 columns join the
+# straps: X columns drop onto the input row's X strap, DRN columns rise into
+# the drain strap. DRN to X coupling stays near the diffusion contacts' own;
+# more of it turns the drain conductance negative above 4 GHz.
+set x_columns   {-16.5 -5.5 5.5 16.5}
+set drn_columns {-11.0 0.0 11.0}
+for {set r 0} {$r < 5} {incr r} {
+    set c [expr {$y2 + ($r - 2) * $row}]
+    rect metal2 [expr {$x0 - 21.3}] [expr {$c - 4.85}] [expr {$x0 + 20.4}] [expr {$c - 0.45}]
+    rect metal2 [expr {$x0 - 20.4}] [expr {$c + 0.45}] [expr {$x0 + 21.3}] [expr {$c + 4.85}]
+    foreach xa [list [expr {$x0 - 11.0}] [expr {$x0 + 11.0}]] {
+        for {set j 0} {$j <= 25} {incr j} {
+            set x [expr {$xa + ($j - 12.5) * $p2}]
+            if {$j % 2 == 0} {
+                strip_via $x [expr {$c - 4.8}] [expr {$c - 0.5}]
+            } else {
+                strip_via $x [expr {$c + 0.5}] [expr {$c + 4.8}]
+            }
+        }
+    }
+    foreach dx $x_columns {
+        set x [expr {$x0 + $dx}]
+        rect metal3 [expr {$x - 1.1}] [expr {$c - 4.75}] [expr {$x + 1.1}] [expr {$c - 0.55}]
+        rect via2 [expr {$x - 1.0}] [expr {$c - 4.65}] [expr {$x + 1.0}] [expr {$c - 0.65}]
+        rect via3 [expr {$x - 1.0}] [expr {$c - 4.65}] [expr {$x + 1.0}] [expr {$c - 0.65}]
+    }
+    foreach dx $drn_columns {
+        set x [expr {$x0 + $dx}]
+        rect metal3 [expr {$x - 1.1}] [expr {$c + 0.55}] [expr {$x + 1.1}] [expr {$c + 4.75}]
+        rect via2 [expr {$x - 1.0}] [expr {$c + 0.65}] [expr {$x + 1.0}] [expr {$c + 4.65}]
+        rect via3 [expr {$x - 1.0}] [expr {$c + 0.65}] [expr {$x + 1.0}] [expr {$c + 4.65}]
+    }
+}
+foreach dx $x_columns {
+    set x [expr {$x0 + $dx}]
+    rect metal4 [expr {$x - 1.2}] [expr {$y1 + 0.25}] [expr {$x + 1.2}] [expr {$c4 - 0.45}]
+    rect metal3 [expr {$x - 1.1}] [expr {$y1 + 0.25}] [expr {$x + 1.1}] [expr {$y1 + 1.75}]
+    rect via2 [expr {$x - 1.0}] [expr {$y1 + 0.35}] [expr {$x + 1.0}] [expr {$y1 + 1.65}]
+    rect via3 [expr {$x - 1.0}] [expr {$y1 + 0.35}] [expr {$x + 1.0}] [expr {$y1 + 1.65}]
+}
+foreach dx $drn_columns {
+    set x [expr {$x0 + $dx}]
+    rect metal4 [expr {$x - 1.2}] [expr {$c0 + 0.45}] [expr {$x + 1.2}] 79.0
+}
+
+# Drain strap: metal3 and metal4 stacked, 4 um wide, to the right edge
+rect metal3 [expr {$x0 - 21.2}] 75.0 196.0 79.0
+rect metal4 [expr {$x0 - 21.2}] 75.0 196.0 79.0
+rect via3 [expr {$x0 - 21.0}] 75.2 195.8 78.8
+
+# Cascode gate: six contact rows joined by rails on both sides
+for {set r 0} {$r <= 5} {incr r} {
+    set y [expr {$y2 + ($r - 2.5) * $row}]
+    rect metal1 141.6 [expr {$y - 0.115}] 188.4 [expr {$y + 0.115}]
+}
+set cg_low [expr {$y2 - 2.5 * $row - 0.115}]
+set cg_high [expr {$y2 + 2.5 * $row + 0.115}]
+rect metal1 141.6 $cg_low 143.0 89.3
+rect metal1 187.0 $cg_low 188.4 $cg_high
+
+# ----------------------------------------------------------------------------
+# Cascode gate bypass
+# ----------------------------------------------------------------------------
+# Bottom plates are VSS and are merged into one metal3 sheet. The top plate
+# columns are joined on metal5 between the first two rows of plates, where
+# no MIM contact lies under the via, and dropped onto the left gate rail.
+rect metal3 8.96 52.0 140.0 145.6
+rect metal5 9.0 82.0 143.1 84.0
+for {set k 0} {$k < 4} {incr k} {
+    set left [expr {8.96 + 33.06 * $k}]
+    rect via4 [expr {$left + 1.0}] 82.41 [expr {$left + 29.4}] 83.59
+}
+stack metal5 141.71 82.41 142.89 83.59
+
+# VSS from the sheet down to the source sheet
+rect metal3 134.5 2.0 137.0 52.0
+
+# Cascode gate resistor: CG below, VCAS above to the top edge
+rect metal1 141.6 87.6 152.655 89.3
+rect metal1 151.5 90.52 152.5 148.0
+
+# ----------------------------------------------------------------------------
+# Drain damping above the drain strap
+# ----------------------------------------------------------------------------
+# XCD's top plate drops onto the strap; its bottom plate (DD) rises to XRD,
+# whose far end joins the bypass sheet (VSS) on metal3.
+rect metal4 182.5 79.0 188.0 82.6
+rect metal3 184.0 90.9 188.0 96.6
+stack metal3 184.0 95.0 188.0 96.5
+stack metal3 184.0 97.5 188.0 99.0
+rect metal3 184.0 97.4 188.0 104.0
+rect metal3 139.0 102.0 188.0 104.0
+
+# ----------------------------------------------------------------------------
+# Input match and gate bias
+# ----------------------------------------------------------------------------
+# VSS plates of XCVB and XCSH joined and carried up to the bypass sheet
+rect metal3 33.86 3.0 35.5 33.4
+rect metal3 9.5 33.4 14.5 52.0
+
+# XCDC: top plates on G, so that the bottom plates' substrate capacitance
+# falls on IN rather than on the gate. Bottom plates (IN) joined and taken to
+# the bottom edge; top plate columns (G) joined above the plates.
+rect metal3 100.86 3.0 102.06 33.4
+rect metal3 70.0 0.0 132.0 3.0
+rect metal4 69.395 33.0 99.005 35.2
+rect metal4 102.455 33.0 132.065 35.2
+rect metal4 69.395 34.0 132.065 35.2
+
+# G: XCDC top plates, XRB and XRSH on one metal4 bar
+rect metal4 70.0 35.2 73.0 48.5
+rect metal4 27.0 46.5 73.0 48.5
+stack metal4 27.5 46.7 28.5 48.2
+rect metal4 61.5 42.3 62.5 48.5
+stack metal4 61.5 42.3 62.5 43.7
+
+# VB: XRB into the XCVB top plate
+rect metal4 26.0 32.5 30.0 37.3
+stack metal4 27.5 35.8 28.5 37.3
+
+# SH: XRSH into the XCSH top plate
+rect metal4 60.0 32.5 64.0 37.7
+stack metal4 61.5 36.3 62.5 37.7
+
+# ----------------------------------------------------------------------------
+# Ports and probed nets
+# ----------------------------------------------------------------------------
+pin IN   1 metal3 75.0 0.0 80.0 2.0
+pin G    2 metal4 30.0 46.5 35.0 48.5
+pin GATE 3 metal1 138.0 11.0 139.0 16.0
+pin DRN  4 metal4 194.0 75.0 196.0 79.0
+pin VB   5 metal4 26.0 34.0 30.0 35.0
+pin VCAS 6 metal1 151.5 146.0 152.5 148.0
+pin VSS  7 metal3 150.0 0.0 180.0 2.0
+tag X    metal2 [expr {$x0 - 10.0}] 14.5 [expr {$x0 + 10.0}] 15.5
+tag CG   metal1 141.6 78.0 143.0 80.0
+tag SH   metal4 60.0 34.0 64.0 35.0
+tag DD   metal3 184.0 92.0 188.0 93.0
+
+save palna_pa
+gds write palna_pa.gds
+quit -noprompt

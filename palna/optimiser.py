@@ -39,7 +39,7 @@ EXTREME = Budget(rx_noise_loss_db=2.5, rx_gain_db=11.0, rx_s11_db=-8.0, tx_loss_
 OPTIMISER_CORNERS = ("tt", "ss_hot", "ff_hot")
 STRESS_DRIVE_DBM = 9.5
 PA_POWER_DBM = 10.0
-PA_SUPPLY_MA = 16.0                    # PA supply current at 10 dBm, pa_p1db at ss_cold
+PA_SUPPLY_MA = 16.0                    # PA supply current at 10 dBm, pa bench at ss_cold
 PA_COIL_DROP_V = 0.12                  # most DC drop on L_D that the load line allows
 WIRE_RF = 30e-15                       # estimated wire load of each RF node
 MIM_SPREAD = (0.89, 1.115)             # kit capacitor corners, low and high

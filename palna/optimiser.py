@@ -7,6 +7,7 @@
 # the LNA's noise parameters. Coil and MIM loss follow their values.
 import argparse
 import os
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -398,6 +399,26 @@ BOUND_REASONS = {
 }
 
 
+RX_S11_LIMIT_DB = -7.0               # the specification's receive S11
+
+
+def kept_paragraph(results):
+    """Why the inverter is written to the cells, in words that follow the figures."""
+    others = [name for name in results if name != INVERTER.name]
+    words = [f"The {INVERTER.name} optimum is written to the cells."]
+    for name in others:
+        figures = results[name]["summary"]
+        if figures["rx_s11_max_db_worst"] > RX_S11_LIMIT_DB:
+            words.append(f"The {name} optimum misses the receive S11 limit of {RX_S11_LIMIT_DB:g} dB at its "
+                         f"worst corner ({figures['rx_s11_max_db_worst']:.2f} dB), although its worst "
+                         f"normalised shortfall, {results[name]['score']:.3f} against "
+                         f"{results[INVERTER.name]['score']:.3f}, is smaller.")
+        else:
+            words.append(f"The {name} optimum scores {results[name]['score']:.3f} against "
+                         f"{results[INVERTER.name]['score']:.3f}.")
+    return textwrap.wrap(" ".join(words), 79) + [""]
+
+
 def loss_table(results, command, corners):
     names = list(results)
     width = max(len(label) for _key, label in TABLE_ROWS)
@@ -423,6 +444,7 @@ def loss_table(results, command, corners):
         lines.append(row)
     lines.append(rule)
     lines.append("")
+    lines += kept_paragraph(results)
     lines.append("Element values of each optimum follow, with the optimiser's bounds.")
     lines.append("")
     bound_rule = rule + "  " + "=" * 14
@@ -450,7 +472,8 @@ def loss_table(results, command, corners):
         lines.append("")
         for variable, side in active:
             reason = BOUND_REASONS.get((variable, side), "no reason is recorded for this bound.")
-            lines.append(f"- {variable.upper()} on its {side} bound: {reason}")
+            lines += textwrap.wrap(f"- {variable.upper()} on its {side} bound: {reason}", 79,
+                                   subsequent_indent="  ")
         lines.append("")
     return "\n".join(lines)
 

@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * palna_lna.spice : cascode LNA core, inductively degenerated
 * ----------------------------------------------------------------------------
-* Junction areas follow one rule for nf fingers of width wf, with the source
-* on both outer strips: ad = int((nf+1)/2)*wf*0.29, pd = 2*int((nf+1)/2)*(wf+0.29),
-* as = int((nf+2)/2)*wf*0.29, ps = 2*int((nf+2)/2)*(wf+0.29).
+* Every transistor is written one finger an instance, with the finger count
+* in m, as Magic extracts the drawn arrays. Junction areas are per finger: a
+* strip between two gates is 0.33 um wide and shared by its two fingers, an
+* end strip is 0.31 um wide and belongs to one finger.
 * The top cell joins G to GATE through the gate-resistance estimate. MID is
 * a pin only so that the top cell can hang the drain strip estimate on it.
 
@@ -13,13 +14,12 @@
 * Amplifier stack
 * ----------------------------------------------------------------------------
 * 24 x 4 um / 0.15 um: 2.4 mA as the 24x mirror of the 4 um reference finger
-XM1      MID     GATE     SRC      VSS      sky130_fd_pr__nfet_01v8  w=96   l=0.15  nf=24  ad=13.92  as=15.08  pd=102.96  ps=111.54
-* 64 x 4 um / 0.15 um in an isolated p-well with the body on MID. Without the
-* body effect its Vgs leaves the input device about 0.8 V of drain at ss_cold
-* and 1.62 V, close to the reference's own 0.9 V.
+XM1      MID     GATE     SRC      VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=0.66   as=0.66   pd=4.33    ps=4.33   m=24  mult=24
+* 64 x 4 um / 0.15 um in an isolated p-well with the body on MID, so that
+* its Vgs carries no body effect.
 * The input device's L of 0.15 um makes its current rise by about half per
 * volt of drain, so MID sets the mirror accuracy.
-XM2      DRN     CASG     MID      well     sky130_fd_pr__nfet_01v8  w=256  l=0.15  nf=64  ad=37.12  as=38.28  pd=274.56  ps=283.14
+XM2      DRN     CASG     MID      well     sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=0.66   as=0.678  pd=4.33    ps=4.464  m=64  mult=64
 * The p-well reaches MID through a resistor. A direct tie puts the drain
 * junction of XM2 from DRN to MID, where with Cgs of XM2 it closes a Colpitts
 * divider around the common-gate device. The drain conductance is then
@@ -50,21 +50,26 @@ XMTXN    transmit  VCAS   VSS      VSS      sky130_fd_pr__nfet_01v8  w=1    l=0.
 XMTXP    transmit  VCAS   VDD      VDD      sky130_fd_pr__pfet_01v8  w=2    l=0.15  nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
 * 64 x 5 um / 0.15 um: a few ohms against the 9 mA drive. In receive its
 * 0.2 pF of drain sits across L_S and is part of the degeneration.
-XMHOLD   SRC     transmit VSS      VSS      sky130_fd_pr__nfet_01v8  w=320  l=0.15  nf=64  ad=46.4   as=47.85  pd=338.56  ps=349.14
+XMHOLD   SRC     transmit VSS      VSS      sky130_fd_pr__nfet_01v8  w=5    l=0.15  nf=1   ad=0.825  as=0.848  pd=5.33    ps=5.495  m=64  mult=64
 * 4 x 2 um / 0.15 um: only the displacement current of Cgd
-XMHOLDM  MID     transmit VSS      VSS      sky130_fd_pr__nfet_01v8  w=8    l=0.15  nf=4   ad=1.16   as=1.74   pd=9.16    ps=13.74
+XMHOLDM  MID     transmit VSS      VSS      sky130_fd_pr__nfet_01v8  w=2    l=0.15  nf=1   ad=0.33   as=0.475  pd=2.33    ps=3.475  m=4   mult=4
 
 * ----------------------------------------------------------------------------
 * Cascode gate bypass and clamp
 * ----------------------------------------------------------------------------
-* 1.5 kohm and 4 pF: 16 ohm at the carrier, 6 ns on a mode edge
-XRCAS    VCAS    CASG     VSS      sky130_fd_pr__res_high_po  w=1.41  l=5.3
+* 4.8 kohm and 4 pF: 16 ohm at the carrier, 19 ns on a mode edge
+XRCAS    VCAS    CASG     VSS      sky130_fd_pr__res_high_po  w=1.41  l=20
 XCCAS    CASG    VSS      sky130_fd_pr__cap_mim_m3_1  w=22.4  l=22.4  mult=4  m=4
-* Two reference-sized diodes hold CASG near 1.7 V at the fast corners, so the
-* input device's drain does not follow a 1.98 V supply (165 uA from VCAS at
-* ff_hot, 70 uA at tt). They carry no current in transmit.
-XMCLAMP1 CASG    CASG     clamp    VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=1.16   as=1.16   pd=8.58    ps=8.58
-XMCLAMP2 clamp   clamp    VSS      VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=1.16   as=1.16   pd=8.58    ps=8.58
+* Two 8 x 4 um diodes hold CASG at about VB plus the cascode's Vgs, so MID,
+* the input device's drain, stays near 0.7 V from 1.62 to 1.98 V of supply.
+* They carry no current in transmit.
+XMCLAMP1 CASG    CASG     clamp    VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=0.66   as=0.805  pd=4.33    ps=5.403  m=8
+XMCLAMP2 clamp   clamp    VSS      VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=0.66   as=0.805  pd=4.33    ps=5.403  m=8
+* About 2.3 uA from CASG through XRB sets the gate 13 mV above VB. This makes
+* up for the DC drop on L_S and for MID sitting below VB, about 9 % of the
+* current. In transmit it leaves the gate 5 mV above ground.
+* 0.35 x 270 um poly, 250 kohm
+XRLIFT   CASG    G        VSS      sky130_fd_pr__res_high_po  w=0.35  l=270
 
 * ----------------------------------------------------------------------------
 * Drain coil supply branch
@@ -80,8 +85,9 @@ XCLD     LD      VSS      sky130_fd_pr__cap_mim_m3_1  w=30    l=30    mult=6  m=
 * The well resistor adds about 10 fF at the drain, taken off here.
 XCOUT    DRN     OUT      sky130_fd_pr__cap_mim_m3_1  w=9.5   l=9.5
 * RFOUT needs some loss where XCOUT isolates it from the drain, below 1 GHz
-* and above 10 GHz, to keep the receive mu above 1 with margin.
-* 1.41 x 5.3 um poly, 1.5 kohm: 0.15 dB of gain in band
-XRSHUNT  OUT     VSS      VSS      sky130_fd_pr__res_high_po  w=1.41  l=5.3
+* and above 10 GHz. With 40 fF between the cascode's drain and source strips
+* the receive mu falls to 0.98 at 20 GHz (ss_hot) with 1.5 kohm here.
+* 1.41 x 1 um poly, 500 ohm: receive mu at least 1.05, 0.4 dB of gain in band
+XRSHUNT  OUT     VSS      VSS      sky130_fd_pr__res_high_po  w=1.41  l=1.0
 
 .ends palna_lna

@@ -15,6 +15,9 @@
 * ----------------------------------------------------------------------------
 * 24 x 4 um / 0.15 um: 2.4 mA as the 24x mirror of the 4 um reference finger
 XM1      MID     GATE     SRC      VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=0.66   as=0.66   pd=4.33    ps=4.33   m=24  mult=24
+* The input array's two edge dummies share its gate bars, with both strips on
+* SRC. Each adds one finger's gate capacitance from GATE to SRC, next to Cex.
+XMDUM    SRC     GATE     SRC      VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=1.24   as=0.66   pd=8.62    ps=4.33   m=2
 * 64 x 4 um / 0.15 um in an isolated p-well with the body on MID, so that
 * its Vgs carries no body effect.
 * The input device's L of 0.15 um makes its current rise by about half per
@@ -31,8 +34,9 @@ XRWELL   well     MID      sky130_fd_pr__res_generic_po  w=1     l=3
 * ----------------------------------------------------------------------------
 * Input DC block and gate bias
 * ----------------------------------------------------------------------------
-* 3 x 20 x 20 um, 2.4 pF: keeps L_G at 14.5 nH
-XCB      IN      G        sky130_fd_pr__cap_mim_m3_1  w=20    l=20    mult=3  m=3
+* 3 x 20 x 20 um, 2.4 pF: keeps L_G at 14.5 nH. Its bottom plate is on IN,
+* away from the gate.
+XCB      G       IN       sky130_fd_pr__cap_mim_m3_1  w=20    l=20    mult=3  m=3
 * 11 x 11 um, 0.24 pF: the off gate swing is set by Cex and Cgs
 XCEX     G       SRC      sky130_fd_pr__cap_mim_m3_1  w=11    l=11
 * 6.2 kohm: 17 ns with C_B, Cex and Cgs
@@ -68,14 +72,14 @@ XMCLAMP2 clamp   clamp    VSS      VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.
 * About 2.3 uA from CASG through XRB sets the gate 13 mV above VB. This makes
 * up for the DC drop on L_S and for MID sitting below VB, about 9 % of the
 * current. In transmit it leaves the gate 5 mV above ground.
-* 0.35 x 270 um poly, 250 kohm
-XRLIFT   CASG    G        VSS      sky130_fd_pr__res_high_po  w=0.35  l=270
+* 0.35 x 266.5 um poly in six folds, 245 kohm
+XRLIFT   CASG    G        VSS      sky130_fd_pr__res_high_po  w=0.35  l=266.5
 
 * ----------------------------------------------------------------------------
 * Drain coil supply branch
 * ----------------------------------------------------------------------------
 * 10 ohm and 10.8 pF: damps the supply bond, 24 mV drop at 2.4 mA
-XRLD     VDD     LD       sky130_fd_pr__res_generic_po  w=4.8  l=1
+XRLD     VDD     LD       sky130_fd_pr__res_generic_po  w=8    l=1.65
 XCLD     LD      VSS      sky130_fd_pr__cap_mim_m3_1  w=30    l=30    mult=6  m=6
 
 * ----------------------------------------------------------------------------

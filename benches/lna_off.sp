@@ -4,12 +4,11 @@ lna_off : palna_lna in transmit, off-state impedance and device stress
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* Coils, gate resistance and drive
+* Drive
 * ----------------------------------------------------------------------------
-.param l_s     = 1.9n
-.param l_ld    = 16n
+* L_S, L_LD and the gate resistance rg_lna come from the amplifiers' coil
+* file.
 .param l_g     = 14.5n
-.param r_gate  = 4.5
 .param ioff    = 8m
 .param fc      = 2.44e9
 
@@ -20,7 +19,7 @@ vdd     vdd    0      {vdd}
 vb      vb     0      0
 vcas    vcas   0      0.2
 xlna    in g gate src mid drn ld out vb vcas vdd 0  palna_lna
-rgate   g      gate   {r_gate}
+rgate   g      gate   {rg_lna}
 xls     src    0      palna_coil  l={l_s}
 xlld    ld     drn    palna_coil  l={l_ld}
 rload   out    0      50

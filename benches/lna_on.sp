@@ -4,15 +4,12 @@ lna_on : palna_lna in receive, S-parameters, noise and supply current
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* Coils, gate resistance and intended source
+* Intended source
 * ----------------------------------------------------------------------------
-* r_gate = 48.2 ohm/sq * 4 um / (12 * 0.15 um * 24 fingers), poly gate
-* contacted at both ends. x_n is the reactance the network adds to R_N at N
-* and must be negative here, because it is built as a capacitor.
-.param l_s     = 1.9n
-.param l_ld    = 16n
+* L_S, L_LD and the gate resistance rg_lna come from the amplifiers' coil
+* file. x_n is the reactance the network adds to R_N at N and must be
+* negative here, because it is built as a capacitor.
 .param l_g     = 14.5n
-.param r_gate  = 4.5
 .param r_n     = 150
 .param x_n     = -40
 .param fc      = 2.44e9
@@ -26,7 +23,7 @@ vcasa   vcasa  0      {vdd}
 irefa   0      vba    100u
 xdioda  vba    vba    0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xlnaa   ina ga gatea srca mida drna lda outa vba vcasa vdda 0  palna_lna
-rgatea  ga     gatea  {r_gate}
+rgatea  ga     gatea  {rg_lna}
 xlsa    srca   0      palna_coil  l={l_s}
 xllda   lda    drna   palna_coil  l={l_ld}
 vport1  ina    0      dc 0 ac 1 portnum 1 z0 50
@@ -40,7 +37,7 @@ vcasb   vcasb  0      {vdd}
 irefb   0      vbb    100u
 xdiodb  vbb    vbb    0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xlnab   inb gb gateb srcb midb drnb ldb outb vbb vcasb vddb 0  palna_lna
-rgateb  gb     gateb  {r_gate}
+rgateb  gb     gateb  {rg_lna}
 xlsb    srcb   0      palna_coil  l={l_s}
 xlldb   ldb    drnb   palna_coil  l={l_ld}
 vsb     nsb    0      dc 0 ac 1
@@ -56,7 +53,7 @@ vcasc   vcasc  0      {vdd}
 irefc   0      vbc    100u
 xdiodc  vbc    vbc    0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xlnac   inc gc gatec srcc midc drnc ldc outc vbc vcasc vddc 0  palna_lna
-rgatec  gc     gatec  {r_gate}
+rgatec  gc     gatec  {rg_lna}
 xlsc    srcc   0      palna_coil  l={l_s}
 xlldc   ldc    drnc   palna_coil  l={l_ld}
 vsc     nsc    0      dc 0 ac 1

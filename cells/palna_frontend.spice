@@ -9,7 +9,7 @@
 * top level is not drawn.
 
 .subckt palna_frontend ANT RFIN RFOUT MODE IBIAS VDD VDDPA VSS
-+ inner_lna=1 inner_pa=1 route_lna=1 route_pa=1 route_bias=1 route_net=1
++ inner_lna=0 inner_pa=1 route_lna=1 route_pa=1 route_bias=1 route_net=1
 
 * ----------------------------------------------------------------------------
 * Blocks

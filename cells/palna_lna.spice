@@ -37,8 +37,9 @@ XRWELL   well     MID      sky130_fd_pr__res_generic_po  w=1     l=3
 * 3 x 20 x 20 um, 2.4 pF: keeps L_G at 14.5 nH. Its bottom plate is on IN,
 * away from the gate.
 XCB      G       IN       sky130_fd_pr__cap_mim_m3_1  w=20    l=20    mult=3  m=3
-* 11 x 11 um, 0.24 pF: the off gate swing is set by Cex and Cgs
-XCEX     G       SRC      sky130_fd_pr__cap_mim_m3_1  w=11    l=11
+* 9.5 x 9.5 um, 0.19 pF: the off gate swing is set by Cex and Cgs. The edge
+* dummies and the drawn G wiring add about 30 fF from the gate to SRC.
+XCEX     G       SRC      sky130_fd_pr__cap_mim_m3_1  w=9.5   l=9.5
 * 6.2 kohm: 17 ns with C_B, Cex and Cgs
 XRB      VB      G        VSS      sky130_fd_pr__res_high_po  w=0.69  l=12
 
@@ -85,13 +86,15 @@ XCLD     LD      VSS      sky130_fd_pr__cap_mim_m3_1  w=30    l=30    mult=6  m=
 * ----------------------------------------------------------------------------
 * Output match
 * ----------------------------------------------------------------------------
-* 9.5 x 9.5 um, 0.186 pF: steps 50 ohm up to the drain tank with L_LD = 16 nH.
-* The well resistor adds about 10 fF at the drain, taken off here.
-XCOUT    DRN     OUT      sky130_fd_pr__cap_mim_m3_1  w=9.5   l=9.5
+* 8.3 x 8.3 um, 0.14 pF: steps 50 ohm up to the drain tank with L_LD = 15.4 nH.
+* Sized on the extracted drain with the top level's route loads: the tank
+* sits at 2.40 GHz at tt, where ss_hot and ff_hot lose the same gain.
+XCOUT    DRN     OUT      sky130_fd_pr__cap_mim_m3_1  w=8.3   l=8.3
 * RFOUT needs some loss where XCOUT isolates it from the drain, below 1 GHz
 * and above 10 GHz. With 40 fF between the cascode's drain and source strips
 * the receive mu falls to 0.98 at 20 GHz (ss_hot) with 1.5 kohm here.
-* 1.41 x 1 um poly, 500 ohm: receive mu at least 1.05, 0.4 dB of gain in band
-XRSHUNT  OUT     VSS      VSS      sky130_fd_pr__res_high_po  w=1.41  l=1.0
+* 1.41 x 1.8 um poly, 690 ohm: receive mu at least 1.05 on the drawn cell,
+* 0.3 dB of gain in band
+XRSHUNT  OUT     VSS      VSS      sky130_fd_pr__res_high_po  w=1.41  l=1.8
 
 .ends palna_lna

@@ -209,13 +209,13 @@ save lna_txp
 # ----------------------------------------------------------------------------
 device lna_cb sky130_fd_pr__cap_mim_m3_1 {w 20 l 20 ny 3 tconnect 1 bconnect 1}
 save lna_cb
-device lna_cex sky130_fd_pr__cap_mim_m3_1 {w 11 l 11}
+device lna_cex sky130_fd_pr__cap_mim_m3_1 {w 9.5 l 9.5}
 save lna_cex
 device lna_ccas sky130_fd_pr__cap_mim_m3_1 {w 22.4 l 22.4 ny 2 tconnect 1 bconnect 1}
 save lna_ccas
 device lna_cld sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 ny 3 tconnect 1 bconnect 1}
 save lna_cld
-device lna_cout sky130_fd_pr__cap_mim_m3_1 {w 9.5 l 9.5}
+device lna_cout sky130_fd_pr__cap_mim_m3_1 {w 8.3 l 8.3}
 save lna_cout
 
 # ----------------------------------------------------------------------------
@@ -225,7 +225,7 @@ device lna_rb sky130_fd_pr__res_high_po_0p69 {l 12}
 save lna_rb
 device lna_rcas sky130_fd_pr__res_high_po_1p41 {l 20}
 save lna_rcas
-device lna_rshunt sky130_fd_pr__res_high_po_1p41 {l 1}
+device lna_rshunt sky130_fd_pr__res_high_po_1p41 {l 1.8}
 save lna_rshunt
 device lna_rlift sky130_fd_pr__res_high_po_0p35 {l 45 nx 6 snake 1}
 save lna_rlift
@@ -315,8 +315,9 @@ rect m4 80.3 31.0 83.0 40.0
 
 # DRN: metal3 strap to metal4, onto C_OUT's top plate and down to its pin
 rect via3 114.3 27.4 115.0 28.8
-rect m4 114.2 26.0 120.0 29.0
-rect m4 121.0 0.0 123.0 18.0
+rect m4 114.2 27.2 121.5 29.0
+rect m4 120.0 22.0 121.5 29.0
+rect m4 121.0 0.0 123.0 22.5
 
 # well tie through the well resistor to MID
 rect m1 113.7 19.0 114.3 24.36
@@ -442,8 +443,8 @@ rect via4 3.4 66.0 8.6 67.6
 rect m5 3.0 9.0 9.0 68.0
 rect m5 3.0 9.0 27.5 15.0
 rect via4 25.4 9.5 27.0 14.5
-rect m4 25.0 9.0 29.5 15.0
-rect m4 30.0 17.0 36.0 20.0
+rect m4 25.0 9.0 31.0 15.0
+rect m4 30.0 15.5 36.0 20.0
 rect m4 30.0 18.5 52.5 20.0
 rect m4 51.0 0.0 52.5 20.0
 rect m1 46.6 17.5 47.4 19.8
@@ -453,11 +454,11 @@ rect m1 46.7 0.0 47.3 2.1
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
-rect m3 123.5 26.5 124.5 32.5
+rect m3 123.5 20.0 124.5 32.5
 stack m3 123.5 31.6 124.5 32.4
-rect m1 123.7 36.4 124.3 37.3
-rect mcon 123.915 37.06 124.085 37.23
-rect m3 126.0 0.0 129.0 17.5
+rect m1 123.7 36.4 124.3 37.7
+rect mcon 123.915 37.46 124.085 37.63
+rect m3 125.5 0.0 127.5 22.0
 
 # ----------------------------------------------------------------------------
 # Drain supply branch
@@ -502,7 +503,7 @@ pin GATE m1  80.5   0.0  81.3   0.6
 pin SRC  m3  95.0   0.0 106.0   0.6
 pin VSS  m2 110.0   0.0 114.0   0.6
 pin DRN  m4 121.0   0.0 123.0   0.6
-pin OUT  m3 126.0   0.0 129.0   0.6
+pin OUT  m3 125.5   0.0 127.5   0.6
 pin MID  m2  98.0  20.0 102.0  22.0
 pin VCAS m1  60.6  97.0  61.0  97.6
 pin VDD  m2 119.5  97.0 120.0  97.6

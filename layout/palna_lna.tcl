@@ -517,3 +517,4 @@ label transmit c m3
 
 save palna_lna
 gds write palna_lna.gds
+quit -noprompt

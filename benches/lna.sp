@@ -9,6 +9,8 @@ lna : palna_lna transducer gain from the network source into 50 ohm
 * carries the top level's route estimates at IN, DRN, OUT and LD, which stay
 * in the front end once the LNA is drawn.
 
+* The source reactance z_n_im is a fixed 10 nH coil in series with a
+* capacitor sized for the carrier, which covers any z_n_im below +153 ohm.
 .param fc     = 2.44e9
 .param twopi  = 6.283185307
 .param l_fix  = 10n

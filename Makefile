@@ -39,13 +39,15 @@ signoff: setup rebuild
 # ----------------------------------------------------------------------------
 # Layout and extraction
 # ----------------------------------------------------------------------------
-# Each script draws its cell into the current folder; Magic exits 0 even when
-# a script fails, so the GDS is removed first and must come back.
+# Each script draws its cell and its device cells into the current folder.
+# Magic would load a device cell left by an earlier run, and exits 0 even
+# when a script fails, so the old cells and GDS are removed first and the
+# GDS must come back.
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl cells/%.spice
 	@mkdir -p build/layout
-	@rm -f $@ build/layout/$*.mag
+	@rm -f $@ build/layout/$*.mag build/layout/$*_*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "layout: $< wrote no GDS" >&2; exit 1; }
 

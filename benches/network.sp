@@ -3,8 +3,9 @@ network : off-LNA branch of the shared network at 9 dBm
 * network.sp : off-LNA branch load and gate stress at 9 dBm
 * ----------------------------------------------------------------------------
 * The antenna node is held at the 0.891 V peak of 9 dBm in 50 ohm, so the
-* current into L_R is what the off LNA draws in transmit there.
-.include cells/palna_lna.spice
+* current into L_R is what the off LNA draws in transmit there. The off LNA
+* is the drawn one, from the merged extraction that `make extract` writes.
+.include build/merged/palna_lna.spice
 
 vdd      vdd      0        {vdd}
 vb       vb       0        0

@@ -122,11 +122,18 @@ foreach mim $mims {
 # strips (A) is joined by one metal5 bar above the pins of the others.
 set pad_y [expr {$tallest + 2.0}]
 array set strips {}
-foreach end $ends {
+# Pads keep 3.4 um apart, for the metal5 spacing of their pins, so a pad
+# that would come too close to the one on its left moves right on a metal4
+# jog (a small MIM's two strips are only w + 1.4 um apart).
+set last -1e9
+foreach end [lsort -real -index 1 $ends] {
     lassign $end net strip_x strip_y
-    paint_box metal4 [expr {$strip_x - 0.26}] $strip_y [expr {$strip_x + 0.26}] $pad_y
-    via_pad $strip_x $pad_y
-    lappend strips($net) $strip_x
+    set pad_x [expr {max($strip_x, $last + 3.4)}]
+    paint_box metal4 [expr {$strip_x - 0.26}] $strip_y [expr {$strip_x + 0.26}] [expr {$pad_y + 0.6}]
+    paint_box metal4 [expr {$strip_x - 0.26}] $pad_y [expr {$pad_x + 0.26}] [expr {$pad_y + 0.6}]
+    via_pad $pad_x $pad_y
+    lappend strips($net) $pad_x
+    set last $pad_x
 }
 set pin_y $pad_y
 set bar_y [expr {$pad_y + 5.0}]

@@ -4,8 +4,8 @@
 * Junctions: every diffusion strip is 0.29 um long and internal strips are
 * shared. An even finger count gives the drain nf/2 strips and the source
 * nf/2 + 1, and a perimeter counts the strip ends plus the outer edge of an
-* end strip. MIM arrays are multiplied with m, because the mult parameter of
-* cap_mim_m3_1 scales only its mismatch and leaves one unit of capacitance.
+* end strip. Arrays and matched fingers carry their count in m and their
+* mismatch area in mult, because mult alone scales only the mismatch.
 
 .subckt palna_bias MODE IBIAS VB_LNA VCAS_LNA VB_PA VCAS_PA VDD VDDPA VSS
 
@@ -41,23 +41,39 @@ XMTXP      tx_fast  mode_bar VDD      VDD      sky130_fd_pr__pfet_01v8 w=2    l=
 * ----------------------------------------------------------------------------
 * Transmit delay
 * ----------------------------------------------------------------------------
-* The ramp charges through the resistor and discharges through XMRAMPN at
-* once, so a short receive interval still restarts the full delay.
-XMRAMPP    ramp_drive mode_bar VDD    VDD      sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
-XMRAMPN    ramp     mode_bar VSS      VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-* 0.35 / 14.2 um, 15 kohm into 1.8 pF: PA enable 27 ns after the edge at tt, 21 ns at ff_hot
-XRRAMP     ramp_drive ramp    VSS              sky130_fd_pr__res_high_po w=0.35 l=14.2
-XCRAMP     ramp     VSS                        sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* A copy of the reference current discharges the ramp from VDD, so the delay
+* follows C VDD / IBIAS and no resistor enters. The ramp returns to VDD at
+* once in receive, so a short receive interval still restarts the full
+* delay, and the copy stops drawing once the ramp reaches VSS.
+XMRAMPRST  ramp     tx_fast  VDD      VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+* 4 / 0.15 um: one reference finger, 100 uA
+XMRAMPSINK ramp     IBIAS    ramp_src VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMRAMPSW   ramp_src tx_fast  VSS      VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+* 16 / 15 um thin-oxide gate, about 2 pF: PA enable 22 to 24 ns after the
+* edge. A MIM here spread the delay 1.4 to 1 over the corners.
+XMCRAMP    VSS      ramp     VSS      VSS      sky130_fd_pr__nfet_01v8 w=16   l=15   nf=1  ad=4.64   as=4.64   pd=16.58  ps=16.58
 
-* schmitt trigger, narrow feedback devices for a small hysteresis
-XMSCHP1    trigger_high ramp  VDD      VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMSCHP2    delay_bar ramp  trigger_high VDD     sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMSCHP3    VSS      delay_bar trigger_high VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.0    ps=1.0
-XMSCHN1    trigger_low ramp   VSS      VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XMSCHN2    delay_bar ramp  trigger_low VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XMSCHN3    VDD      delay_bar trigger_low VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.0    ps=1.0
-XMDLYN     delay    delay_bar VSS     VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XMDLYP     delay    delay_bar VDD     VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+* ramp detector, strong nfet: its threshold rises with VDD and offsets the
+* faster ramp at the fast corners
+XMDETN     delay    ramp     VSS      VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMDETP     delay    ramp     VDD      VDD      sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
+
+* ----------------------------------------------------------------------------
+* Boost current
+* ----------------------------------------------------------------------------
+* A pfet mirror of two reference fingers, on from the transmit edge until
+* the boost window closes, so that it has settled by the PA enable.
+* 2 x 4 / 0.15 um: reference fingers, 100 uA after the PA enable
+XMSENSE    sense_gate IBIAS  sense_src VSS     sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58   m=2 mult=2
+XMSENSESW  sense_src sense_on VSS     VSS      sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=1  ad=2.32   as=2.32   pd=8.58   ps=8.58
+* 4 x 8 / 0.25 um: the unit of the mirror, wide for headroom at ss_cold
+XMSENSEP   sense_gate sense_gate VDD  VDD      sky130_fd_pr__pfet_01v8 w=8    l=0.25 nf=1  ad=2.32   as=2.32   pd=8.58   ps=8.58   m=4 mult=4
+
+* sense_on: tx_fast and not hold_end
+XMSONP1    sense_stack mode_bar VDD   VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMSONP2    sense_on hold_end sense_stack VDD   sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMSONN1    sense_on mode_bar VSS      VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
+XMSONN2    sense_on hold_end VSS      VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
 
 * ----------------------------------------------------------------------------
 * Enable decode
@@ -79,11 +95,12 @@ XMRENN2    rx_enable tx_enable VSS   VSS      sky130_fd_pr__nfet_01v8 w=1    l=0
 XMREN      rx_enable_bar rx_enable VSS VSS     sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
 XMREP      rx_enable_bar rx_enable VDD VDD     sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 
-* cascode pull window: tx_fast and not tx_enable
+* cascode pull window: tx_fast and not hold, so it outlasts the PA enable
+* until the boost window closes
 XMWINP1    window_bar tx_fast VDD     VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
-XMWINP2    window_bar tx_enable_bar VDD VDD    sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMWINP2    window_bar hold_bar VDD    VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 XMWINN1    window_bar tx_fast window_stack VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
-XMWINN2    window_stack tx_enable_bar VSS VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMWINN2    window_stack hold_bar VSS  VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 * 16 / 0.15 um: turns 40 um of switch gate off in about 100 ps
 XMWIN      window   window_bar VSS    VSS      sky130_fd_pr__nfet_01v8 w=16   l=0.15 nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16
 XMWIP      window   window_bar VDD    VDD      sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16
@@ -95,11 +112,68 @@ XMWIP      window   window_bar VDD    VDD      sky130_fd_pr__pfet_01v8 w=16   l=
 * body on the line side. With the body at VSS they are nearly off at ss_cold,
 * because the 0.9 V mirror voltage leaves them no gate overdrive.
 * 48 / 0.15 um: about 1 kohm at ss_cold against the 10 kohm amplifier resistor
-XMLNAPASS  IBIAS    rx_enable VB_LNA  VB_LNA   sky130_fd_pr__nfet_01v8 w=48   l=0.15 nf=4  ad=6.96   as=10.44  pd=1.16   ps=27.74
-* 4 / 0.15 um: holds the line below 20 mV while the amplifier node discharges
-XMLNAOFF   VB_LNA   rx_enable_bar VSS VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
-XMPAPASS   IBIAS    tx_enable VB_PA   VB_PA    sky130_fd_pr__nfet_01v8 w=48   l=0.15 nf=4  ad=6.96   as=10.44  pd=1.16   ps=27.74
+XMLNAPASS  IBIAS    rx_enable VB_LNA  VB_LNA   sky130_fd_pr__nfet_01v8 w=48   l=0.15 nf=4  ad=6.96   as=10.44  pd=1.16   ps=25.74
+* 16 / 0.15 um: holds the line within 10 mV while the LNA gate discharges
+* through its 6.2 kohm feed and the reference node steps on the PA enable
+XMLNAOFF   VB_LNA   rx_enable_bar VSS VSS      sky130_fd_pr__nfet_01v8 w=16   l=0.15 nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16
+XMPAPASS   IBIAS    pass_pa   VB_PA   VB_PA    sky130_fd_pr__nfet_01v8 w=48   l=0.15 nf=4  ad=6.96   as=10.44  pd=1.16   ps=25.74
 XMPAOFF    VB_PA    tx_enable_bar VSS VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+
+* ----------------------------------------------------------------------------
+* PA gate line boost
+* ----------------------------------------------------------------------------
+* The PA gate node holds about 8 pF behind its feed, far too much for the
+* 100 uA reference alone. For a window after the PA enable, the boost mirror
+* charges the line into 16 replica fingers of the reference, so the line
+* sits near the reference voltage while the PA gate charges. The window is
+* an RC of the same resistor and MIM kinds as the PA gate feed, so the two
+* track. The pass switch stays open until the window closes, so the
+* reference node is never pulled down by the empty line.
+XMHOLDP    hold_drive tx_enable_bar VDD VDD    sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMHOLDN    hold     tx_enable_bar VSS   VSS    sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
+XRHOLD     hold_drive hold    VSS              sky130_fd_pr__res_high_po w=0.35 l=15
+XCHOLD     hold     VSS                        sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* schmitt trigger: the slow hold edge would otherwise spread the gates below
+* over several ns
+XMSCHP1    trigger_high hold  VDD      VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMSCHP2    hold_bar hold  trigger_high VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMSCHP3    VSS      hold_bar trigger_high VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.0    ps=1.0
+XMSCHN1    trigger_low hold   VSS      VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
+XMSCHN2    hold_bar hold  trigger_low VSS       sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
+XMSCHN3    VDD      hold_bar trigger_low VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.0    ps=1.0
+XMHLATEN   hold_late hold_bar VSS     VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
+XMHLATEP   hold_late hold_bar VDD     VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMHBLATEN  hold_bar_late hold_late VSS VSS     sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
+XMHBLATEP  hold_bar_late hold_late VDD VDD     sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMHENDN    hold_end hold_bar_late VSS VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
+XMHENDP    hold_end hold_bar_late VDD VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+
+* boost: tx_enable and not hold, two gates after the pass switch closes, so
+* the replica absorbs the switch's channel charge. The feed opens before the
+* replica lets go, so the line never sees the feed current alone.
+XMBSTP1    boost_bar tx_enable VDD   VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMBSTP2    boost_bar hold_bar_late VDD VDD     sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMBSTN1    boost_bar tx_enable boost_stack VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMBSTN2    boost_stack hold_bar_late VSS VSS   sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMBSTINVN  boost    boost_bar VSS    VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMBSTINVP  boost    boost_bar VDD    VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+
+* PA pass switch: tx_enable and hold
+XMPPSP1    pass_stack tx_enable_bar VDD VDD    sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMPPSP2    pass_pa  hold_bar pass_stack VDD    sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMPPSN1    pass_pa  tx_enable_bar VSS VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
+XMPPSN2    pass_pa  hold_bar VSS     VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
+
+* 56 x 8 / 0.25 um: 1.4 mA at tt, above the 0.8 mA of the reference density
+* in the replica, because at ss_cold the mirror loses a third of it
+XMBSTSRC   boost_drain sense_gate VDD VDD      sky130_fd_pr__pfet_01v8 w=8    l=0.25 nf=1  ad=2.32   as=2.32   pd=8.58   ps=8.58   m=56 mult=56
+* 32 / 0.15 um: under 0.1 V of drop at 1.4 mA
+XMBSTFEED  VB_PA    boost_bar boost_drain VDD  sky130_fd_pr__pfet_01v8 w=32   l=0.15 nf=4  ad=4.64   as=6.96   pd=1.16   ps=17.74
+* 16 x 4 / 0.15 um: the reference finger, diode on the line
+XMREPLICA  VB_PA    VB_PA    replica_src VSS   sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58   m=16 mult=16
+* 32 / 0.15 um: about 10 mV of source drop
+XMREPSW    replica_src boost VSS    VSS      sky130_fd_pr__nfet_01v8 w=32   l=0.15 nf=4  ad=4.64   as=6.96   pd=1.16   ps=17.74
 
 * ----------------------------------------------------------------------------
 * LNA cascode line
@@ -113,31 +187,33 @@ XRCASUP    VDD      VCAS_LNA VSS               sky130_fd_pr__res_high_po w=0.35 
 XRCASDOWN  VCAS_LNA weak_leg VSS               sky130_fd_pr__res_high_po w=0.35 l=19
 XMCASWEAK  weak_leg rx_enable_bar VSS VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 
-* The strong divider (about 100 ohm, 1.8 mA) is on only until the PA enable.
-* It holds the line within 50 mV of 0.2 V while the amplifier node discharges.
-* 1 / 17.7 um poly: 850 ohm, with its 51 ohm switch 8 times the lower leg
-XRSTRONGUP VDD      strong_up                  sky130_fd_pr__res_generic_po w=1 l=17.7
-XMSTRONGUP strong_up window VCAS_LNA  VSS      sky130_fd_pr__nfet_01v8 w=16   l=0.15 nf=4  ad=2.32   as=3.48   pd=1.16   ps=9.74
-XMSTRONGDN VCAS_LNA window strong_down VSS     sky130_fd_pr__nfet_01v8 w=24   l=0.15 nf=4  ad=3.48   as=5.22   pd=1.16   ps=13.74
-* 4 / 7.1 um poly: 85 ohm, with its 34 ohm switch 119 ohm
-XRSTRONGDN strong_down VSS                     sky130_fd_pr__res_generic_po w=4 l=7.1
+* The strong divider (about 50 ohm, 3.6 mA) is on only during the pull
+* window. It holds the line within 50 mV of 0.2 V while the cascode gate
+* discharges through its 1.5 kohm feed.
+* 2 / 17.7 um poly: 425 ohm, with its 25 ohm switch 8 times the lower leg
+XRSTRONGUP VDD      strong_up                  sky130_fd_pr__res_generic_po w=2 l=17.7
+XMSTRONGUP strong_up window VCAS_LNA  VSS      sky130_fd_pr__nfet_01v8 w=32   l=0.15 nf=4  ad=4.64   as=6.96   pd=1.16   ps=17.74
+XMSTRONGDN VCAS_LNA window strong_down VSS     sky130_fd_pr__nfet_01v8 w=48   l=0.15 nf=4  ad=6.96   as=10.44  pd=1.16   ps=25.74
+* 8 / 7.1 um poly: 43 ohm, with its 17 ohm switch 60 ohm
+XRSTRONGDN strong_down VSS                     sky130_fd_pr__res_generic_po w=8 l=7.1
 
 * The dummy takes back the channel charge that the two switches leave on the
 * line when the window closes. Without it the line drops by about 50 mV and
 * creeps back through the 18 kohm divider for over 100 ns.
-XMLATEN    window_late_bar window VSS VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
-XMLATEP    window_late_bar window VDD VDD      sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=1  ad=2.32   as=2.32   pd=8.58   ps=8.58
-* 20 / 0.15 um: half the channel area of the two switches
-XMDUMMYCAS VCAS_LNA window_late_bar VCAS_LNA VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4  ad=2.9    as=4.35   pd=1.16   ps=11.74
-* 2 x 1 pF: smooths the skew between the switches and their dummy
-XCCASLNA   VCAS_LNA VSS                        sky130_fd_pr__cap_mim_m3_1 w=30 l=16.5 m=2
+XMLATEN    window_late_bar window VSS VSS      sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=1  ad=2.32   as=2.32   pd=8.58   ps=8.58
+XMLATEP    window_late_bar window VDD VDD      sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16
+* 40 / 0.15 um: half the channel area of the two switches
+XMDUMMYCAS VCAS_LNA window_late_bar VCAS_LNA VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4  ad=5.8    as=8.7    pd=1.16   ps=21.74
+* 4 x 1 pF: smooths the skew between the switches and their dummy
+XCCASLNA   VCAS_LNA VSS                        sky130_fd_pr__cap_mim_m3_1 w=30 l=16.5 m=4 mult=4
 
 * ----------------------------------------------------------------------------
 * PA cascode line
 * ----------------------------------------------------------------------------
-* 20 / 0.15 um: about 100 ohm from VDDPA in transmit
-XMPACASP   VCAS_PA  tx_enable_bar VDDPA VDDPA  sky130_fd_pr__pfet_01v8 w=20   l=0.15 nf=4  ad=2.9    as=4.35   pd=1.16   ps=11.74
-XMPACASN   VCAS_PA  tx_enable_bar VSS VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+* 80 / 0.15 um: about 30 ohm from VDDPA against the 0.54 kohm feed
+XMPACASP   VCAS_PA  tx_enable_bar VDDPA VDDPA  sky130_fd_pr__pfet_01v8 w=80   l=0.15 nf=8  ad=11.6   as=14.5   pd=2.32   ps=22.9
+* 16 / 0.15 um: about 60 ohm to VSS
+XMPACASN   VCAS_PA  tx_enable_bar VSS VSS      sky130_fd_pr__nfet_01v8 w=16   l=0.15 nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16
 
 * ----------------------------------------------------------------------------
 * Supply decoupling
@@ -145,8 +221,8 @@ XMPACASN   VCAS_PA  tx_enable_bar VSS VSS      sky130_fd_pr__nfet_01v8 w=4    l=
 * 32 x 1.8 pF = 58 pF (52 pF at cap low) in series with 2.4 ohm: about the
 * 2.9 ohm characteristic impedance with the 0.5 nH bond, so the rail is damped
 XRDAMPVDD  VDD      vdd_damp                   sky130_fd_pr__res_generic_po w=20 l=1
-XCDECVDD   vdd_damp VSS                        sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=32
+XCDECVDD   vdd_damp VSS                        sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=32 mult=32
 XRDAMPPA   VDDPA    vddpa_damp                 sky130_fd_pr__res_generic_po w=20 l=1
-XCDECPA    vddpa_damp VSS                      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=32
+XCDECPA    vddpa_damp VSS                      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=32 mult=32
 
 .ends palna_bias

@@ -33,10 +33,10 @@ XMREFSW    IBIAS    tx_enable ref_pa  ref_pa   sky130_fd_pr__nfet_01v8 w=16   l=
 XMPULL     MODE     VDD      VSS      VSS      sky130_fd_pr__nfet_01v8 w=0.5  l=20   nf=1  ad=0.145  as=0.145  pd=1.08   ps=1.08
 
 * input buffer
-XMINN      mode_bar MODE     VSS      VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XMINP      mode_bar MODE     VDD      VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMTXN      tx_fast  mode_bar VSS      VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XMTXP      tx_fast  mode_bar VDD      VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMINN      mode_bar MODE     VSS      VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMINP      mode_bar MODE     VDD      VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMTXN      tx_fast  mode_bar VSS      VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMTXP      tx_fast  mode_bar VDD      VDD      sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
 
 * ----------------------------------------------------------------------------
 * Transmit delay
@@ -51,12 +51,12 @@ XMRAMPSINK ramp     IBIAS    ramp_src VSS      sky130_fd_pr__nfet_01v8 w=4    l=
 XMRAMPSW   ramp_src tx_fast  VSS      VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 * 16 / 15 um thin-oxide gate, about 2 pF: PA enable 22 to 24 ns after the
 * edge. A MIM here spread the delay 1.4 to 1 over the corners.
-XMCRAMP    VSS      ramp     VSS      VSS      sky130_fd_pr__nfet_01v8 w=16   l=15   nf=1  ad=4.64   as=4.64   pd=16.58  ps=16.58
+XMCRAMP    VSS      ramp     VSS      VSS      sky130_fd_pr__nfet_01v8 w=16   l=14.2 nf=1  ad=4.64   as=4.64   pd=16.58  ps=16.58
 
 * ramp detector, strong nfet: its threshold rises with VDD and offsets the
 * faster ramp at the fast corners
-XMDETN     delay    ramp     VSS      VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
-XMDETP     delay    ramp     VDD      VDD      sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
+XMDETN     delay    ramp     VSS      VSS      sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
+XMDETP     delay    ramp     VDD      VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
 * Boost current
@@ -70,30 +70,30 @@ XMSENSESW  sense_src sense_on VSS     VSS      sky130_fd_pr__nfet_01v8 w=8    l=
 XMSENSEP   sense_gate sense_gate VDD  VDD      sky130_fd_pr__pfet_01v8 w=8    l=0.25 nf=1  ad=2.32   as=2.32   pd=8.58   ps=8.58   m=4 mult=4
 
 * sense_on: tx_fast and not hold_end
-XMSONP1    sense_stack mode_bar VDD   VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMSONP2    sense_on hold_end sense_stack VDD   sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMSONN1    sense_on mode_bar VSS      VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XMSONN2    sense_on hold_end VSS      VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
+XMSONP1    sense_stack mode_bar VDD   VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMSONP2    sense_on hold_end sense_stack VDD   sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMSONN1    sense_on mode_bar VSS      VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMSONN2    sense_on hold_end VSS      VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
 * Enable decode
 * ----------------------------------------------------------------------------
 * transmit enable: tx_fast and delay
-XMTENP1    tx_enable_bar tx_fast VDD  VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMTENP2    tx_enable_bar delay VDD    VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMTENN1    tx_enable_bar tx_fast tx_stack VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMTENN2    tx_stack delay   VSS      VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMTEN      tx_enable tx_enable_bar VSS VSS     sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XMTEP      tx_enable tx_enable_bar VDD VDD     sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMTENP1    tx_enable_bar tx_fast VDD  VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMTENP2    tx_enable_bar delay VDD    VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMTENN1    tx_enable_bar tx_fast tx_stack VSS  sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
+XMTENN2    tx_stack delay   VSS      VSS      sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
+XMTEN      tx_enable tx_enable_bar VSS VSS     sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMTEP      tx_enable tx_enable_bar VDD VDD     sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
 
 * The receive enable waits for tx_enable to fall, so the PA is released
 * before the LNA lines return.
-XMRENP1    rx_stack tx_fast VDD      VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
-XMRENP2    rx_enable tx_enable rx_stack VDD    sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
-XMRENN1    rx_enable tx_fast VSS     VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XMRENN2    rx_enable tx_enable VSS   VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XMREN      rx_enable_bar rx_enable VSS VSS     sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMREP      rx_enable_bar rx_enable VDD VDD     sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMRENP1    rx_stack tx_fast VDD      VDD      sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
+XMRENP2    rx_enable tx_enable rx_stack VDD    sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
+XMRENN1    rx_enable tx_fast VSS     VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMRENN2    rx_enable tx_enable VSS   VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMREN      rx_enable_bar rx_enable VSS VSS     sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMREP      rx_enable_bar rx_enable VDD VDD     sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
 
 * cascode pull window: tx_fast and not hold, so it outlasts the PA enable
 * until the boost window closes
@@ -101,9 +101,9 @@ XMWINP1    window_bar tx_fast VDD     VDD      sky130_fd_pr__pfet_01v8 w=4    l=
 XMWINP2    window_bar hold_bar VDD    VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 XMWINN1    window_bar tx_fast window_stack VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 XMWINN2    window_stack hold_bar VSS  VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
-* 16 / 0.15 um: turns 40 um of switch gate off in about 100 ps
-XMWIN      window   window_bar VSS    VSS      sky130_fd_pr__nfet_01v8 w=16   l=0.15 nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16
-XMWIP      window   window_bar VDD    VDD      sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16
+* 24 / 0.15 um: turns 112 um of switch gate off in about 100 ps
+XMWIN      window   window_bar VSS    VSS      sky130_fd_pr__nfet_01v8 w=24   l=0.15 nf=2  ad=3.48   as=6.96   pd=0.58   ps=25.16
+XMWIP      window   window_bar VDD    VDD      sky130_fd_pr__pfet_01v8 w=24   l=0.15 nf=2  ad=3.48   as=6.96   pd=0.58   ps=25.16
 
 * ----------------------------------------------------------------------------
 * Gate bias lines
@@ -131,39 +131,39 @@ XMPAOFF    VB_PA    tx_enable_bar VSS VSS      sky130_fd_pr__nfet_01v8 w=4    l=
 * reference node is never pulled down by the empty line.
 XMHOLDP    hold_drive tx_enable_bar VDD VDD    sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
 XMHOLDN    hold     tx_enable_bar VSS   VSS    sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XRHOLD     hold_drive hold    VSS              sky130_fd_pr__res_high_po w=0.35 l=15
+XRHOLD     hold_drive hold    VSS              sky130_fd_pr__res_high_po w=0.35 l=11
 XCHOLD     hold     VSS                        sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * schmitt trigger: the slow hold edge would otherwise spread the gates below
 * over several ns
-XMSCHP1    trigger_high hold  VDD      VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMSCHP2    hold_bar hold  trigger_high VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMSCHP3    VSS      hold_bar trigger_high VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.0    ps=1.0
-XMSCHN1    trigger_low hold   VSS      VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XMSCHN2    hold_bar hold  trigger_low VSS       sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XMSCHN3    VDD      hold_bar trigger_low VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.0    ps=1.0
-XMHLATEN   hold_late hold_bar VSS     VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XMHLATEP   hold_late hold_bar VDD     VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMHBLATEN  hold_bar_late hold_late VSS VSS     sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XMHBLATEP  hold_bar_late hold_late VDD VDD     sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMHENDN    hold_end hold_bar_late VSS VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XMHENDP    hold_end hold_bar_late VDD VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMSCHP1    trigger_high hold  VDD      VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMSCHP2    hold_bar hold  trigger_high VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMSCHP3    VSS      hold_bar trigger_high VDD   sky130_fd_pr__pfet_01v8 w=2    l=0.5  nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMSCHN1    trigger_low hold   VSS      VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMSCHN2    hold_bar hold  trigger_low VSS       sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMSCHN3    VDD      hold_bar trigger_low VSS    sky130_fd_pr__nfet_01v8 w=2    l=0.5  nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMHLATEN   hold_late hold_bar VSS     VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMHLATEP   hold_late hold_bar VDD     VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMHBLATEN  hold_bar_late hold_late VSS VSS     sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMHBLATEP  hold_bar_late hold_late VDD VDD     sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMHENDN    hold_end hold_bar_late VSS VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMHENDP    hold_end hold_bar_late VDD VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 
 * boost: tx_enable and not hold, two gates after the pass switch closes, so
 * the replica absorbs the switch's channel charge. The feed opens before the
 * replica lets go, so the line never sees the feed current alone.
-XMBSTP1    boost_bar tx_enable VDD   VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMBSTP2    boost_bar hold_bar_late VDD VDD     sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMBSTN1    boost_bar tx_enable boost_stack VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMBSTN2    boost_stack hold_bar_late VSS VSS   sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMBSTINVN  boost    boost_bar VSS    VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMBSTINVP  boost    boost_bar VDD    VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMBSTP1    boost_bar tx_enable VDD   VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMBSTP2    boost_bar hold_bar_late VDD VDD     sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMBSTN1    boost_bar tx_enable boost_stack VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMBSTN2    boost_stack hold_bar_late VSS VSS   sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMBSTINVN  boost    boost_bar VSS    VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMBSTINVP  boost    boost_bar VDD    VDD      sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
 
 * PA pass switch: tx_enable and hold
-XMPPSP1    pass_stack tx_enable_bar VDD VDD    sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
-XMPPSP2    pass_pa  hold_bar pass_stack VDD    sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
-XMPPSN1    pass_pa  tx_enable_bar VSS VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
-XMPPSN2    pass_pa  hold_bar VSS     VSS      sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=1.58   ps=1.58
+XMPPSP1    pass_stack tx_enable_bar VDD VDD    sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
+XMPPSP2    pass_pa  hold_bar pass_stack VDD    sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
+XMPPSN1    pass_pa  tx_enable_bar VSS VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMPPSN2    pass_pa  hold_bar VSS     VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
 
 * 56 x 8 / 0.25 um: 1.4 mA at tt, above the 0.8 mA of the reference density
 * in the replica, because at ss_cold the mirror loses a third of it
@@ -187,23 +187,23 @@ XRCASUP    VDD      VCAS_LNA VSS               sky130_fd_pr__res_high_po w=0.35 
 XRCASDOWN  VCAS_LNA weak_leg VSS               sky130_fd_pr__res_high_po w=0.35 l=19
 XMCASWEAK  weak_leg rx_enable_bar VSS VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 
-* The strong divider (about 50 ohm, 3.6 mA) is on only during the pull
-* window. It holds the line within 50 mV of 0.2 V while the cascode gate
-* discharges through its 1.5 kohm feed.
-* 2 / 17.7 um poly: 425 ohm, with its 25 ohm switch 8 times the lower leg
-XRSTRONGUP VDD      strong_up                  sky130_fd_pr__res_generic_po w=2 l=17.7
-XMSTRONGUP strong_up window VCAS_LNA  VSS      sky130_fd_pr__nfet_01v8 w=32   l=0.15 nf=4  ad=4.64   as=6.96   pd=1.16   ps=17.74
-XMSTRONGDN VCAS_LNA window strong_down VSS     sky130_fd_pr__nfet_01v8 w=48   l=0.15 nf=4  ad=6.96   as=10.44  pd=1.16   ps=25.74
-* 8 / 7.1 um poly: 43 ohm, with its 17 ohm switch 60 ohm
-XRSTRONGDN strong_down VSS                     sky130_fd_pr__res_generic_po w=8 l=7.1
+* The strong divider (about 40 ohm, 4.6 mA) is on only during the pull
+* window. It holds the line within 50 mV of the weak divider's level while
+* the cascode gate discharges through its 1.5 kohm feed.
+* 2.6 / 17.7 um poly: 330 ohm, with its 17 ohm switch 8 times the lower leg
+XRSTRONGUP VDD      strong_up                  sky130_fd_pr__res_generic_po w=2.6 l=17.7
+XMSTRONGUP strong_up window VCAS_LNA  VSS      sky130_fd_pr__nfet_01v8 w=48   l=0.15 nf=4  ad=6.96   as=10.44  pd=1.16   ps=25.74
+XMSTRONGDN VCAS_LNA window strong_down VSS     sky130_fd_pr__nfet_01v8 w=64   l=0.15 nf=4  ad=9.28   as=13.92  pd=1.16   ps=33.74
+* 11 / 7.1 um poly: 31 ohm, with its 13 ohm switch 44 ohm
+XRSTRONGDN strong_down VSS                     sky130_fd_pr__res_generic_po w=11 l=7.1
 
 * The dummy takes back the channel charge that the two switches leave on the
 * line when the window closes. Without it the line drops by about 50 mV and
 * creeps back through the 18 kohm divider for over 100 ns.
-XMLATEN    window_late_bar window VSS VSS      sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=1  ad=2.32   as=2.32   pd=8.58   ps=8.58
-XMLATEP    window_late_bar window VDD VDD      sky130_fd_pr__pfet_01v8 w=16   l=0.15 nf=2  ad=2.32   as=4.64   pd=0.58   ps=17.16
-* 40 / 0.15 um: half the channel area of the two switches
-XMDUMMYCAS VCAS_LNA window_late_bar VCAS_LNA VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4  ad=5.8    as=8.7    pd=1.16   ps=21.74
+XMLATEN    window_late_bar window VSS VSS      sky130_fd_pr__nfet_01v8 w=12   l=0.15 nf=2  ad=1.74   as=3.48   pd=0.58   ps=13.16
+XMLATEP    window_late_bar window VDD VDD      sky130_fd_pr__pfet_01v8 w=24   l=0.15 nf=2  ad=3.48   as=6.96   pd=0.58   ps=25.16
+* 56 / 0.15 um: half the channel area of the two switches
+XMDUMMYCAS VCAS_LNA window_late_bar VCAS_LNA VSS sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=4  ad=8.12   as=12.18  pd=1.16   ps=29.74
 * 4 x 1 pF: smooths the skew between the switches and their dummy
 XCCASLNA   VCAS_LNA VSS                        sky130_fd_pr__cap_mim_m3_1 w=30 l=16.5 m=4 mult=4
 

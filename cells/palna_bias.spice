@@ -49,8 +49,8 @@ XMRAMPRST  ramp     tx_fast  VDD      VDD      sky130_fd_pr__pfet_01v8 w=4    l=
 * 4 / 0.15 um: one reference finger, 100 uA
 XMRAMPSINK ramp     IBIAS    ramp_src VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 XMRAMPSW   ramp_src tx_fast  VSS      VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
-* 16 / 15 um thin-oxide gate, about 2 pF: PA enable 22 to 24 ns after the
-* edge. A MIM here spread the delay 1.4 to 1 over the corners.
+* 16 / 14.2 um thin-oxide gate, about 2 pF: PA enable 23 to 29 ns after the
+* edge once drawn. A MIM here spread the delay 1.4 to 1 over the corners.
 XMCRAMP    VSS      ramp     VSS      VSS      sky130_fd_pr__nfet_01v8 w=16   l=14.2 nf=1  ad=4.64   as=4.64   pd=16.58  ps=16.58
 
 * ramp detector, strong nfet: its threshold rises with VDD and offsets the
@@ -111,7 +111,7 @@ XMWIP      window   window_bar VDD    VDD      sky130_fd_pr__pfet_01v8 w=24   l=
 * The pass switches sit in an isolated p-well (deep n-well at VDD) with the
 * body on the line side. With the body at VSS they are nearly off at ss_cold,
 * because the 0.9 V mirror voltage leaves them no gate overdrive.
-* 48 / 0.15 um: about 1 kohm at ss_cold against the 10 kohm amplifier resistor
+* 48 / 0.15 um: about 1 kohm at ss_cold against the LNA's 6.2 kohm gate feed
 XMLNAPASS  IBIAS    rx_enable VB_LNA  VB_LNA   sky130_fd_pr__nfet_01v8 w=48   l=0.15 nf=4  ad=6.96   as=10.44  pd=1.16   ps=25.74
 * 16 / 0.15 um: holds the line within 10 mV while the LNA gate discharges
 * through its 6.2 kohm feed and the reference node steps on the PA enable

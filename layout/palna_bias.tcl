@@ -1,12 +1,11 @@
 # ----------------------------------------------------------------------------
 # palna_bias.tcl : bias block layout from the kit's device generators
 # ----------------------------------------------------------------------------
-# Each device is drawn by its generator at the origin and moved to its place,
-# so the origin is kept clear until the end. Devices stand in columns with
-# their diffusion strips vertical. Every terminal drops a via onto a straight
-# metal2 stub that runs east to the net's metal3 track in the channel beside
-# the column, and tracks that leave a column rise to metal4 bus lines above
-# the columns. The decoupling arrays sit above the bus.
+# The kit's generators always draw at the origin, so each device is drawn
+# there and moved to its place, and the layout is built 1 mm away until the
+# end. Devices stand in columns; each terminal has a metal2 stub running east
+# to its net's metal3 track beside the column, and tracks shared between
+# columns rise to metal4 bus lines above them.
 
 load palna_bias
 snap internal
@@ -58,12 +57,6 @@ proc via3 {x y} {
 proc mcon {x y} {
     bx [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     sky130::mcon_draw
-}
-
-# metal1 to metal3 at one point
-proc stack13 {x y} {
-    via1 $x $y
-    via2 $x $y
 }
 
 # Draw with a generator at the origin, then move it to (x, y). Returns the
@@ -545,10 +538,6 @@ res R res_high_po_0p35 0.35 19 weak_leg VCAS_LNA
 res R res_high_po_0p35 0.35 11 hold_drive hold
 res R res_generic_po 2.6 17.7 VDD strong_up
 res R res_generic_po 11 7.1 VSS strong_down
-
-foreach c {N1 P1 N2 P2 N3 P3 N4 D P4 R} {
-    puts "column $c: west $column($c,west) east $column($c,east) top $column($c,cursor)"
-}
 
 # ----------------------------------------------------------------------------
 # Bus

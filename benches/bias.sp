@@ -53,11 +53,14 @@ xl_ld      lna_ld     lna_drn    palna_coil l={l_ld}
 rout       lna_out    0          50
 
 * z_n as a series R, C and L; the branch that does not apply is negligible.
-* N returns to VSS through L_R and the antenna in the front end.
 rn_re      n          n_c        {z_n_re}
 cn_x       n_c        n_l        {1 / (omega * max(-z_n_im, 1e-3))}
 ln_x       n_l        0          {max(z_n_im, 1e-3) / omega}
-rn_dc      n          0          100k
+* N returns to VSS through L_R and the antenna in the front end. A choke
+* stands in for that path: 15 kohm at the carrier leaves z_n alone, and the
+* input side of C_B recovers from a gate step within 20 ns, as it does there.
+ln_dc      n          n_dc       1u
+rn_dc      n_dc       0          50
 
 * ----------------------------------------------------------------------------
 * PA with its coils and the network's load at P

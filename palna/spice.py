@@ -79,18 +79,31 @@ def header(corner):
 
 
 def extracted_cells(config=ROOT / "signoff" / "palna.toml"):
-    """The drawn blocks and the extracted netlists that sign-off simulates for them."""
+    """The drawn blocks and the extracted netlists that sign-off simulates for them.
+
+    The extracted key may stand in [library] or in a [[cell]], may name
+    entries of [vars] as $name, and holds {cell} for the cell's name.
+    """
     try:
-        entries = tomllib.loads(Path(config).read_text()).get("cell", [])
+        settings = tomllib.loads(Path(config).read_text())
     except (OSError, ValueError) as error:
         raise SimulationError(f"{config}: {error}") from None
+    library = settings.get("library", {})
+    variables = settings.get("vars", {})
+    entries = {name: dict(library) for name in library.get("cells", [])}
+    for entry in settings.get("cell", []):
+        entries.setdefault(entry["name"], dict(library)).update(entry)
     drawn = {}
-    for entry in entries:
-        if entry.get("extracted"):
-            path = ROOT / entry["extracted"]
-            if not path.is_file():
-                raise SimulationError(f"{entry['extracted']} is missing; run make extract")
-            drawn[entry["name"]] = path
+    for name, entry in entries.items():
+        pattern = entry.get("extracted")
+        if not pattern:
+            continue
+        for key, value in variables.items():
+            pattern = pattern.replace(f"${key}", str(value))
+        path = ROOT / pattern.replace("{cell}", name)
+        if not path.is_file():
+            raise SimulationError(f"{path.relative_to(ROOT)} is missing; run make extract")
+        drawn[name] = path
     return drawn
 
 

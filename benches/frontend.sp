@@ -17,9 +17,9 @@ iref     0          ibias_src  100u
 rref     ibias_src  IBIAS      50
 
 * ----------------------------------------------------------------------------
-* Mode sequence: receive, transmit from 100 to 300 ns, receive
+* Mode sequence: receive, transmit from 60 to 200 ns, receive
 * ----------------------------------------------------------------------------
-vmode    mode_src   0          pwl(0 0 100n 0 101n {vdd} 300n {vdd} 301n 0)
+vmode    mode_src   0          pwl(0 0 60n 0 61n {vdd} 200n {vdd} 201n 0)
 rmode    mode_src   MODE       50
 
 * Receive tone at -40 dBm available, present throughout.
@@ -29,7 +29,7 @@ rant     ant_src    ANT        50
 * Transmit burst, starting on the mode edge.
 .param drive_dbm=-5
 .param drive_amp={sqrt(0.4 * pwr(10, drive_dbm / 10))}
-venv     env        0          pwl(0 0 100n 0 101n {drive_amp} 300n {drive_amp} 301n 0)
+venv     env        0          pwl(0 0 60n 0 61n {drive_amp} 200n {drive_amp} 201n 0)
 brf      rf_src     0          v = v(env) * sin(2 * 3.14159265358979 * 2.44e9 * time)
 rs       rf_src     RFIN       50
 rout     RFOUT      0          50
@@ -39,7 +39,7 @@ xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 palna_frontend
 .control
 set num_threads=1
 save v(ANT) v(RFOUT) v(MODE) v(xdut.lna_gate) v(xdut.lna_src) v(xdut.lna_drn) v(xdut.lna_mid) v(xdut.xlna.casg)
-tran 5p 450n 0 5p
+tran 5p 350n 0 5p
 let vgs1 = v(xdut.lna_gate) - v(xdut.lna_src)
 let vgd1 = v(xdut.lna_gate) - v(xdut.lna_mid)
 let vgs2 = v(xdut.xlna.casg) - v(xdut.lna_mid)

@@ -106,13 +106,13 @@ def stability(folder):
 
 
 FRONTEND_SOURCE_V = 6.3246e-3
-FRONTEND_WINDOWS_NS = {"rx_gain_before_db": (60.0, 99.0), "rx_gain_db": (400.0, 449.0)}
-FRONTEND_BURST_NS = (250.0, 299.0)
-# MODE crosses half its swing at 100.5 and 300.5 ns; each time ends where the
+FRONTEND_WINDOWS_NS = {"rx_gain_before_db": (30.0, 59.0), "rx_gain_db": (300.0, 349.0)}
+FRONTEND_BURST_NS = (150.0, 199.0)
+# MODE crosses half its swing at 60.5 and 200.5 ns; each time ends where the
 # carrier stays within 1 dB of its amplitude at the end of that mode
 FRONTEND_EDGES_NS = {
-    "tx_turn_on_ns": (100.5, 299.0, FRONTEND_BURST_NS, "v(ant)"),
-    "rx_recovery_ns": (300.5, 449.0, FRONTEND_WINDOWS_NS["rx_gain_db"], "v(rfout)"),
+    "tx_turn_on_ns": (60.5, 199.0, FRONTEND_BURST_NS, "v(ant)"),
+    "rx_recovery_ns": (200.5, 349.0, FRONTEND_WINDOWS_NS["rx_gain_db"], "v(rfout)"),
 }
 
 

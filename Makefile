@@ -7,7 +7,7 @@ TT_BENCHES := rx tx stability frontend
 DRAWN      := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup test unit signoff tt network rebuild stress crossings layout extract clean
+.PHONY: setup test unit signoff tt network rebuild stress crossings layout extract plots clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -87,6 +87,13 @@ stress: setup
 	signoff sim signoff/palna.toml idle --corner ff_cold --samples 0 --at mode_level=0,1.98
 	signoff sim signoff/palna.toml tx --corner ff_hot --samples 0 --at overdrive_db=0.5
 	signoff sim signoff/palna.toml tx --corner ff_cold --samples 0 --at overdrive_db=0.5
+
+# Small PNGs of the drawn blocks for the documents, from the built GDS, with
+# a Python that has the klayout module (KLAYOUT_PYTHON, the machine's tool
+# Python by default).
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+plots: layout
+	$(KLAYOUT_PYTHON) palna/layout_plot.py $(DRAWN:%=build/layout/%.gds) --to doc/plots
 
 # Each block's own bench at the three crossings of the ranges, outside CI.
 crossings: setup extract

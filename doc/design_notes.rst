@@ -11,8 +11,9 @@ PALNA front end design notes
 Each failure below was seen in simulation while the first cut was built. The
 table gives the block, what failed, its cause and the fix. Its figures come
 from the schematic: block figures from the block benches (lna_on, lna_off,
-pa_dc, pa_on, pa_p1db, bias_modes) run by `python3 -m palna.spice
-benches/NAME.sp --corner CORNER` on the cell as it stood at the time, and
+pa_dc, pa_on, and the first cut's compression and bias benches, since
+replaced by pa and bias) run by `python3 -m palna.spice benches/NAME.sp
+--corner CORNER` on the cell as it stood at the time, and
 front-end figures from `signoff sim signoff/palna.toml BENCH --corner CORNER`.
 The corner is tt unless the row names another.
 
@@ -175,11 +176,234 @@ The corner is tt unless the row names another.
        project-relative include did not resolve.
      - The runner rewrites project-relative includes to the project root.
 
-2. Runs outside CI
+2. Failures and fixes of the drawn core
+---------------------------------------
+
+The failures below were met while the four blocks were written finger by
+finger, drawn, extracted and re-simulated, and while the network was
+optimised again on the drawn amplifiers. Block figures come from the block
+benches (lna, pa, bias, network, lna_on, pa_on) by `signoff sim
+signoff/palna_NAME.toml BENCH --corner CORNER` or `python3 -m palna.spice`,
+front-end figures from `signoff sim signoff/palna.toml BENCH --corner
+CORNER`. Each row says whether its figure is from the schematic or the
+extracted layout; the corner is tt unless the row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 28 28
+
+   * - No.
+     - Block
+     - Failure
+     - Cause
+     - Fix
+   * - D23
+     - palna_lna
+     - Written finger by finger, the LNA drew 2.09 mA at ss_cold and
+       2.66 mA at ff_hot, outside 2.4 mA within 5 %.
+     - MID followed the supply through the cascode, and the DC drop on L_S
+       degenerates the mirror by about 8 %.
+     - A stronger cascode-gate clamp (two 8 x 4 um diodes fed through
+       4.8 kohm, MID near 0.7 V at every supply) and a 245 kohm lift into the
+       gate bias: 2.31 to 2.50 mA at the five corners on the extraction.
+   * - D24
+     - palna_lna
+     - Receive mu 0.977 at 20 GHz at ss_hot with the 40 fF DRN to MID
+       estimate.
+     - The coupling makes the cascode's drain conductance negative towards
+       20 GHz, as in D20.
+     - Output shunt lowered from 1.5 kohm to 690 ohm: mu 1.036 on the
+       schematic with the estimate and 1.050 on the extraction, at ss_hot.
+       A 200 ohm and 50 fF drain snubber reached 1.040 but cost 1.8 dB of
+       gain.
+   * - D25
+     - palna_lna layout
+     - li.3 and poly.9 errors at the lift resistor that moved with unrelated
+       edits.
+     - Magic loaded device cells left by an earlier run, and the generator
+       drew over them.
+     - Every device cell of a block is removed before its script runs.
+   * - D26
+     - palna_lna
+     - Output tank at 2.20 GHz on the extraction with 16 nH (lna.gain_db
+       12.7 dB at tt, 10.3 dB at ss_hot).
+     - The drawn cascode adds drain capacitance, as design review R11
+       expected, and the input resistance fell to about 80 ohm against a
+       165 ohm source.
+     - Smaller Cex, C_OUT of 8.3 um and L_LD of 15.4 nH: tank at 2.398 GHz
+       at tt (1.7 % low), lna.gain_db at least 15.43 dB.
+   * - D27
+     - palna_pa
+     - Transmit mu 0.994 at 5.9 GHz at ss_hot once the cascode was drawn.
+     - 180 to 450 fF of drawn DRN to X coupling turns the cascode's drain
+       conductance negative above 4 GHz (-1.8 mS at 13 GHz); about 150 fF of
+       it comes from the kit's own contact strips.
+     - Strips re-routed (X on metal3, DRN on metal2, offset contacts), and a
+       0.15 pF and 100 ohm damping branch from DRN to VSS: drain conductance
+       at least +1.1 mS from 3 to 20 GHz, at a cost of 0.2 dB of P1dB.
+   * - D28
+     - palna_pa
+     - Gain 14.3 dB on the schematic fell to 12.65 dB at ss_hot on the
+       extraction.
+     - Gate and X parasitics of the drawn arrays.
+     - Gate fed at both ends through poly bars and a metal1 loop (3.8 ohm),
+       sources on a metal3 sheet, X on metal4 columns, XCDC's bottom plate
+       moved to IN: 12.5 dB at ss_hot and 14.1 dB at tt. Not a locked row.
+   * - D29
+     - palna_pa layout
+     - Tap distance (LU.2) with one cascode array of 50 fingers; IN, VB and
+       SH open in LVS with one-row MIM arrays; the generator's own
+       res_high_po_5p73 at l = 0.5 um failing DRC.
+     - Rules of the kit that the generators do not keep by themselves.
+     - Two cascode arrays of 25 fingers, the one-row arrays' top plates
+       extended, the damping resistor drawn at l = 0.52 um.
+   * - D30
+     - palna_bias
+     - VB_PA settled in 129 ns at ss_cold with the amplifiers' own bias
+       networks as its load (the first cut's 79 ns came from a light stand-in).
+     - The 100 uA reference alone charged about 8.7 pF on and behind VB_PA.
+     - A boost window after the PA enable: a pfet mirror steps two reference
+       fingers' current up 4 to 56 and charges VB_PA into 16 replica fingers,
+       while the pass switch stays open so that the empty line cannot pull
+       the reference node down. Settling 78.0 ns at ss_cold on the extraction.
+   * - D31
+     - palna_bias
+     - A resistor-fed boost missed its target by 35 mV over the corners and
+       pulled the reference node to 0.13 V; the boost mirror at L = 0.5 um
+       went into triode at ss_cold, and at L = 0.15 um it doubled the ramp
+       current at ff_hot (PA enable 8.6 ns).
+     - A feed that did not track the reference, then too little headroom or
+       too much channel-length modulation.
+     - Boost fed from the reference current, mirror of wide L = 0.25 um units.
+   * - D32
+     - palna_bias
+     - The PA enable delay spread 1.9 to 1 over the corners (20 ns at
+       ff_cold, 38 ns at ss_hot), and 1.4 to 1 with a reference-current ramp
+       into a MIM.
+     - RC corners, driver resistance and the Schmitt threshold add up.
+     - The ramp is precharged to VDD and discharged by a copy of a reference
+       finger into a 16 / 14.2 um gate capacitor, with an nfet-strong
+       detector: 23.1 to 28.3 ns on the extraction.
+   * - D33
+     - palna_bias
+     - VCAS_LNA reached its transmit level in 8.5 ns at ss_hot, then held
+       26 mV high with a 64 ns tail; VB_LNA dipped 33 mV at the PA enable;
+       VCAS_PA settled in 96 ns.
+     - The strong divider (100 ohm) was weak against the LNA's cascode feed,
+       its window closed before the cascode gate arrived, the off switch of
+       VB_LNA was small, and the PA cascode drivers were small.
+     - A 40 ohm strong divider whose window lasts until the boost ends, 4 pF
+       on the line, a 16 um off switch and 80 / 16 um PA cascode drivers:
+       LNA lines off in 1.2 to 2.9 ns on the extraction.
+   * - D34
+     - palna_bias
+     - On the first extraction the settling grew to 96.4 ns, the LNA lines
+       took 6.2 ns and the PA enable 33.5 ns.
+     - 50 to 170 fF of drawn wiring on the decode nets.
+     - Logic drivers two to four times wider, hold RC and ramp capacitor
+       tuned again on the extraction.
+   * - D35
+     - bias bench
+     - The bench read the LNA current 12 % low (1.90 mA against 2.17 mA at
+       ss_cold), and once left node P floating so that its operating point
+       failed silently.
+     - A 100 kohm DC return at N, and two capacitors in series at P.
+     - A choke to ground at N as in the front end, and a DC path at P.
+   * - D36
+     - palna_net layout
+     - Every MIM column was drawn on top of the last one, at the origin.
+     - The kit's generators draw at the origin of the edit cell, whatever
+       the box is.
+     - Each device is drawn in a cell of its own and placed by its lower-left
+       corner; the three other blocks do the same.
+   * - D37
+     - palna_net layout
+     - LVS found the five pins on nets of their own, and the GDS held no
+       via4.
+     - Magic's contact area holds the cut and its enclosure, so a via4 drawn
+       0.8 um square writes no cut.
+     - via4 drawn 1.18 um square under a 1.6 um metal5 pin.
+   * - D38
+     - palna_net layout
+     - Once C_A fell to 20 fF, A and GA were shorted and the pins broke the
+       metal5 spacing.
+     - The device cell of the earlier 0.1 pF C_A was loaded again, and a
+       small MIM's two strips lie only w + 1.4 um apart.
+     - Device cells removed before each run (as in D25); pads kept 3.4 um
+       apart by metal4 jogs.
+   * - D39
+     - optimiser
+     - With block data at ff_hot the stress constraint could not be met
+       (1.82 V against 1.75 V at 9.5 dBm), and its penalty swamped the
+       objective.
+     - At 1.98 V the off cascode's gate-drain voltage is already 1.78 V of DC.
+     - The slow and fast corners keep 0.1 V under the 1.98 V rating and tt
+       keeps 1.75 V.
+
+Two properties of Magic's extraction stand in every extracted figure and
+were left as Magic gives them. It adds about 85 fF between the plates of
+every 30 x 30 um MIM unit (4.7 %) on top of the kit's device, which looks
+like the plate overlap counted twice. It also gives one of the LNA's
+SRC-shorted dummy fingers the whole SRC diffusion (72.4 um^2), so SRC carries
+about twice its drawn junction, which makes lna.gain_db about 0.15 dB
+pessimistic.
+
+3. Runs outside CI
 ------------------
 
-The checks below are kept out of CI and are run by `make stress`. Their
-figures come from the schematic, by `signoff sim` at the corner named.
+The checks below are kept out of CI. All of them simulate the drawn blocks
+from their merged extractions.
+
+3.1 Crossings
+~~~~~~~~~~~~~
+
+The five corners move process, supply, temperature and the passives
+together, so each block's own bench was run once at the three crossings of
+the ranges by `make crossings` (`python3 -m palna.crossings`). The table
+below gives its output against the locked row of each block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 16 16 16
+
+   * - Figure
+     - ss, 85 C, 1.62 V, R and C low
+     - ff, 85 C, 1.62 V, R and C low
+     - ff, -40 C, 1.98 V, R and C high
+     - Limit
+   * - lna.gain_db
+     - 18.32
+     - 15.30
+     - 16.86
+     - at least 15
+   * - pa.p1db_dbm
+     - 11.06
+     - 12.12
+     - 14.12
+     - at least 10
+   * - bias.settle_max_ns
+     - 97.9
+     - 97.8
+     - 63.0
+     - at most 100
+   * - network.stress_peak_v
+     - 1.656
+     - 1.645
+     - 1.821
+     - at most 1.98
+
+Every block works and meets its row at the crossings, so no crossing was
+added as a row. The bias settling keeps only about 2 ns of margin at the two
+crossings with R and C low: its boost window is an RC of the same parts as
+the PA gate feed, and with slow or weak transistors behind it the window ends
+before VB_PA has arrived, so the last 2 % comes from the 100 uA reference.
+The LNA gain has 0.3 dB of margin at ff, 85 C and 1.62 V.
+
+3.2 Ring-down and transmit stress
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make stress` runs the undriven front end in each mode and the transmit
+bench at 0.5 dB more drive, by `signoff sim` at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -191,20 +415,20 @@ figures come from the schematic, by `signoff sim` at the corner named.
    * - Undriven 200 ns transient in receive, kicked by 1 mA for 50 ps at
        ANT and RFIN
      - ff_cold
-     - RFOUT swings 36.8 mV just after the kick and 1.1e-7 mV peak to peak
+     - RFOUT swings 30.1 mV just after the kick and 8.5e-8 mV peak to peak
        over the last 100 ns: it rings down.
    * - The same in transmit
      - ff_cold
-     - PA drain 8.3e-5 mV and ANT 2.4e-7 mV peak to peak over the last
+     - PA drain 1.1e-4 mV and ANT 2.5e-6 mV peak to peak over the last
        100 ns.
-   * - Transmit stress at 0.5 dB more drive (top plateau 9.64 dBm out)
+   * - Transmit stress at 0.5 dB more drive (top plateau 9.78 dBm out)
      - ff_hot
-     - Off-LNA peak Vgs 1.56 V, Vgd 1.78 V, off-LNA supply current 4.3 uA.
+     - Off-LNA peak Vgs 1.50 V, Vgd 1.84 V, off-LNA supply current 4.8 uA.
    * - The same
      - ff_cold
-     - Top plateau 9.57 dBm; peak Vgs 1.54 V, Vgd 1.78 V, 1.6 uA.
+     - Top plateau 9.68 dBm; peak Vgs 1.46 V, Vgd 1.83 V, 2.8 uA.
 
-3. Run times
+4. Run times
 ------------
 
 Each bench was timed once at tt on the schematic netlists, by `signoff sim`

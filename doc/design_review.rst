@@ -65,8 +65,8 @@ severity, the fix and the run that covers it.
      - Load from the load line at ss_cold with the measured knee and the
        coil's DC drop (55 to 65 ohm); cascode sized at ss_cold; drain
        capacitance fed to the optimiser.
-     - pa_dc and pa_p1db block benches at ss_cold; tx bench at ss_cold and
-       ss_hot; rx NF at ss_hot.
+     - pa_dc block bench at ss_cold and the pa bench (pa.p1db_dbm) at every
+       corner; tx bench at ss_cold and ss_hot; rx NF at ss_hot.
    * - R5
      - PAE and peak voltages read at 8.7 to 9 dBm, about 11 % high.
      - major

@@ -24,12 +24,14 @@ rmode    mode_src   MODE       50
 rant     ANT        0          50
 rout     RFOUT      0          50
 
-* Drive plateaus at 8 dBm - G - 1.5, + 0, + 0.5 and + 1.0 dB, amplitudes set
-* from the .ac gain in the control section below. overdrive_db raises all
-* four, for stress runs outside sign-off.
-.param a0=0.1 a1=0.1 a2=0.1 a3=0.1 overdrive_db=0
+* Drive plateaus at 8 dBm - G - 3.0, - 1.5, + 0, + 0.5 and + 1.0 dB,
+* amplitudes set from the .ac gain in the control section below. The lowest
+* two keep 8 dBm bracketed when the class-AB gain expands by up to 3 dB over
+* its .ac value, as it does under mismatch. overdrive_db raises all five,
+* for stress runs outside sign-off.
+.param a0=0.1 a1=0.1 a2=0.1 a3=0.1 a4=0.1 overdrive_db=0
 vover    over       0          {overdrive_db}
-venv     env        0          pwl(0 0 4n 0 5n {a0} 16n {a0} 17n {a1} 28n {a1} 29n {a2} 40n {a2} 41n {a3} 52n {a3})
+venv     env        0          pwl(0 0 4n 0 5n {a0} 16n {a0} 17n {a1} 28n {a1} 29n {a2} 40n {a2} 41n {a3} 52n {a3} 53n {a4} 64n {a4})
 brf      rf_tran    0          v = v(env) * sin(2 * 3.14159265358979 * 2.44e9 * time)
 vac      rf_ac      rf_tran    dc 0 ac 1
 rs       rf_ac      rfin_x     50
@@ -43,11 +45,12 @@ ac lin 1 2.44g 2.44g
 let gain_ac_db = db(2 * v(ANT))
 echo "gain_ac_db = $&gain_ac_db"
 
-let steps = vector(4)
-let steps[0] = -1.5
-let steps[1] = 0
-let steps[2] = 0.5
-let steps[3] = 1.0
+let steps = vector(5)
+let steps[0] = -3.0
+let steps[1] = -1.5
+let steps[2] = 0
+let steps[3] = 0.5
+let steps[4] = 1.0
 let overdrive_db = @vover[dc]
 echo "overdrive_db = $&overdrive_db"
 let amp = sqrt(0.4 * exp(ln(10) * (8 - gain_ac_db + overdrive_db + steps) / 10))
@@ -55,15 +58,17 @@ let amp0 = amp[0]
 let amp1 = amp[1]
 let amp2 = amp[2]
 let amp3 = amp[3]
+let amp4 = amp[4]
 alterparam a0 = $&amp0
 alterparam a1 = $&amp1
 alterparam a2 = $&amp2
 alterparam a3 = $&amp3
+alterparam a4 = $&amp4
 reset
 
 save v(ANT) v(RFIN) i(vrfin) i(vsup) i(vsuppa) v(vdd_pin) l.xdut.xl_ld.l1#branch
 + v(xdut.lna_gate) v(xdut.lna_src) v(xdut.lna_drn) v(xdut.lna_mid) v(xdut.xlna.casg)
-tran 2p 52n 0 2p
+tran 2p 64n 0 2p
 let pdc = v(vdd_pin) * (-i(vsup) - i(vsuppa) + 100u)
 let vgs1 = v(xdut.lna_gate) - v(xdut.lna_src)
 let vgd1 = v(xdut.lna_gate) - v(xdut.lna_mid)
@@ -71,7 +76,7 @@ let vgs2 = v(xdut.xlna.casg) - v(xdut.lna_mid)
 let vgd2 = v(xdut.xlna.casg) - v(xdut.lna_drn)
 * signed average, so that the carrier in the drain coil cancels
 let ilna = l.xdut.xl_ld.l1#branch
-meas tran lna_a avg ilna from=47n to=52n
+meas tran lna_a avg ilna from=59n to=64n
 let lna_ua = 1e6 * abs(lna_a)
 echo "lna_ua = $&lna_ua"
 linearize v(ANT) v(RFIN) i(vrfin) pdc vgs1 vgs2 vgd1 vgd2

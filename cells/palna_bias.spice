@@ -181,15 +181,18 @@ XMREPSW    replica_src boost VSS    VSS      sky130_fd_pr__nfet_01v8 w=32   l=0.
 * 20 / 0.15 um: about 100 ohm against the 2 kohm cascode gate resistor
 XMLNACAS   VCAS_LNA rx_enable_bar VDD VDD      sky130_fd_pr__pfet_01v8 w=20   l=0.15 nf=4  ad=2.9    as=4.35   pd=1.16   ps=11.74
 
-* weak divider, 0.2 V in transmit at 10 uA
-* 160 kohm over 20 kohm and a 200 ohm switch: 1/9 of VDD
-XRCASUP    VDD      VCAS_LNA VSS               sky130_fd_pr__res_high_po w=0.35 l=160
-XRCASDOWN  VCAS_LNA weak_leg VSS               sky130_fd_pr__res_high_po w=0.35 l=19
+* weak divider, 0.2 V in transmit at 100 uA
+* 23 kohm over 2.7 kohm, ends included, and its switch: 1/9 of VDD. Its
+* 2.6 kohm holds the line once the strong divider lets go, while the cascode
+* gate still returns charge through its 4.8 kohm feed; at 18 kohm that tail
+* took 131 ns at ss_hot.
+XRCASUP    VDD      VCAS_LNA VSS               sky130_fd_pr__res_high_po w=0.35 l=22
+XRCASDOWN  VCAS_LNA weak_leg VSS               sky130_fd_pr__res_high_po w=0.35 l=1.75
 XMCASWEAK  weak_leg rx_enable_bar VSS VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 
 * The strong divider (about 40 ohm, 4.6 mA) is on only during the pull
 * window. It holds the line within 50 mV of the weak divider's level while
-* the cascode gate discharges through its 1.5 kohm feed.
+* the cascode gate discharges through its 4.8 kohm feed.
 * 2.6 / 17.7 um poly: 330 ohm, with its 17 ohm switch 8 times the lower leg
 XRSTRONGUP VDD      strong_up                  sky130_fd_pr__res_generic_po w=2.6 l=17.7
 XMSTRONGUP strong_up window VCAS_LNA  VSS      sky130_fd_pr__nfet_01v8 w=48   l=0.15 nf=4  ad=6.96   as=10.44  pd=1.16   ps=25.74
@@ -199,7 +202,7 @@ XRSTRONGDN strong_down VSS                     sky130_fd_pr__res_generic_po w=11
 
 * The dummy takes back the channel charge that the two switches leave on the
 * line when the window closes. Without it the line drops by about 50 mV and
-* creeps back through the 18 kohm divider for over 100 ns.
+* creeps back through the weak divider.
 XMLATEN    window_late_bar window VSS VSS      sky130_fd_pr__nfet_01v8 w=12   l=0.15 nf=2  ad=1.74   as=3.48   pd=0.58   ps=13.16
 XMLATEP    window_late_bar window VDD VDD      sky130_fd_pr__pfet_01v8 w=24   l=0.15 nf=2  ad=3.48   as=6.96   pd=0.58   ps=25.16
 * 56 / 0.15 um: half the channel area of the two switches

@@ -334,38 +334,6 @@ proc res {c model w l bottom top} {
     stub $c $top $xc $yt
 }
 
-# Segments of one long resistor side by side, joined end to end on metal1,
-# with both ends at the bottom
-proc serpentine {c w l count bottom top} {
-    global column
-    set pitch 2.0
-    set off 0.9975
-    set hh [expr {$l / 2.0 + $off + 1.2}]
-    set yc [expr {$column($c,cursor) + $hh}]
-    set column($c,cursor) [expr {$yc + $hh + 2.0}]
-    set x0 [expr {$column($c,east) - 0.5 - ($count - 1) * $pitch}]
-    set column($c,west) [expr {min($column($c,west), $x0 - 0.6)}]
-    set params [sky130::sky130_fd_pr__res_high_po_0p35_defaults]
-    dict set params w $w
-    dict set params l $l
-    dict set params guard 0
-    set yb [expr {$yc - $l / 2.0 - $off}]
-    set yt [expr {$yc + $l / 2.0 + $off}]
-    for {set i 0} {$i < $count} {incr i} {
-        set x [expr {$x0 + $i * $pitch}]
-        place sky130::sky130_fd_pr__res_high_po_0p35_draw $params $x $yc
-        if {$i > 0} {
-            if {$i % 2} {set yj $yt} else {set yj $yb}
-            hwire metal1 $yj [expr {$x - $pitch}] $x 0.6
-        }
-    }
-    set xlast [expr {$x0 + ($count - 1) * $pitch}]
-    via1 $x0 [expr {$yb - 0.55}]
-    stub $c $bottom $x0 [expr {$yb - 0.55}]
-    via1 $xlast [expr {$yb + 0.55}]
-    stub $c $top $xlast [expr {$yb + 0.55}]
-}
-
 # ----------------------------------------------------------------------------
 # MIM capacitors
 # ----------------------------------------------------------------------------
@@ -533,8 +501,8 @@ taps P4
 # Resistors
 # ----------------------------------------------------------------------------
 column R r 201.5 2.0 {VDD VCAS_LNA weak_leg hold_drive hold strong_up strong_down VSS}
-serpentine R 0.35 20 8 VDD VCAS_LNA
-res R res_high_po_0p35 0.35 19 weak_leg VCAS_LNA
+res R res_high_po_0p35 0.35 22 VDD VCAS_LNA
+res R res_high_po_0p35 0.35 1.75 weak_leg VCAS_LNA
 res R res_high_po_0p35 0.35 11 hold_drive hold
 res R res_generic_po 2.6 17.7 VDD strong_up
 res R res_generic_po 11 7.1 VSS strong_down

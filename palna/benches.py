@@ -11,7 +11,7 @@ import numpy as np
 
 from palna import measure
 
-TX_PLATEAUS_DB = (-1.5, 0.0, 0.5, 1.0)      # drive above 8 dBm - G
+TX_PLATEAUS_DB = (-3.0, -1.5, 0.0, 0.5, 1.0)      # drive above 8 dBm - G
 TX_START_NS = 4.0
 TX_PLATEAU_NS = 12.0
 TX_SETTLE_NS = 7.0

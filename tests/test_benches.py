@@ -17,7 +17,7 @@ def write_table(path, columns):
 
 
 def tx_folder(tmp_path, outputs_dbm, gain_db=14.0):
-    time = np.arange(0, 52e-9, 2e-12)
+    time = np.arange(0, 64e-9, 2e-12)
     amplitude = np.zeros_like(time)
     for (start, stop), p_dbm in zip(benches.tx_windows(), outputs_dbm):
         mask = (time >= start - 6e-9) & (time <= stop + 0.1e-9)
@@ -40,8 +40,9 @@ def tx_folder(tmp_path, outputs_dbm, gain_db=14.0):
 
 
 def test_tx_figures_of_known_plateaus(tmp_path):
-    # drives 8 - G - 1.5, + 0, + 0.5, + 1.0; outputs chosen so 8.0 sits between the first two
-    figures = benches.tx(tx_folder(tmp_path, [6.4, 8.4, 8.8, 9.2]))
+    # drives 8 - G - 3.0, - 1.5, + 0, + 0.5, + 1.0; outputs chosen so 8.0 sits
+    # between the second and third
+    figures = benches.tx(tx_folder(tmp_path, [4.9, 6.4, 8.4, 8.8, 9.2]))
     assert figures["pout_dbm"] == pytest.approx(9.2, abs=0.02)
     # compression +0.1 at 6.4 dBm and -0.4 at 8.4 dBm: -0.30 at 8.0
     assert figures["compression_db"] == pytest.approx(-0.30, abs=0.02)
@@ -53,14 +54,14 @@ def test_tx_figures_of_known_plateaus(tmp_path):
 
 
 def test_tx_without_a_bracket_keeps_only_the_output(tmp_path):
-    figures = benches.tx(tx_folder(tmp_path, [5.0, 6.5, 7.0, 7.3]))
+    figures = benches.tx(tx_folder(tmp_path, [3.5, 5.0, 6.5, 7.0, 7.3]))
     assert figures["pout_dbm"] == pytest.approx(7.3, abs=0.02)
     for name in ("compression_db", "pae_pct", "lna_vgs_peak_v", "lna_vgd_peak_v"):
         assert name not in figures
 
 
 def test_tx_without_its_gain_line_fails(tmp_path):
-    folder = tx_folder(tmp_path, [6.4, 8.4, 8.8, 9.2])
+    folder = tx_folder(tmp_path, [4.9, 6.4, 8.4, 8.8, 9.2])
     (folder / "run.log").write_text("overdrive_db = 0\n")
     with pytest.raises(measure.MeasureError):
         benches.tx(folder)

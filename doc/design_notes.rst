@@ -339,6 +339,24 @@ extracted layout; the corner is tt unless the row names another.
      - At 1.98 V the off cascode's gate-drain voltage is already 1.78 V of DC.
      - The slow and fast corners keep 0.1 V under the 1.98 V rating and tt
        keeps 1.75 V.
+   * - D40
+     - palna_bias
+     - bias.settle_max_ns 130.7 ns at ss_hot once the drawn LNA loaded the
+       lines (the limit is 100 ns); VCAS_LNA crept back for 100 ns after the
+       strong divider let go.
+     - The LNA's cascode gate feed had grown from 1.5 to 4.8 kohm for its
+       clamp (D23), so its 4 pF still returned charge when the window closed,
+       into the 18 kohm of the weak divider.
+     - Weak divider ten times stronger (23 kohm over 2.7 kohm, 100 uA in
+       transmit): 71.2 ns at ss_hot, LNA lines off in 2.3 ns.
+   * - D41
+     - tx bench
+     - tx_compression_mismatch gave no value at tt, sample 2: the lowest of
+       the four plateaus already gave 8.14 dBm.
+     - Under mismatch the class-AB gain expanded by more than the 1.5 dB
+       that the lowest plateau allowed below 8 dBm - G.
+     - A fifth plateau at 8 dBm - G - 3 dB: ten samples from -1.27 to
+       -0.46 dB at tt.
 
 Two properties of Magic's extraction stand in every extracted figure and
 were left as Magic gives them. It adds about 85 fF between the plates of
@@ -347,6 +365,12 @@ like the plate overlap counted twice. It also gives one of the LNA's
 SRC-shorted dummy fingers the whole SRC diffusion (72.4 um^2), so SRC carries
 about twice its drawn junction, which makes lna.gain_db about 0.15 dB
 pessimistic.
+
+The receive overhead of the bias block, counted at its pins with IBIAS and
+the current that the LNA's cascode-gate clamp draws through VCAS_LNA, is
+173 uA at tt and at most 248 uA at ff_hot (100 uA of it the reference and
+141 uA the clamp), within the plan's 0.25 mA, from the bias bench on the
+extracted blocks in the CI run of 2026-12-20.
 
 3. Runs outside CI
 ------------------
@@ -431,29 +455,56 @@ bench at 0.5 dB more drive, by `signoff sim` at the corner named.
 4. Run times
 ------------
 
-Each bench was timed once at tt on the schematic netlists, by `signoff sim`
-on an unloaded machine with 8 cores, one ngspice thread a run.
+Each bench was timed once at tt by `signoff sim signoff/CONFIG.toml BENCH
+--corner tt --samples 0 -j 1` on an otherwise idle machine with 8 cores, one
+ngspice thread a run. The table below gives the ngspice run on the merged
+extractions of the drawn blocks, next to the first cut's schematic time and
+the times that the flat extraction (one device a finger) gave while the
+blocks were drawn. The whole call adds about 20 s of Magic extraction and
+comparison to each.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20
+   :widths: 24 18 18 20
 
    * - Bench
-     - Wall time (s)
+     - Merged extraction (s)
+     - Schematic, first cut (s)
+     - Flat extraction (s)
    * - rx
+     - 3.2
      - 3.6
-   * - tx
-     - 17.9
+     - 17 (PA flat, ss_hot)
+   * - tx (five plateaus)
+     - 48.2
+     - 17.9 (four plateaus)
+     - 117 (PA flat, ss_hot)
    * - stability
+     - 1.2
      - 2.1
+     - 11 (PA flat)
    * - network
+     - 2.2
      - 3.9
-   * - frontend
-     - 64.9
+     -
+   * - frontend (350 ns)
+     - 99.0
+     - 64.9 (450 ns)
+     - 326 (PA flat, 450 ns), 272 (bias flat, 450 ns)
+   * - lna
+     - 0.4
+     -
+     -
+   * - pa
+     - 1.5
+     -
+     - 147 (28 plateaus), 76 (16 plateaus)
+   * - bias
+     - 14.0
+     -
+     -
+   * - network (palna_net)
+     - 3.3
+     -
+     -
 
-The whole of .ci/run, from a clean clone with an empty HOME and with the
-Python environment installed from PyPI, took 4 min 43 s on 8 cores and
-15.7 CPU minutes. The network rebuild takes about 1 min 45 s of it on one
-core, and the sign-off run about 2 min spread over the cores.
-Extraction will slow the transients, so the bench lengths are to be set again
-from extracted run times when the blocks are drawn.

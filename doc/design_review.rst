@@ -97,8 +97,8 @@ severity, the fix and the run that covers it.
      - major
      - Bench lengths set from extracted run times; frontend bench at most
        500 ns; the project's own extraction with merged fingers where needed.
-     - Schematic bench and CI times are in the design notes, section 3. The
-       extracted times wait for the layout (pending list).
+     - Bench and CI times on the extracted blocks are in the design notes,
+       section 4 (see R13).
 
 2. Second review of the plan
 ----------------------------
@@ -130,5 +130,75 @@ A second reading of the plan and the specification gave two more cases.
        points high.
      - major
      - A fourth plateau 1.5 dB below the first, and the measurement fails
-       unless two plateaus bracket 8.0 dBm.
+       unless two plateaus bracket 8.0 dBm. Under mismatch the drawn PA
+       expanded by more than that, so a fifth plateau now stands 3 dB below
+       (design note D41).
      - tests/test_measure.py (unbracketed plateaus must fail); tx bench.
+
+3. Review of the layout plan
+----------------------------
+
+The plan for drawing, extraction, the drawn blocks' rows and CI time was read
+once more, by a reviewer with no part in it, from the specification, the
+plan, the locked limits and the first-cut netlists, by hand arithmetic on the
+kit's models and Magic's rules. R9 was then confirmed by probing the bias
+lines in the typical frontend run. Every fix below is in the drawn core, and
+no requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - ss_cold: the bias settling row was measured on a light stand-in
+       load. With the amplifiers' own bias networks (about 8.7 pF on and
+       behind VB_PA) the 100 uA reference needed about 145 ns, and VB_PA took
+       112 ns at tt inside the front end.
+     - blocker
+     - palna_bias charges VB_PA from a boost mirror of the reference during
+       a window after the PA enable (design notes D30 to D34, D40).
+     - bias.settle_max_ns at five corners on the extracted palna_bias, loaded
+       by the extracted amplifiers (signoff/palna_bias.toml), with rows of the
+       project for the LNA lines (5 ns) and the PA enable (20 ns); the
+       frontend bench prints frontend.tx_turn_on_ns and
+       frontend.rx_recovery_ns.
+   * - R10
+     - ss_cold: the kit scales its corner threshold shift by the instance
+       width, so the 96 um XM1 carried 3 to 4 % more current than its 4 um
+       fingers will once extracted, 2.09 mA against the 2.16 mA floor.
+     - major
+     - Every matched device written one finger a instance with m and mult;
+       the LNA current re-centred (design note D23).
+     - rx.lna_tran_ma held to 2.4 mA within 5 % at five corners on the
+       extraction by rows of the project (signoff/palna.toml).
+   * - R11
+     - ss_hot: the drawn cascode detunes the 16 nH output tank by 6 to 7 %,
+       and lna.gain_db falls below 15 dB.
+     - major
+     - C_OUT and L_LD re-centred on the extraction; inner and route wire
+       factors in palna_frontend (design note D26).
+     - lna.gain_db at five corners on the extraction, and the tank
+       resonance that the lna bench prints (lna.tank_ghz, 2.397 GHz at tt).
+   * - R12
+     - ss_hot, receive, 5 to 20 GHz: drawn strip coupling from DRN to MID
+       reopens the loop of D20, with mu falling to about 1.0.
+     - major
+     - A 40 fF DRN to MID estimate before drawing, the output shunt lowered,
+       drain and source metal of the cascode kept apart (design note D24).
+     - stability.rx_mu_min at least 1.03 at five corners on the extraction,
+       by a row of the project (signoff/palna.toml).
+   * - R13
+     - CI on flat extractions would take 30 to 50 minutes on 8 cores and
+       95 to 150 on 2, and a merged extraction for sign-off alone would leave
+       the optimiser tuning on another netlist.
+     - major
+     - Sign-off and the optimiser simulate one merged extraction (`make
+       extract`, palna/extraction.py); the optimiser's block benches run in
+       parallel; the frontend sequence is 350 ns.
+     - The rebuilt check of signoff/palna.toml; the CI times in the design
+       notes, section 4.

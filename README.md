@@ -11,7 +11,9 @@ antenna. The network values come from a loss-aware optimiser that writes the
 ABCD matrix and transducer gain of each mode (Abdomerovic, Silicon-Based PALNA
 Transmit/Receive Circuits for Integrated Millimeter Wave Phased Arrays,
 section 5.2) with coil and MIM loss as functions of value. A MODE pin collapses
-the bias of whichever amplifier is off, in a fixed order.
+the bias of whichever amplifier is off, in a fixed order. All four blocks are
+drawn in Magic from the kit's device generators, and every figure below comes
+from their extracted netlists.
 
 ## 1. Block diagram
 
@@ -46,51 +48,76 @@ The pins of the top cell, palna_frontend, are listed below.
 | VDDPA | supply | PA, same voltage as VDD, own pin |
 | VSS | ground | |
 
-The blocks are one subcircuit a file in cells/.
+The blocks are one subcircuit a file in cells/, each drawn by one Magic
+script in layout/.
 
-| cell | content |
-|---|---|
-| palna_lna | cascode LNA, nfet_01v8, 24 x 4 um input at 2.4 mA, DC-block and extra gate-source MIMs, transmit hold switches, output match |
-| palna_pa | class-AB cascode PA, nfet_01v8 100 x 4 um input at 5 mA idle, nfet_g5v0d10v5 250 x 10 um cascode, input match |
-| palna_bias | IBIAS reference, mirror lines for both amplifiers, mode decode with the ordering delay, damped decoupling of both rails |
-| palna_net | C_T, C_A and C_N in cap_mim_m3_1, written by the optimiser |
-| palna_frontend | top cell: the blocks, the Q = 10 coils, gate resistance, MIM plate resistance and wire-load estimates |
+| cell | content | drawn size |
+|---|---|---|
+| palna_lna | cascode LNA, nfet_01v8, 24 x 4 um input at 2.4 mA with a dummy finger at each end, cascode in an isolated p-well, DC-block and extra gate-source MIMs, cascode-gate clamp, transmit hold switches, output match | 201 x 98 um |
+| palna_pa | class-AB cascode PA, nfet_01v8 100 x 4 um input at 5 mA idle, nfet_g5v0d10v5 250 x 10 um cascode in two arrays, drain damping branch, input match | 194 x 148 um |
+| palna_bias | IBIAS reference with its PA finger, mirror lines for both amplifiers, mode decode with the ordering delay, PA gate line boost, damped decoupling of both rails | 578 x 270 um |
+| palna_net | C_T, C_A and C_N as columns of cap_mim_m3_1 unit plates, values written by the optimiser | 65 x 185 um |
+| palna_frontend | top cell: the blocks, the Q = 10 coils, gate resistance, MIM plate resistance and the wire loads of the top-level routes | not drawn |
 
 ## 2. Results
 
 The table below gives the worst figure of every row of the specification over
-the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), from the schematic
-with estimated wire loads, as printed by the sign-off run of `make test`
-(`signoff run signoff/palna.toml`). No block is drawn yet, so no figure comes
-from an extracted layout.
+the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), from the extracted
+layout of all four blocks with the top-level route estimates, as printed by
+the sign-off run of `make test` (`signoff run signoff/palna.toml`) on a clean
+clone on 2026-12-20.
 
 | row | limit | worst | corner | source |
 |---|---|---|---|---|
-| receive NF at 2.44 GHz (.noise, 290 K source) | at most 6.0 dB | 5.17 dB | ss_hot | schematic |
-| receive gain, 2.40 to 2.4835 GHz | at least 10 dB | 11.36 dB | ss_hot | schematic |
-| receive S11 over the band | at most -7 dB | -9.65 dB | ff_hot | schematic |
-| receive DC power | at most 10 mW | 4.49 mW | tt | schematic |
-| transmit output, one transient | at least 8 dBm | 8.78 dBm | ss_hot | schematic |
-| transmit compression at 8 dBm | at most 1 dB | -0.09 dB (expansion) | ff_cold | schematic |
-| transmit PAE at 8 dBm | at least 15 % | 18.2 % | ff_hot | schematic |
-| off-LNA peak Vgs in transmit | at most 1.98 V | 1.35 V | ff_hot | schematic |
-| off-LNA peak Vgd in transmit | at most 1.98 V | 1.78 V | ff_cold | schematic |
-| receive gain after a transmit burst, at tt | at least 10 dB | 14.36 dB | tt | schematic |
-| receive gain after a transmit burst | at least 10 dB | 11.86 dB | ss_hot | schematic |
-| receive mu, 0.05 to 20 GHz | at least 1 | 1.036 | ss_hot | schematic |
-| transmit mu, 0.05 to 20 GHz | at least 1 | 1.013 | ss_hot | schematic |
-| receive NF, 20 mismatch samples | at most 6.0 dB | 4.30 dB | tt | schematic |
-| transmit compression, 10 mismatch samples | at most 1 dB | -0.39 dB | tt | schematic |
+| receive NF at 2.44 GHz (.noise, 290 K source) | at most 6.0 dB | 5.23 dB | ss_hot | extracted layout |
+| receive gain, 2.40 to 2.4835 GHz | at least 10 dB | 12.75 dB | ss_hot | extracted layout |
+| receive S11 over the band | at most -7 dB | -8.08 dB | ff_hot | extracted layout |
+| receive DC power | at most 10 mW | 4.59 mW | tt | extracted layout |
+| transmit output, one transient | at least 8 dBm | 9.20 dBm | ff_cold | extracted layout |
+| transmit compression at 8 dBm | at most 1 dB | -0.17 dB (expansion) | ff_cold | extracted layout |
+| transmit PAE at 8 dBm | at least 15 % | 18.0 % | ff_hot | extracted layout |
+| off-LNA peak Vgs in transmit | at most 1.98 V | 1.45 V | tt | extracted layout |
+| off-LNA peak Vgd in transmit | at most 1.98 V | 1.82 V | ff_hot | extracted layout |
+| receive gain after a transmit burst, at tt | at least 10 dB | 16.35 dB | tt | extracted layout |
+| receive gain after a transmit burst | at least 10 dB | 13.68 dB | ss_hot | extracted layout |
+| receive mu, 0.05 to 20 GHz | at least 1 | 1.050 | ss_hot | extracted layout |
+| transmit mu, 0.05 to 20 GHz | at least 1 | 1.014 | ss_cold | extracted layout |
+| receive NF, 20 mismatch samples | at most 6.0 dB | 4.28 dB | tt | extracted layout |
+| transmit compression, 10 mismatch samples | at most 1 dB | -0.46 dB | tt | extracted layout |
 | model NF against the transistors | at most 0.5 dB | not built | | |
-| stretch: receive NF | at most 5.0 dB | 5.17 dB, missed | ss_hot | schematic |
-| stretch: transmit PAE | at least 25 % | 18.2 %, missed | ff_hot | schematic |
+| stretch: receive NF | at most 5.0 dB | 5.23 dB, missed | ss_hot | extracted layout |
+| stretch: transmit PAE | at least 25 % | 18.0 %, missed | ff_hot | extracted layout |
 
-The typical figures, from the same run at tt, are a receive NF of 4.17 dB,
-at least 13.65 dB of gain over the band and an S11 of -11.9 dB, and in
-transmit 9.65 dBm out at the top plateau with 20.9 % PAE at 8 dBm. The rows that
-the project adds for itself (LNA current, off-LNA current, stress over the
-mode edges and at 9 dBm) are in signoff/palna.toml. Everything not met or not
-built yet is in signoff/pending, which CI prints after every run.
+The typical figures, from the same run at tt, are a receive NF of 4.22 dB,
+15.6 dB of gain and an S11 of -9.9 dB, and in transmit 9.94 dBm out at the
+top plateau with 20.8 % PAE at 8 dBm. The transmit mu stands just above 1 at
+both ends of the sweep, where S12 S21 vanishes and mu equals 1/|S22| of the
+passive antenna port (doc/plots/tx_mu.png, from doc/plots/tx_mu.py).
+
+Each drawn block also signs off alone, with zero DRC errors in the kit's
+KLayout deck and Magic's full rules, an LVS match, and its own row on its
+extraction at the five corners, from the same run.
+
+| block | row | limit | worst | corner |
+|---|---|---|---|---|
+| palna_lna | transducer gain from the network's source at N into 50 ohm | at least 15 dB | 15.65 dB | ss_hot |
+| palna_pa | output 1 dB compression into the network's drain load | at least 10 dBm | 11.13 dBm | ss_hot |
+| palna_bias | longest settling of the four bias lines after a MODE edge | at most 100 ns | 80.2 ns | ss_cold |
+| palna_net | off-LNA peak Vgs or Vgd with 9 dBm at the antenna | at most 1.98 V | 1.86 V | ff_hot |
+
+The rows that the project adds for itself (LNA current within 5 % of 2.4 mA,
+receive mu of at least 1.03, off-LNA current, stress over the mode edges and
+at 9 dBm, the ordering of a transmit edge) are in the configurations in
+signoff/. The frontend bench also prints the switching times of the whole
+front end in the same run, given in the table below.
+
+| time | tt | slowest | corner |
+|---|---|---|---|
+| transmit turn-on: MODE edge to the antenna within 1 dB of its final amplitude | 67.2 ns | 83.6 ns | ss_cold |
+| receive recovery: MODE edge to RFOUT within 1 dB of its final amplitude | 64.8 ns | 87.7 ns | ss_hot |
+
+Everything not met or not built yet is in signoff/pending, which CI prints
+after every run.
 
 ## 3. Use
 
@@ -100,17 +127,26 @@ first (numpy, scipy, scikit-rf, matplotlib and pytest from PyPI).
 | command | what it does |
 |---|---|
 | `make tt` | sets up, runs the rx, tx, stability and frontend benches at tt and prints their table |
-| `make test` | the unit tests, then the network rebuilt from the block benches and `signoff run` on every configuration in signoff/ |
+| `make test` | the unit tests, the layout and its extraction, the network rebuilt from the block benches, and `signoff run` on every configuration in signoff/ |
 
-`make network` re-runs the block benches and the optimiser and rewrites the
-network cell, its coil values and the loss table of the topologies (doc/).
-`make stress` runs the checks kept outside CI (ring-down at ff_cold, transmit
-stress at 0.5 dB of overdrive). CI runs `.ci/run`, which calls `make test`.
+The other targets are used while designing.
 
-The project needs ngspice 45, the SKY130 PDK under $PDK_ROOT, and `signoff`,
-the sign-off command installed on the machine. The last line of `signoff run`
-is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every check that failed stands in signoff/pending.
+| command | what it does |
+|---|---|
+| `make layout` | runs each script in layout/ in Magic and writes the .mag and .gds files into build/layout |
+| `make extract` | Magic's extraction of each block by `signoff extract`, and the same netlist with parallel fingers merged in build/merged, which sign-off and the optimiser simulate |
+| `make network` | re-runs the block benches at tt, ss_hot and ff_hot and the optimiser, and rewrites the network cell, its coil values and terminations and the loss table of the topologies (doc/) |
+| `make crossings` | each block's own bench at the three crossings of the ranges |
+| `make stress` | the checks kept outside CI (ring-down at ff_cold, transmit stress at 0.5 dB of overdrive) |
+| `make plots` | the PNGs of the drawn blocks in doc/plots, with a Python that has the klayout module |
+
+CI runs `.ci/run`, which calls `make test`.
+
+The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK
+under $PDK_ROOT, and `signoff`, the sign-off command installed on the
+machine. The last line of `signoff run` is its verdict, and only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that every check that failed stands in
+signoff/pending.
 
 ## 4. Repository
 
@@ -119,9 +155,10 @@ The views of the design are kept in folders of their own.
 | folder | holds |
 |---|---|
 | cells/ | one subcircuit a file |
-| models/ | the Q = 10 coil model, the amplifiers' coil values and the optimiser's network coils |
+| layout/ | one Magic script a drawn block |
+| models/ | the Q = 10 coil model, the amplifiers' coil values and gate resistance, the optimiser's network coils and terminations |
 | benches/ | plain ngspice decks, one a bench |
-| palna/ | the optimiser, the bench measurements and the block bench runner |
-| signoff/ | palna.toml, the locked limits, the pending list |
-| tests/ | unit tests; tests/faults/ holds the planted faults |
-| doc/ | design review table, design notes, loss table of the network topologies |
+| palna/ | the optimiser, the finger merge of the extraction, the bench measurements and the block bench runner |
+| signoff/ | palna.toml and one configuration a drawn block, the locked limits, the pending list |
+| tests/ | unit tests; tests/cases/ holds their inputs, tests/faults/ the planted faults |
+| doc/ | design review table, design notes, loss table of the network topologies, plots/ with small PNGs |

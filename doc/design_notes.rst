@@ -508,3 +508,11 @@ comparison to each.
      -
      -
 
+The whole of .ci/run, from a clean clone beside a copy of the shared folder,
+with an empty HOME and the Python environment installed from PyPI, took
+11 min 2 s on 8 cores on 2026-12-20, with every block drawn. The set-up, unit
+tests, layout and extraction took 1 min 50 s, the network rebuild (block
+benches at three corners, the optimiser on eight workers) 1 min 36 s, the
+sign-off run of palna.toml 4 min 50 s (its rows 242 s and the mode-swap fault
+46 s), and the four block configurations 2 min 44 s together, of which the
+bias block's DRC took 89 s on one core.

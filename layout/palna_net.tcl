@@ -29,7 +29,7 @@ if {[llength $mims] == 0} {
 }
 
 # ----------------------------------------------------------------------------
-# Drawing helpers, all in um
+# Drawing procedures, all in um
 # ----------------------------------------------------------------------------
 proc paint_box {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um

@@ -5,7 +5,7 @@
 # generator into a cell of its own, which is placed by its origin.
 
 # ----------------------------------------------------------------------------
-# Helpers
+# Drawing procedures
 # ----------------------------------------------------------------------------
 # Any cell left over from an earlier run is removed first, because load would
 # read it back and the generator would draw over it.

@@ -516,3 +516,9 @@ benches at three corners, the optimiser on eight workers) 1 min 36 s, the
 sign-off run of palna.toml 4 min 50 s (its rows 242 s and the mode-swap fault
 46 s), and the four block configurations 2 min 44 s together, of which the
 bias block's DRC took 89 s on one core.
+
+The same run on 2 cores (taskset -c 0,1) of the commit that added the 8-core
+figure took 19 min 51 s: set-up to extraction 1 min 20 s, the network rebuild
+2 min 52 s, the sign-off run of palna.toml 12 min 40 s and the four block
+configurations 2 min 59 s. Both runs ended with SIGNOFF OPEN for palna.toml
+(model_nf has no bench yet) and SIGNOFF PASS for each drawn block.

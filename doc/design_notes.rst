@@ -406,9 +406,9 @@ below gives its output against the locked row of each block.
      - 14.12
      - at least 10
    * - bias.settle_max_ns
-     - 97.9
-     - 97.8
-     - 63.0
+     - 56.5
+     - 49.6
+     - 62.9
      - at most 100
    * - network.stress_peak_v
      - 1.656
@@ -417,11 +417,10 @@ below gives its output against the locked row of each block.
      - at most 1.98
 
 Every block works and meets its row at the crossings, so no crossing was
-added as a row. The bias settling keeps only about 2 ns of margin at the two
-crossings with R and C low: its boost window is an RC of the same parts as
-the PA gate feed, and with slow or weak transistors behind it the window ends
-before VB_PA has arrived, so the last 2 % comes from the 100 uA reference.
-The LNA gain has 0.3 dB of margin at ff, 85 C and 1.62 V.
+added as a row. The LNA gain has only 0.3 dB of margin at ff, 85 C and
+1.62 V. Before the weak divider of D40 the bias settling read 97.9 and
+97.8 ns at the two crossings with R and C low, where the LNA's cascode gate
+was still returning charge when the strong divider let go.
 
 3.2 Ring-down and transmit stress
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -439,7 +438,7 @@ bench at 0.5 dB more drive, by `signoff sim` at the corner named.
    * - Undriven 200 ns transient in receive, kicked by 1 mA for 50 ps at
        ANT and RFIN
      - ff_cold
-     - RFOUT swings 30.1 mV just after the kick and 8.5e-8 mV peak to peak
+     - RFOUT swings 30.1 mV just after the kick and 8.6e-8 mV peak to peak
        over the last 100 ns: it rings down.
    * - The same in transmit
      - ff_cold
@@ -447,10 +446,10 @@ bench at 0.5 dB more drive, by `signoff sim` at the corner named.
        100 ns.
    * - Transmit stress at 0.5 dB more drive (top plateau 9.78 dBm out)
      - ff_hot
-     - Off-LNA peak Vgs 1.50 V, Vgd 1.84 V, off-LNA supply current 4.8 uA.
+     - Off-LNA peak Vgs 1.50 V, Vgd 1.82 V, off-LNA supply current 5.2 uA.
    * - The same
      - ff_cold
-     - Top plateau 9.68 dBm; peak Vgs 1.46 V, Vgd 1.83 V, 2.8 uA.
+     - Top plateau 9.68 dBm; peak Vgs 1.46 V, Vgd 1.81 V, 1.4 uA.
 
 4. Run times
 ------------

@@ -2,7 +2,6 @@
 # blocks.py : block bench figures the optimiser and model read
 # ----------------------------------------------------------------------------
 import json
-import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -134,7 +133,7 @@ def run_corners(corner_names, folder, knee_corner="ss_cold", workers=None):
     benches = spice.ROOT / "benches"
     jobs = [(name, spice.CORNERS[corner]) for corner in corner_names for name in CORNER_BENCHES]
     jobs.append((KNEE_BENCH, spice.CORNERS[knee_corner]))
-    workers = workers or min(len(jobs), os.cpu_count() or 1)
+    workers = workers or min(len(jobs), spice.cores())
     with ThreadPoolExecutor(workers) as pool:
         futures = {job: pool.submit(spice.run_deck, benches / f"{job[0]}.sp", job[1],
                                     folder / f"{job[0]}.{job[1].name}") for job in jobs}
@@ -148,7 +147,3 @@ def run_corners(corner_names, folder, knee_corner="ss_cold", workers=None):
         found.append(blocks)
     return found
 
-
-def run(corner_name, folder, knee_corner="ss_cold"):
-    """Block benches at one corner; the PA knee always at knee_corner."""
-    return run_corners([corner_name], folder, knee_corner)[0]

@@ -6,7 +6,6 @@
 # 5.4) and judged by transducer gain (5.14) and the receive noise figure from
 # the LNA's noise parameters. Coil and MIM loss follow their values.
 import argparse
-import os
 import textwrap
 from dataclasses import dataclass
 from pathlib import Path
@@ -485,14 +484,14 @@ def main(argv=None):
     parser.add_argument("--blocks", nargs="+", help="block data saved by an earlier run (JSON), typical first")
     parser.add_argument("--run", default="build/optimiser", help="run folder")
     parser.add_argument("--generations", type=int, default=GENERATIONS)
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=None, help="default: every core this process may use")
     parser.add_argument("--write", action="store_true", help="write the network files and the loss table")
     parser.add_argument("--out", help="folder for the written files (default: their places in the tree)")
     args = parser.parse_args(argv)
 
     from palna import blocks as block_benches
     from palna import netlist
-    from palna.spice import ROOT
+    from palna.spice import ROOT, cores
 
     run = Path(args.run)
     if args.blocks:
@@ -505,7 +504,8 @@ def main(argv=None):
     command = "make network"
     results = {}
     for topology in TOPOLOGIES.values():
-        values, score = optimise(corners, topology, generations=args.generations, workers=args.workers)
+        values, score = optimise(corners, topology, generations=args.generations,
+                                 workers=args.workers or cores())
         results[topology.name] = {"values": values, "score": score, "summary": summary(corners, values)}
         print(f"{topology.name}: score {score:.3f}")
         for key, value in results[topology.name]["summary"].items():

@@ -42,6 +42,11 @@ CORNERS = {
 }
 
 
+def cores():
+    """Cores this process may run on, which taskset or a CI runner can limit."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def combined_library():
     try:
         return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"

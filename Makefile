@@ -7,7 +7,7 @@ TT_BENCHES := rx tx stability frontend
 DRAWN      := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup test unit signoff tt network rebuild stress crossings layout extract plots clean
+.PHONY: setup test unit signoff tt network rebuild stress crossings layout extract plots model clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -94,6 +94,11 @@ stress: setup
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 plots: layout
 	$(KLAYOUT_PYTHON) palna/layout_plot.py $(DRAWN:%=build/layout/%.gds) --to doc/plots
+
+# The scikit-rf model at the five corners: band sweeps, compression curve,
+# coil-Q sensitivity and its agreement with the transistors, in build/model.
+model: setup extract
+	$(PYTHON) -m palna.model sweeps --run build/model/runs --out build/model
 
 # Each block's own bench at the three crossings of the ranges, outside CI.
 crossings: setup extract

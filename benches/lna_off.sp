@@ -53,6 +53,14 @@ echo "zoffn_re = $&zoffn_re"
 echo "zoffn_im = $&zoffn_im"
 destroy all
 
+* over the model's band
+set wr_singlescale
+set wr_vecnames
+ac lin 31 2.30e9 2.60e9
+let zoff = v(in)/i(vsense)
+wrdata lna_zoff.data zoff
+destroy all
+
 * ----------------------------------------------------------------------------
 * Large-signal drive
 * ----------------------------------------------------------------------------

@@ -30,6 +30,25 @@ vport1  ina    0      dc 0 ac 1 portnum 1 z0 50
 vport2  outa   0      dc 0 ac 0 portnum 2 z0 50
 
 * ----------------------------------------------------------------------------
+* Two-port copy with the top level's route loads
+* ----------------------------------------------------------------------------
+* The model's band sweep is taken here, because in the front end the 40 fF
+* of route on DRN and LD pulls the output tank about 6 % low. IN and OUT
+* get their route loads in the model itself.
+vddd    vddd   0      {vdd}
+vcasd   vcasd  0      {vdd}
+irefd   0      vbd    100u
+xdiodd  vbd    vbd    0      0      sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xlnad   ind gd gated srcd midd drnd ldd outd vbd vcasd vddd 0  palna_lna
+rgated  gd     gated  {rg_lna}
+xlsd    srcd   0      palna_coil  l={l_s}
+xlldd   ldd    drnd   palna_coil  l={l_ld}
+cwdrnd  drnd   0      30f
+cwldd   ldd    0      10f
+vport3  ind    0      dc 0 ac 0 portnum 3 z0 50
+vport4  outd   0      dc 0 ac 0 portnum 4 z0 50
+
+* ----------------------------------------------------------------------------
 * Noise copy with a swept source
 * ----------------------------------------------------------------------------
 vddb    vddb   0      {vdd}
@@ -137,6 +156,39 @@ while point < length(zs_re)
   destroy all
   let point = point + 1
 end
+
+* Noise factor at the ends of the model's band, at the same source points
+* (the source reactance follows the frequency through lsb)
+setplot const
+let band = 1
+foreach freq 2.30e9 2.60e9
+  let point = 0
+  while point < length(zs_re)
+    let rval = zs_re[point]
+    let xval = zs_im[point]
+    let lval = xval/(2*pi*$freq)
+    alter rsb = rval
+    alter lsb = lval
+    noise v(outb) vsb lin 1 $freq $freq
+    setplot noise1
+    let factor = 1 + inoise_spectrum^2/(4*boltzmann*290*rval)
+    let number = point + 1
+    let tag = 10*band + number
+    echo "f_band_$&tag = $&factor"
+    destroy all
+    let point = point + 1
+  end
+  let band = band + 1
+end
+
+* ----------------------------------------------------------------------------
+* S-parameters over the model's band
+* ----------------------------------------------------------------------------
+set wr_singlescale
+set wr_vecnames
+sp lin 31 2.30e9 2.60e9
+wrdata lna_s.data s_3_3 s_4_3 s_3_4 s_4_4
+destroy all
 
 * ----------------------------------------------------------------------------
 * Noise figure and gain from R_N

@@ -85,6 +85,20 @@ let pin[1] = -14
 let pin[2] = -10
 let gain = pout - pin
 
+* every plateau, for the model's amplifier fit
+let k = 0
+while k < steps
+  let pin_k = pin[k]
+  let pout_k = pout[k]
+  let idd_k = 1e3*idd[k]
+  let pdrive_k = 1e3*pdrive[k]
+  echo "pin_dbm_$&k = $&pin_k"
+  echo "pout_dbm_$&k = $&pout_k"
+  echo "idd_ma_$&k = $&idd_k"
+  echo "pdrive_mw_$&k = $&pdrive_k"
+  let k = k + 1
+end
+
 * 1 dB compression against the lowest plateau
 let small = gain[0]
 let p1db_dbm = 0

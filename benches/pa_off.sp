@@ -26,5 +26,12 @@ echo "coff_ff = $&coff_ff"
 echo "goff_us = $&goff_us"
 echo "zoff_re = $&zoff_re"
 echo "zoff_im = $&zoff_im"
+
+* over the model's band
+set wr_singlescale
+set wr_vecnames
+ac lin 31 2.30e9 2.60e9
+let yoff = -i(Vdrn)
+wrdata pa_yoff.data yoff
 .endc
 .end

@@ -74,11 +74,10 @@ Rp24    src4    p24     50
 .control
 save i(Vddpa1) rfin1 out1 i(Vdrn2) p13 p23 p14 p24
 
-* idle current
-tran 0.1n 20n
-let iq = 0
-meas tran iq avg i(Vddpa1) from=10n to=20n
-if iq = 0
+* idle current at the operating point
+op
+let iq = i(Vddpa1)
+if iq >= 0
   echo "error: no idle current"
 end
 let iq_ma = -iq*1e3
@@ -123,5 +122,15 @@ foreach freq 2.40e9 2.44e9 2.4835e9
   let next = $index + 1
   set index = "$&next"
 end
+
+* two-port over the model's band
+set wr_singlescale
+set wr_vecnames
+ac lin 31 2.30e9 2.60e9
+let s11 = 2*v(p13) - 1
+let s21 = 2*v(p23)
+let s12 = 2*v(p14)
+let s22 = 2*v(p24) - 1
+wrdata pa_s.data s11 s21 s12 s22
 .endc
 .end

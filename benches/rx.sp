@@ -44,11 +44,17 @@ meas ac gain_min_db min gain
 meas ac gain_max_db max gain
 meas ac s11_max_db max s11
 
-* noise at the carrier
-noise v(RFOUT) vant lin 1 2.44g 2.44g
-setplot noise1
+* the model's band, 10 MHz steps through the carrier
 set wr_singlescale
 set wr_vecnames
+ac lin 31 2.30g 2.60g
+let gain_wide = db(2 * v(RFOUT))
+let s11_wide = db(2 * v(ANT) - 1)
+wrdata rx_band.data gain_wide s11_wide
+* ngspice numbers the noise plots after the ac plots here, so the spectrum
+* is taken as the plot before the integrated one.
+noise v(RFOUT) vant lin 31 2.30g 2.60g
+setplot previous
 wrdata rx_noise.data inoise_spectrum
 
 * DC power from a transient, averaged over its last 20 ns

@@ -119,6 +119,26 @@ def cell_files():
     return sorted((ROOT / "models").glob("*.spice")) + cells
 
 
+def signoff_inputs():
+    """Model cards and cells that signoff hands a command bench at its corner.
+
+    signoff's netlist holds the library cells only, so the project's other
+    cells (palna_frontend) are added from cells/.
+    """
+    try:
+        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    except KeyError as error:
+        raise SimulationError(f"{error.args[0]} is not set, so this must run as a signoff command bench") from None
+    except OSError as error:
+        raise SimulationError(f"signoff's input: {error}") from None
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", netlist, re.M | re.I)}
+    if not defined:
+        raise SimulationError("signoff's netlist defines no subcircuit")
+    own = [path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")) if path.stem.lower() not in defined]
+    return header_text, netlist + "\n" + "\n".join(own)
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -135,11 +155,12 @@ def figures(text):
     return found
 
 
-def run_deck(deck, corner, folder, netlist_text=None, params=None, timeout=1800):
+def run_deck(deck, corner, folder, netlist_text=None, params=None, timeout=1800, header_text=None):
     """Run one deck at one corner in its own folder and return its figures.
 
     The deck is written as signoff expects it: a title line, no models and no
-    cell netlists. netlist_text replaces the project's cells where given.
+    cell netlists. netlist_text replaces the project's cells where given, and
+    header_text the corner's model cards (signoff's own header).
     """
     deck = Path(deck)
     folder = Path(folder)
@@ -166,7 +187,7 @@ def run_deck(deck, corner, folder, netlist_text=None, params=None, timeout=1800)
     ends = [index for index, line in enumerate(rest) if line.strip().lower() == ".end"]
     at = ends[-1] if ends else len(rest)
     rest = rest[:at] + extra + rest[at:]
-    text = f"{title}\n{header(corner)}.include cells.spice\n" + "\n".join(rest) + "\n"
+    text = f"{title}\n{header_text or header(corner)}\n.include cells.spice\n" + "\n".join(rest) + "\n"
     (folder / "run.sp").write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,

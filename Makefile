@@ -7,7 +7,7 @@ TT_BENCHES := rx tx stability frontend
 DRAWN      := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup test unit signoff tt network rebuild stress crossings layout extract plots clean
+.PHONY: setup test unit signoff tt network rebuild stress crossings layout extract plots datasheet clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -94,6 +94,12 @@ stress: setup
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 plots: layout
 	$(KLAYOUT_PYTHON) palna/layout_plot.py $(DRAWN:%=build/layout/%.gds) --to doc/plots
+
+# Tables and plots of doc/datasheet.rst from the last sign-off and model runs
+# under build/. Nothing is simulated, so `make signoff` and `make model` must
+# have run first.
+datasheet:
+	$(PYTHON) -m palna.datasheet
 
 # Each block's own bench at the three crossings of the ranges, outside CI.
 crossings: setup extract

@@ -1,0 +1,300 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst : datasheet of the maeve-duplex PALNA front end
+.. ----------------------------------------------------------------------------
+
+maeve-duplex PALNA front end
+============================
+
+1. Description
+--------------
+
+maeve-duplex is a switchless transmit/receive front end for a 2.4 GHz radio on
+SKY130. A cascode class-AB PA and an inductively degenerated cascode LNA share
+one 50 ohm antenna pin through a single lumped network of MIM capacitors and
+Q = 10 coils, and no T/R switch is placed in either RF path. In transmit the
+off LNA's input is a series resonance, which the quarter-wave inverter C_A,
+L_R, C_N turns into a high impedance at the antenna. In receive the same
+inverter presents the LNA with its noise source resistance while the off PA
+loads the antenna. The network values come from a loss-aware optimiser that
+writes the transducer gain of each mode through its ABCD matrix, with coil and
+MIM loss as functions of value (Abdomerovic, Silicon-Based PALNA
+Transmit/Receive Circuits for Integrated Millimeter Wave Phased Arrays,
+section 5.2).
+
+The MODE pin selects the mode. The bias block collapses the bias of whichever
+amplifier is off, in a fixed order, so that its off-state impedance is the one
+the network was optimised for. The LNA, the PA, the bias block and the network
+MIMs are drawn in Magic from the kit's device generators. The coils are lumped
+models at the top level and are not drawn.
+
+::
+
+                             VDDPA                          VDD
+                               |                             |
+                              L_D                           L_LD
+                               |                             |
+  RFIN -- L_PI -- palna_pa --- P                             |
+                               |                             |
+                              C_T                            |
+                               |                             |
+  ANT -------------------------A---- L_R ---- N -- L_G -- palna_lna -- RFOUT
+                               |              |              |
+                              C_A            C_N            L_S
+                               |              |              |
+                              VSS            VSS            VSS
+
+  MODE, IBIAS -- palna_bias -- gate and cascode bias of both amplifiers
+
+2. Pins
+-------
+
+The top cell, palna_frontend, has the pins below.
+
+======  =============  =====================================================
+Pin     Kind           Level and load
+======  =============  =====================================================
+ANT     RF, both ways  50 ohm antenna, DC-returned to VSS
+RFIN    RF input       transmit drive from a 50 ohm source
+RFOUT   RF output      receive output into 50 ohm
+MODE    CMOS input     high transmits, low receives, floating selects receive
+IBIAS   bias input     reference current into the pin
+VDD     supply         LNA and bias block
+VDDPA   supply         PA, at the voltage of VDD on its own pin and bond
+VSS     ground
+======  =============  =====================================================
+
+3. Operating conditions
+-----------------------
+
+The front end works from a single supply of 1.62 to 1.98 V, applied to VDD and
+VDDPA together, over -40 to 85 C. VDDPA has its own pin so that the PA's
+supply current does not share a bond with the LNA. Both amplifiers are biased
+by mirrors of the current into IBIAS, which must be 100 uA. The RF ports are
+specified for 50 ohm at 2.44 GHz, and the receive band is 2.40 to 2.4835 GHz.
+The testbenches feed every supply through 0.5 nH and 0.1 ohm, drive MODE
+through 50 ohm with 1 ns edges, and keep ANT DC-returned.
+
+Every figure of this datasheet was simulated at the five corners below, which
+are those of the locked limits of the front end. Resistors and capacitors of
+the kit move with the process.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin [corners]
+   :end-before: .. end [corners]
+
+4. Electrical characteristics
+-----------------------------
+
+4.1 Runs
+~~~~~~~~
+
+The tables of this datasheet and its plots in section 9 are written by
+`make datasheet` (palna/datasheet.py), which simulates nothing. It reads the
+sign-off runs of `make signoff` and the outputs of `make model` listed below.
+The run column of every later table names one of them, and the verdict is the
+last line of that sign-off run.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin [runs]
+   :end-before: .. end [runs]
+
+4.2 Front end
+~~~~~~~~~~~~~
+
+The table below holds every row of the specification and the project's own
+rows for the whole front end, from the sign-off run of palna on the merged
+extraction of the four drawn blocks with the coils and route estimates of the
+top cell. Min and max are taken over the five corners and typ is the tt value.
+A mismatch row gives the least and greatest of its samples, with their mean as
+typ, and its worst sample. Worst at names the corner or sample with the least
+margin to the limit. A stretch row is printed with its result and gates
+nothing. Noise figures come from .noise with the source referred to 290 K.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin [characteristics]
+   :end-before: .. end [characteristics]
+
+4.3 Drawn blocks
+~~~~~~~~~~~~~~~~
+
+Each drawn block also signs off alone, on its own extraction with DRC and LVS,
+against the rows below at the five corners. Each bench loads its block with the
+next stage.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin [blocks]
+   :end-before: .. end [blocks]
+
+5. Switching times
+------------------
+
+5.1 Mode change
+~~~~~~~~~~~~~~~
+
+Transmit turn-on is the time from the MODE edge to the carrier at ANT within
+1 dB of its final amplitude. Receive recovery is the time from the falling
+MODE edge to the carrier at RFOUT within 1 dB of its final amplitude. Both are
+measured in one transient of the whole front end (receive, a transmit burst
+starting on the MODE edge, then receive again), as given below.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin [switching]
+   :end-before: .. end [switching]
+
+5.2 Decode order
+~~~~~~~~~~~~~~~~
+
+The mode decode in palna_bias sets the bias lines as in the table below. Every
+collapsed node is pulled to its level by a switch in the bias block, and no
+switch is placed in an RF path.
+
+===========================  =================  ==================================
+Node                         Receive (MODE 0)   Transmit (MODE 1)
+===========================  =================  ==================================
+LNA input gate               mirror bias        0 V
+LNA cascode gate             VDD                about 0.2 V, below threshold
+PA input gate                0 V                mirror bias, class AB
+PA cascode gate              0 V                VDDPA
+Mirrors                      LNA on, PA off     PA on, LNA off
+===========================  =================  ==================================
+
+On a transmit edge the LNA lines move first and the PA enable follows through
+an RC delay of kit parts, so that the PA never drives an LNA that is still
+biased. On a receive edge the PA is released first. The bias block's own
+sign-off run times this order on its extraction, loaded by the amplifiers'
+bias networks, as given below.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin [decode]
+   :end-before: .. end [decode]
+
+6. Power
+--------
+
+Receive DC power is drawn from VDD, most of it by the LNA, and the
+specification sets it at the typical corner only. In transmit the LNA is off,
+and the PA's efficiency is given as PAE at 8 dBm at the antenna, with the
+network loss and the off LNA included. The table below gives these rows of the
+palna sign-off run at each corner.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin [power]
+   :end-before: .. end [power]
+
+7. Area
+-------
+
+The table below gives the area of each drawn block as reported by its own
+sign-off run. The coils are lumped models outside the drawn core, so neither
+they nor the routes between the blocks are counted.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin [area]
+   :end-before: .. end [area]
+
+8. Mismatch
+-----------
+
+The mismatch rows run the front end at tt with random mismatch of the bias
+mirrors, one fixed seed a sample, and every sample must meet the limit. The
+table below gives each row's samples with their spread (sigma is the sample
+standard deviation) and the same figure without mismatch at tt.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin [mismatch]
+   :end-before: .. end [mismatch]
+
+9. Model
+--------
+
+9.1 Description
+~~~~~~~~~~~~~~~
+
+The model is a scikit-rf cascade of the blocks' S-parameters and noise, run by
+`make model`. It takes its parameters at each corner from the block benches on
+the same extracted netlists and model cards that sign-off simulates. It gives
+the band sweeps, the transmit compression curve from a fitted amplifier model
+with the network's loss, and the sensitivity to coil Q. Every curve in 9.3 is
+a model result unless its legend says otherwise.
+
+9.2 Agreement
+~~~~~~~~~~~~~
+
+The model must predict the receive NF within the limit of the model_nf row
+(section 4.2) at every corner. The table below compares it with the whole
+front end's own .noise run on the extracted layout, both from `make model`.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin [agreement]
+   :end-before: .. end [agreement]
+
+9.3 Curves
+~~~~~~~~~~
+
+Each plot shows the five corners. Lines are model results from `make model`.
+Points, where shown, are transistor results on the extracted layout, carried
+in the same output files of `make model`.
+
+.. figure:: plots/datasheet_rx_band.png
+
+   Receive NF and gain against frequency. Lines: model. Points: the front
+   end's own .noise and .ac on the extracted layout.
+
+.. figure:: plots/datasheet_rx_s11.png
+
+   Receive S11 against frequency. Lines: model. Points: the front end's own .ac
+   on the extracted layout.
+
+.. figure:: plots/datasheet_tx_band.png
+
+   Transmit small-signal gain and antenna match against frequency, model only.
+
+.. figure:: plots/datasheet_tx_power.png
+
+   Transmit output power and PAE at the antenna against the available drive at
+   RFIN. Lines: model, the fitted amplifier cascaded with the network's loss.
+   Points: the drive plateaus of the tx bench on the extracted layout.
+
+.. figure:: plots/datasheet_coil_q.png
+
+   Receive NF and gain, transmit PAE and off-LNA stress against coil Q, model
+   only.
+
+10. Plots
+---------
+
+10.1 Drawn blocks
+~~~~~~~~~~~~~~~~~
+
+The pictures below are the GDS of each block as drawn by `make layout`,
+plotted by `make plots`.
+
+.. figure:: plots/layout_palna_lna.png
+
+   palna_lna, the cascode LNA core.
+
+.. figure:: plots/layout_palna_pa.png
+
+   palna_pa, the cascode class-AB PA core.
+
+.. figure:: plots/layout_palna_bias.png
+
+   palna_bias, the bias reference, mirrors and mode decode.
+
+.. figure:: plots/layout_palna_net.png
+
+   palna_net, the network MIMs C_T, C_A and C_N.
+
+10.2 Transmit stability
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The transmit stability row (section 4.2) holds mu of the transmit two-port,
+RFIN to ANT, from 0.05 to 20 GHz. The plot below shows mu with the bound
+``1/|S22|`` of the antenna port, which mu reaches where S12 S21 vanishes at both
+ends of the sweep.
+
+.. figure:: plots/tx_mu.png
+
+   Transmit mu, ``1/|S22|`` and ``|S12 S21|`` against frequency at the five corners,
+   from the stability bench on the extracted layout
+   (`signoff sim signoff/palna.toml stability`), plotted by doc/plots/tx_mu.py.

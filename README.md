@@ -140,6 +140,12 @@ The other targets are used while designing.
 | `make stress` | the checks kept outside CI (ring-down at ff_cold, transmit stress at 0.5 dB of overdrive) |
 | `make plots` | the PNGs of the drawn blocks in doc/plots, with a Python that has the klayout module |
 
+The datasheet, doc/datasheet.rst, gives every row of the front end and of the
+drawn blocks with its corner, source and run, and the switching times, power,
+area, mismatch and model curves. `make datasheet` writes its tables
+(doc/datasheet_tables.rst) and plots from the outputs of the last
+`make signoff` and `make model` under build/, and simulates nothing.
+
 CI runs `.ci/run`, which calls `make test`.
 
 The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK

@@ -67,16 +67,17 @@ VSS     ground
 -----------------------
 
 The front end works from a single supply of 1.62 to 1.98 V, applied to VDD and
-VDDPA together, over -40 to 85 C. VDDPA has its own pin so that the PA's
-supply current does not share a bond with the LNA. Both amplifiers are biased
-by mirrors of the current into IBIAS, which must be 100 uA. The RF ports are
-specified for 50 ohm at 2.44 GHz, and the receive band is 2.40 to 2.4835 GHz.
-The testbenches feed every supply through 0.5 nH and 0.1 ohm, drive MODE
-through 50 ohm with 1 ns edges, and keep ANT DC-returned.
+VDDPA together, over -40 to 85 C. VDDPA has its own pin and bond, because a
+shared supply bond closes a loop from the LNA output to the antenna through the
+off PA. Both amplifiers are biased by mirrors of the current into IBIAS, which
+must be 100 uA. The RF ports are specified for 50 ohm at 2.44 GHz, and the
+receive band is 2.40 to 2.4835 GHz. The testbenches feed every supply through
+0.5 nH and 0.1 ohm, drive MODE through 50 ohm with 1 ns edges, and keep ANT
+DC-returned.
 
-Every figure of this datasheet was simulated at the five corners below, which
-are those of the locked limits of the front end. Resistors and capacitors of
-the kit move with the process.
+Every table of this datasheet holds the five corners below, which are those
+of the locked limits of the front end. Resistors and capacitors of the kit
+move with the process.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin [corners]
@@ -171,8 +172,8 @@ bias networks, as given below.
 6. Power
 --------
 
-Receive DC power is drawn from VDD, most of it by the LNA, and the
-specification sets it at the typical corner only. In transmit the LNA is off,
+Receive DC power, most of it LNA current, is set by the specification at the
+typical corner only. In transmit the LNA is off,
 and the PA's efficiency is given as PAE at 8 dBm at the antenna, with the
 network loss and the off LNA included. The table below gives these rows of the
 palna sign-off run at each corner.

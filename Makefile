@@ -7,7 +7,7 @@ TT_BENCHES := rx tx stability frontend
 DRAWN      := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup test unit signoff tt network rebuild stress crossings layout extract plots model clean
+.PHONY: setup test unit signoff tt network rebuild stress crossings layout extract plots model datasheet clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -99,6 +99,12 @@ plots: layout
 # coil-Q sensitivity and its agreement with the transistors, in build/model.
 model: setup extract
 	$(PYTHON) -m palna.model sweeps --run build/model/runs --out build/model
+
+# Tables and plots of doc/datasheet.rst from the last sign-off and model runs
+# under build/. Nothing is simulated, so `make signoff` and `make model` must
+# have run first.
+datasheet:
+	$(PYTHON) -m palna.datasheet
 
 # Each block's own bench at the three crossings of the ranges, outside CI.
 crossings: setup extract

@@ -213,10 +213,14 @@ standard deviation) and the same figure without mismatch at tt.
 
 The model is a scikit-rf cascade of the blocks' S-parameters and noise, run by
 `make model`. It takes its parameters at each corner from the block benches on
-the same extracted netlists and model cards that sign-off simulates. It gives
-the band sweeps, the transmit compression curve from a fitted amplifier model
-with the network's loss, and the sensitivity to coil Q. Every curve in 9.3 is
-a model result unless its legend says otherwise.
+the same extracted netlists and model cards that sign-off simulates, and the
+drawn network's MIMs from the extraction of palna_net. It gives the band
+sweeps, the transmit compression curve from a fitted amplifier model with the
+network's loss, and the sensitivity to coil Q, for which every block bench is
+run again with the Q given to every coil of the benches and of the network.
+Every curve in 9.3 is a model result unless its legend says otherwise. The
+model's elements and what it leaves out are listed in the design notes,
+section 3.
 
 9.2 Agreement
 ~~~~~~~~~~~~~

@@ -372,13 +372,125 @@ the current that the LNA's cascode-gate clamp draws through VCAS_LNA, is
 141 uA the clamp), within the plan's 0.25 mA, from the bias bench on the
 extracted blocks in the CI run of 2026-12-20.
 
-3. Runs outside CI
+3. The model
+------------
+
+The model (palna/model.py) cascades scikit-rf Networks of the blocks, each
+taken at the corner from its own bench on the merged extractions, and carries
+noise in chain correlation form. The elements and their sources are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Element
+     - Network
+     - Source
+   * - LNA
+     - two-port, IN to RFOUT, with Fmin, Rn and Yopt interpolated over the
+       band
+     - lna_on: S over 2.30 to 2.60 GHz from a copy with the DRN and LD
+       route loads, Lane fits of six source points at 2.30, 2.44 and
+       2.60 GHz
+   * - PA
+     - two-port, RFIN with L_PI to DRN
+     - pa_on, bias feed and DC block ideal
+   * - off PA
+     - one-port at DRN
+     - pa_off
+   * - off LNA
+     - one-port at IN, small signal; large-signal input impedance and device
+       swings for the stress
+     - lna_off
+   * - network MIMs
+     - five-port of the drawn palna_net closed by the plate resistances and
+       reduced to a pi at P, A and N
+     - net_y on the extraction
+   * - coils
+     - series R and L, R fixed at its 2.44 GHz value
+     - models/palna_network.spice, models/coil.spice
+   * - route loads
+     - 30 fF at ANT, N, P, IN and RFOUT
+     - palna_frontend
+   * - amplifier
+     - output amplitude against drive (Rapp form with a class-AB expansion
+       term) and supply current against output
+     - the 16 plateaus of the pa bench into the network's drain load
+
+Passive elements and the off amplifiers carry the thermal noise of their
+real part at the corner temperature. The P to N coupling of the network
+(under 1 fF) is left out, and so are the supply bonds, which no block bench
+carries. The transmit curve takes the pa bench's drain load (the tt
+termination) at every corner, and its PAE counts the PA supply and the
+100 uA reference only, whereas the tx bench counts every supply.
+
+The command bench `model` of palna.toml runs lna_on, lna_off, pa_on,
+pa_off, pa and net_y, then the rx deck of the whole front end, at the run's
+corner through signoff's header and netlist, and prints the difference of
+the two receive NFs at 2.44 GHz. `make model` runs the same benches at the
+five corners and at nine coil Q values (every coil of the benches and of the
+network takes the Q, through coil_q of the coil model), with the rx and tx
+decks for the transistor points, and writes the tables in build/model that
+the datasheet plots.
+
+The model's failures and their fixes are listed below; figures are from
+`python3 -m palna.spice` or `make model` on the merged extractions, at tt
+unless the row names another corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 28 28
+
+   * - No.
+     - Block
+     - Failure
+     - Cause
+     - Fix
+   * - D42
+     - model, lna_on
+     - The model's receive gain peaked at 2.54 GHz (17.4 dB) where the
+       transistors' peaked at 2.40 GHz (16.7 dB), 2.9 dB apart at 2.30 GHz
+       and 3.2 dB at 2.60 GHz; S11 was 2 to 3.6 dB apart above 2.45 GHz. The
+       NF agreed within 0.14 dB.
+     - lna_on has no route loads on DRN and LD. In the front end those
+       40 fF pull the LNA's output tank about 6 % low.
+     - A fourth copy in lna_on with the route loads gives the model's band
+       S-parameters; the optimiser's copies are unchanged and the network
+       rebuilt byte for byte. Gain now within 0.16 dB and S11 within 0.6 dB
+       from 2.30 to 2.60 GHz.
+   * - D43
+     - pa_on
+     - The coil-Q sweep stopped at ff_hot, Q = 7: "Timestep too small" at
+       0.14 ps in the idle-current transient (Q of 6.9 and 7.1 ran).
+     - The 20 ns transient only averaged a DC current, and its first step
+       failed on this one set of values.
+     - Idle current from the operating point: 4.961 mA at tt, the value the
+       transient averaged.
+   * - D44
+     - rx bench
+     - Once the noise ran over the model's band, `setplot noise1` found no
+       plot.
+     - After two ac analyses ngspice names the spectrum noise2.
+     - The spectrum is taken as the plot before the integrated one
+       (`setplot previous`). rx.nf_db at tt is unchanged at 4.220 dB.
+
+The model's fault swaps the A and N pins of palna_net in the top cell. The
+first slip tried, L_G given L_R's value in the top cell (6.1 instead of
+11.8 nH), moved the transistors' NF by 0.41 dB at tt, within the row's
+0.5 dB, so the agreement row does not catch it (`signoff sim
+signoff/palna.toml model --corner tt` with the slip applied to the working
+tree). The pin swap gave 0.45 to 0.90 dB over the five corners, three of them
+outside the row, in the faults check of `signoff run signoff/palna.toml
+--only faults` on 2026-12-21.
+
+4. Runs outside CI
 ------------------
 
 The checks below are kept out of CI. All of them simulate the drawn blocks
 from their merged extractions.
 
-3.1 Crossings
+4.1 Crossings
 ~~~~~~~~~~~~~
 
 The five corners move process, supply, temperature and the passives
@@ -422,7 +534,7 @@ added as a row. The LNA gain has only 0.3 dB of margin at ff, 85 C and
 97.8 ns at the two crossings with R and C low, where the LNA's cascode gate
 was still returning charge when the strong divider let go.
 
-3.2 Ring-down and transmit stress
+4.2 Ring-down and transmit stress
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 `make stress` runs the undriven front end in each mode and the transmit
@@ -451,7 +563,7 @@ bench at 0.5 dB more drive, by `signoff sim` at the corner named.
      - ff_cold
      - Top plateau 9.68 dBm; peak Vgs 1.46 V, Vgd 1.81 V, 1.4 uA.
 
-4. Run times
+5. Run times
 ------------
 
 Each bench was timed once at tt by `signoff sim signoff/CONFIG.toml BENCH

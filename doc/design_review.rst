@@ -98,7 +98,7 @@ severity, the fix and the run that covers it.
      - Bench lengths set from extracted run times; frontend bench at most
        500 ns; the project's own extraction with merged fingers where needed.
      - Bench and CI times on the extracted blocks are in the design notes,
-       section 4 (see R13).
+       section 5 (see R13).
 
 2. Second review of the plan
 ----------------------------
@@ -201,4 +201,4 @@ no requirement was eased.
        extract`, palna/extraction.py); the optimiser's block benches run in
        parallel; the frontend sequence is 350 ns.
      - The rebuilt check of signoff/palna.toml; the CI times in the design
-       notes, section 4.
+       notes, section 5.

@@ -759,10 +759,8 @@ def build(config_folder, runs_folder, model_folder, tables_path, plots_folder):
     runs = [[name, f"``signoff run {shown(configs[name].path)}`` (``make signoff``)",
              f"{shown(runs_folder / name / 'spec' / 'values.csv')}, report.json", dates[name],
              str(reports[name]["verdict"])] for name in (TOP,) + BLOCKS]
-    generators = "; ".join(sorted(set(model["generators"].values())))
     runs.append(["model", "``make model``",
-                 f"{shown(model_folder)}/: {', '.join(path.name for path in model['paths'])} "
-                 f"(first line: {generators})", model_date, ""])
+                 f"{shown(model_folder)}/: {', '.join(path.name for path in model['paths'])}", model_date, ""])
 
     top_results = results[TOP]
     nominal = {}

@@ -65,7 +65,7 @@ The table below gives the worst figure of every row of the specification over
 the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), from the extracted
 layout of all four blocks with the top-level route estimates, as printed by
 the sign-off run of `make test` (`signoff run signoff/palna.toml`) on a clean
-clone on 2026-12-20.
+clone on 2026-12-21.
 
 | row | limit | worst | corner | source |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ clone on 2026-12-20.
 | transmit mu, 0.05 to 20 GHz | at least 1 | 1.014 | ss_cold | extracted layout |
 | receive NF, 20 mismatch samples | at most 6.0 dB | 4.28 dB | tt | extracted layout |
 | transmit compression, 10 mismatch samples | at most 1 dB | -0.46 dB | tt | extracted layout |
-| model NF against the transistors | at most 0.5 dB | not built | | |
+| model NF against the transistors | at most 0.5 dB | 0.13 dB | ff_hot | model against extracted layout |
 | stretch: receive NF | at most 5.0 dB | 5.23 dB, missed | ss_hot | extracted layout |
 | stretch: transmit PAE | at least 25 % | 18.0 %, missed | ff_hot | extracted layout |
 
@@ -107,9 +107,9 @@ extraction at the five corners, from the same run.
 
 The rows that the project adds for itself (LNA current within 5 % of 2.4 mA,
 receive mu of at least 1.03, off-LNA current, stress over the mode edges and
-at 9 dBm, the ordering of a transmit edge) are in the configurations in
-signoff/. The frontend bench also prints the switching times of the whole
-front end in the same run, given in the table below.
+at 9 dBm, the ordering of a transmit edge, the switching times) are in the
+configurations in signoff/. The switching times of the whole front end, from
+the frontend bench of the same run, are given in the table below.
 
 | time | tt | slowest | corner |
 |---|---|---|---|
@@ -117,7 +117,9 @@ front end in the same run, given in the table below.
 | receive recovery: MODE edge to RFOUT within 1 dB of its final amplitude | 64.8 ns | 87.7 ns | ss_hot |
 
 Everything not met or not built yet is in signoff/pending, which CI prints
-after every run.
+after every run. The datasheet (doc/datasheet.rst) gives every row with its
+minimum, typical and maximum over the corners, the scikit-rf model's curves
+and the area of each block.
 
 ## 3. Use
 
@@ -139,6 +141,8 @@ The other targets are used while designing.
 | `make crossings` | each block's own bench at the three crossings of the ranges |
 | `make stress` | the checks kept outside CI (ring-down at ff_cold, transmit stress at 0.5 dB of overdrive) |
 | `make plots` | the PNGs of the drawn blocks in doc/plots, with a Python that has the klayout module |
+| `make model` | the scikit-rf model at the five corners: band sweeps, compression curve, coil-Q sensitivity and its NF against the transistors, in build/model |
+| `make datasheet` | the datasheet's tables and plots from the last `make signoff` and `make model` |
 
 The datasheet, doc/datasheet.rst, gives every row of the front end and of the
 drawn blocks with its corner, source and run, and the switching times, power,
@@ -164,7 +168,7 @@ The views of the design are kept in folders of their own.
 | layout/ | one Magic script a drawn block |
 | models/ | the Q = 10 coil model, the amplifiers' coil values and gate resistance, the optimiser's network coils and terminations |
 | benches/ | plain ngspice decks, one a bench |
-| palna/ | the optimiser, the finger merge of the extraction, the bench measurements and the block bench runner |
+| palna/ | the optimiser, the scikit-rf model, the finger merge of the extraction, the bench measurements, the block bench runner and the datasheet generator |
 | signoff/ | palna.toml and one configuration a drawn block, the locked limits, the pending list |
 | tests/ | unit tests; tests/cases/ holds their inputs, tests/faults/ the planted faults |
-| doc/ | design review table, design notes, loss table of the network topologies, plots/ with small PNGs |
+| doc/ | datasheet, design review table, design notes, loss table of the network topologies, plots/ with small PNGs |

@@ -592,22 +592,28 @@ def column(records, name):
     return [record[name] for record in records]
 
 
+def band_axis(axis, model, corners, colours, name, label, limits=None, points=True):
+    """Model lines of one column over the band, with the transistor points."""
+    shade_band(axis)
+    for corner in corners:
+        axis.plot(column(model["band"][corner], "frequency_ghz"), column(model["band"][corner], name),
+                  color=colours[corner], label=f"{corner}, model" if points else corner)
+        if points:
+            records = model["transistor_band"][corner]
+            axis.plot(column(records, "frequency_ghz"), column(records, name), "o", markersize=3,
+                      color=colours[corner])
+    if limits is not None:
+        limit_line(axis, limits, name)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel(label)
+    axis.grid(True, alpha=0.3)
+
+
 def plot_receive_band(model, corners, limits, path):
     colours = corner_colours(corners)
     figure, axes = plt.subplots(1, 2, figsize=PLOT_SIZE)
-    for axis, name, label in ((axes[0], "rx_nf_db", "receive NF (dB)"),
-                              (axes[1], "rx_gain_db", "receive gain (dB)")):
-        shade_band(axis)
-        for corner in corners:
-            axis.plot(column(model["band"][corner], "frequency_ghz"), column(model["band"][corner], name),
-                      color=colours[corner], label=f"{corner}, model")
-            points = model["transistor_band"][corner]
-            axis.plot(column(points, "frequency_ghz"), column(points, name), "o", markersize=3,
-                      color=colours[corner])
-        limit_line(axis, limits, name)
-        axis.set_xlabel("frequency (GHz)")
-        axis.set_ylabel(label)
-        axis.grid(True, alpha=0.3)
+    band_axis(axes[0], model, corners, colours, "rx_nf_db", "receive NF (dB)", limits)
+    band_axis(axes[1], model, corners, colours, "rx_gain_db", "receive gain (dB)", limits)
     axes[0].legend(fontsize=7)
     figure.suptitle("Receive NF and gain: model (lines), transistors, extracted layout (points)", fontsize=10)
     finish(figure, path, "Model from make model. Points: the front end's own .noise and .ac on the "
@@ -617,17 +623,7 @@ def plot_receive_band(model, corners, limits, path):
 def plot_receive_s11(model, corners, limits, path):
     colours = corner_colours(corners)
     figure, axis = plt.subplots(figsize=PLOT_SIZE)
-    shade_band(axis)
-    for corner in corners:
-        axis.plot(column(model["band"][corner], "frequency_ghz"), column(model["band"][corner], "rx_s11_db"),
-                  color=colours[corner], label=f"{corner}, model")
-        points = model["transistor_band"][corner]
-        axis.plot(column(points, "frequency_ghz"), column(points, "rx_s11_db"), "o", markersize=3,
-                  color=colours[corner])
-    limit_line(axis, limits, "rx_s11_db")
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("receive S11 (dB)")
-    axis.grid(True, alpha=0.3)
+    band_axis(axis, model, corners, colours, "rx_s11_db", "receive S11 (dB)", limits)
     axis.legend(fontsize=7)
     figure.suptitle("Receive S11: model (lines), transistors, extracted layout (points)", fontsize=10)
     finish(figure, path, "Model from make model. Points: the front end's own .ac on the extracted "
@@ -637,15 +633,9 @@ def plot_receive_s11(model, corners, limits, path):
 def plot_transmit_band(model, corners, limits, path):
     colours = corner_colours(corners)
     figure, axes = plt.subplots(1, 2, figsize=PLOT_SIZE)
-    for axis, name, label in ((axes[0], "tx_gain_db", "transmit gain (dB)"),
-                              (axes[1], "tx_antenna_match_db", "transmit antenna match (dB)")):
-        shade_band(axis)
-        for corner in corners:
-            axis.plot(column(model["band"][corner], "frequency_ghz"), column(model["band"][corner], name),
-                      color=colours[corner], label=corner)
-        axis.set_xlabel("frequency (GHz)")
-        axis.set_ylabel(label)
-        axis.grid(True, alpha=0.3)
+    band_axis(axes[0], model, corners, colours, "tx_gain_db", "transmit gain (dB)", points=False)
+    band_axis(axes[1], model, corners, colours, "tx_antenna_match_db", "transmit antenna match (dB)",
+              points=False)
     axes[0].legend(fontsize=7)
     figure.suptitle("Transmit gain and antenna match: model", fontsize=10)
     finish(figure, path, "Model from make model, small signal. Shaded: 2.40 to 2.4835 GHz.")

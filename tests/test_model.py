@@ -202,23 +202,22 @@ def test_garbled_block_data_fails(tmp_path):
         model.BlockData.load(path)
 
 
-def test_block_data_without_a_field_fails(tmp_path):
-    path = tmp_path / "blocks.json"
-    synthetic_blocks().save(path)
-    data = json.loads(path.read_text())
+def drop_pa_yoff(data):
     del data["pa_yoff"]
-    path.write_text(json.dumps(data))
-    with pytest.raises(model.ModelError, match="lacks pa_yoff"):
-        model.BlockData.load(path)
 
 
-def test_block_data_of_the_wrong_shape_fails(tmp_path):
+def shorten_lna_s(data):
+    data["lna_s"] = data["lna_s"][:-1]
+
+
+@pytest.mark.parametrize("edit, message", [(drop_pa_yoff, "lacks pa_yoff"), (shorten_lna_s, "lna_s has shape")])
+def test_block_data_with_a_field_missing_or_misshapen_fails(tmp_path, edit, message):
     path = tmp_path / "blocks.json"
     synthetic_blocks().save(path)
     data = json.loads(path.read_text())
-    data["lna_s"] = data["lna_s"][:-1]
+    edit(data)
     path.write_text(json.dumps(data))
-    with pytest.raises(model.ModelError, match="lna_s has shape"):
+    with pytest.raises(model.ModelError, match=message):
         model.BlockData.load(path)
 
 

@@ -1,12 +1,8 @@
 # ----------------------------------------------------------------------------
 # model.py : scikit-rf cascade of the PALNA blocks with noise
 # ----------------------------------------------------------------------------
-# Each block is a scikit-rf Network taken from its own bench at the corner:
-# the LNA two-port with its noise parameters (Lane fit of .noise runs), the
-# PA two-port, the off PA and the off LNA as one-ports, and the drawn
-# network's MIMs from the five-port of its extraction. Coils are lumped Q
-# elements. Noise is carried in chain (ABCD) correlation form, so the receive
-# NF follows from the cascade (Hillbrand and Russer).
+# Noise is carried in chain (ABCD) correlation form (Hillbrand and Russer), so
+# the receive NF follows from the cascade of the blocks' own noise.
 import argparse
 import csv
 import json
@@ -36,9 +32,6 @@ DRIVE_SWEEP_DBM = np.arange(-14.0, 4.01, 0.5)
 
 # top-level route loads of palna_frontend (route factors of one)
 ROUTE = {"ant": 30e-15, "n": 30e-15, "p": 30e-15, "lna_in": 30e-15, "rfout": 30e-15}
-
-# pins of palna_net in port order of the net_y bench
-NET_PORTS = ("P", "A", "N", "GA", "GN")
 
 
 class ModelError(RuntimeError):
@@ -742,8 +735,12 @@ def main(argv=None):
                 print(f"{name} = {value:.6g}")
         else:
             names = args.corners.split(",")
-            for row in sweeps(names, args.run, args.out, args.workers or spice.cores()):
-                print(f"{row[0]}: model NF {row[1]:.3f} dB, transistors {row[2]:.3f} dB, error {row[3]:.3f} dB")
+            agreement = sweeps(names, args.run, args.out, args.workers or spice.cores())
+            for corner, model_nf, transistors_nf, error in agreement:
+                print(f"{corner}: model NF {model_nf:.3f} dB, transistors {transistors_nf:.3f} dB, "
+                      f"error {error:.3f} dB")
+            corner, error = worst({row[0]: row[3] for row in agreement})
+            print(f"largest NF error {error:.3f} dB at {corner}")
     except (ModelError, spice.SimulationError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

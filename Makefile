@@ -7,7 +7,7 @@ TT_BENCHES := rx tx stability frontend
 DRAWN      := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup test unit signoff tt network rebuild stress crossings layout extract plots model datasheet clean
+.PHONY: setup test unit signoff tt network rebuild stress crossings layout extract plots model model-band model-compression model-coil-q datasheet clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -95,10 +95,22 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 plots: layout
 	$(KLAYOUT_PYTHON) palna/layout_plot.py $(DRAWN:%=build/layout/%.gds) --to doc/plots
 
-# The scikit-rf model at the five corners: band sweeps, compression curve,
-# coil-Q sensitivity and its agreement with the transistors, in build/model.
+# The scikit-rf model at the five corners, written to build/model: all of it,
+# or the band sweeps with the NF agreement, the compression curve against the
+# tx bench, or the coil-Q sensitivity alone.
+MODEL := $(PYTHON) -m palna.model sweeps --run build/model/runs --out build/model
+
 model: setup extract
-	$(PYTHON) -m palna.model sweeps --run build/model/runs --out build/model
+	$(MODEL)
+
+model-band: setup extract
+	$(MODEL) --parts band
+
+model-compression: setup extract
+	$(MODEL) --parts compression
+
+model-coil-q: setup extract
+	$(MODEL) --parts coil_q
 
 # Tables and plots of doc/datasheet.rst from the last sign-off and model runs
 # under build/. Nothing is simulated, so `make signoff` and `make model` must

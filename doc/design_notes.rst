@@ -432,7 +432,8 @@ the two receive NFs at 2.44 GHz. `make model` runs the same benches at the
 five corners and at nine coil Q values (every coil of the benches and of the
 network takes the Q, through coil_q of the coil model), with the rx and tx
 decks for the transistor points, and writes the tables in build/model that
-the datasheet plots.
+the datasheet plots; `make model-band`, `make model-compression` and
+`make model-coil-q` run one part each.
 
 The model's failures and their fixes are listed below; figures are from
 `python3 -m palna.spice` or `make model` on the merged extractions, at tt
@@ -618,6 +619,10 @@ comparison to each.
      - 3.3
      -
      -
+   * - model (command bench)
+     - 33
+     -
+     -
 
 The whole of .ci/run, from a clean clone beside a copy of the shared folder,
 with an empty HOME and the Python environment installed from PyPI, took
@@ -628,8 +633,15 @@ sign-off run of palna.toml 4 min 50 s (its rows 242 s and the mode-swap fault
 46 s), and the four block configurations 2 min 44 s together, of which the
 bias block's DRC took 89 s on one core.
 
+With the model bench (five corners) and its fault, the switching-time rows
+and the datasheet's tests, .ci/run from a clean clone in the same way took
+12 min 10 s on 8 cores on 2026-12-21. The sign-off run of palna.toml spent
+305 s on its rows and 54 s on its two faults, and ended SIGNOFF PASS, as did
+the four block configurations.
+
 The same run on 2 cores (taskset -c 0,1) of the commit that added the 8-core
-figure took 19 min 51 s: set-up to extraction 1 min 20 s, the network rebuild
+figure of 2026-12-20 took 19 min 51 s: set-up to extraction 1 min 20 s, the network rebuild
 2 min 52 s, the sign-off run of palna.toml 12 min 40 s and the four block
-configurations 2 min 59 s. Both runs ended with SIGNOFF OPEN for palna.toml
-(model_nf has no bench yet) and SIGNOFF PASS for each drawn block.
+configurations 2 min 59 s. Both runs of 2026-12-20 ended with SIGNOFF OPEN
+for palna.toml (model_nf had no bench yet) and SIGNOFF PASS for each drawn
+block. The 2-core run was not repeated with the model.

@@ -657,65 +657,86 @@ def gain_in_band(gain_db):
     return float(np.min(gain_db[inside]))
 
 
-def sweeps(corner_names, run, out, workers):
-    """Block data at every corner and coil Q, the rx and tx benches at every
-    corner, each run in its own folder, then the model's tables."""
+def band_rows(name, blocks, rx_folder):
+    """Model and transistor points over the band, and the NF agreement."""
+    rx, tx = receive(blocks), transmit(blocks)
+    model_rows = [[name, frequency / 1e9, float(rx["nf_db"][index]), float(rx["gain_db"][index]),
+                   float(rx["s11_db"][index]), float(tx["gain_db"][index]), float(tx["antenna_match_db"][index])]
+                  for index, frequency in enumerate(BAND.f)]
+    frequency, columns = read_sweep(rx_folder / "rx_band.data", ("gain_wide", "s11_wide"))
+    _, density = read_sweep(rx_folder / "rx_noise.data", ("inoise_spectrum",))
+    nf = [measure.noise_figure_db(value) for value in np.real(density["inoise_spectrum"])]
+    transistor_rows = [[name, point / 1e9, float(nf[index]), float(np.real(columns["gain_wide"][index])),
+                        float(np.real(columns["s11_wide"][index]))] for index, point in enumerate(frequency)]
+    model_nf, transistors_nf = float(at_carrier(rx["nf_db"])), transistor_nf(rx_folder)
+    return model_rows, transistor_rows, [name, model_nf, transistors_nf, abs(model_nf - transistors_nf)]
+
+
+def compression_rows(name, blocks, tx_folder):
+    curve = compression(blocks)
+    rows = [[name, "model", float(drive), float(pout), float(pae)]
+            for drive, pout, pae in zip(curve["drive_dbm"], curve["pout_dbm"], curve["pae_pct"])]
+    rows += [[name, "tx bench", row["available_dbm"], row["pout_dbm"], row["pae_pct"]]
+             for row in tx_plateaus(tx_folder)]
+    return rows
+
+
+def coil_q_rows(name, data):
+    rows = []
+    for q in Q_SWEEP:
+        rx = receive(data[name, q])
+        rows.append([name, q, float(at_carrier(rx["nf_db"])), gain_in_band(rx["gain_db"]),
+                     pae_at(compression(data[name, q])), off_lna_stress(data[name, q])])
+    return rows
+
+
+PARTS = ("band", "compression", "coil_q")
+PART_BENCHES = {"band": "rx", "compression": "tx"}
+
+
+def sweeps(corner_names, run, out, workers, parts=PARTS):
+    """Block data at every corner (and every coil Q for the coil_q part), the
+    transistor benches that the parts compare with, each run in its own
+    folder, then the model's tables."""
     run, out = Path(run), Path(out)
+    benches_run = [PART_BENCHES[part] for part in parts if part in PART_BENCHES]
+    qualities = Q_SWEEP if "coil_q" in parts else (COIL_Q,)
     with ThreadPoolExecutor(workers) as pool:
-        bench_jobs = {(name, bench): pool.submit(spice.run_deck, spice.ROOT / "benches" / f"{bench}.sp",
-                                                 spice.CORNERS[name], run / name / bench)
-                      for name in corner_names for bench in ("tx", "rx")}
+        bench_jobs = [pool.submit(spice.run_deck, spice.ROOT / "benches" / f"{bench}.sp",
+                                  spice.CORNERS[name], run / name / bench)
+                      for name in corner_names for bench in sorted(benches_run, reverse=True)]
         block_jobs = {(name, q): pool.submit(run_blocks, spice.CORNERS[name], run / name / f"q{q:g}", coil_q=q)
-                      for name in corner_names for q in Q_SWEEP}
+                      for name in corner_names for q in qualities}
         for (name, q), job in block_jobs.items():
             job.result().save(run / name / f"q{q:g}" / "blocks.json")
-        for job in bench_jobs.values():
+        for job in bench_jobs:
             job.result()
-    data = {(name, q): BlockData.load(run / name / f"q{q:g}" / "blocks.json")
-            for name in corner_names for q in Q_SWEEP}
+    data = {key: BlockData.load(run / key[0] / f"q{key[1]:g}" / "blocks.json") for key in block_jobs}
 
-    band, transistors, curves, quality, agreement = [], [], [], [], []
-    for name in corner_names:
-        blocks = data[name, COIL_Q]
-        rx, tx = receive(blocks), transmit(blocks)
-        for index, frequency in enumerate(BAND.f):
-            band.append([name, frequency / 1e9, float(rx["nf_db"][index]), float(rx["gain_db"][index]),
-                         float(rx["s11_db"][index]), float(tx["gain_db"][index]),
-                         float(tx["antenna_match_db"][index])])
-
-        frequency, columns = read_sweep(run / name / "rx" / "rx_band.data", ("gain_wide", "s11_wide"))
-        _, density = read_sweep(run / name / "rx" / "rx_noise.data", ("inoise_spectrum",))
-        nf = [measure.noise_figure_db(value) for value in np.real(density["inoise_spectrum"])]
-        for index, point in enumerate(frequency):
-            transistors.append([name, point / 1e9, float(nf[index]), float(np.real(columns["gain_wide"][index])),
-                                float(np.real(columns["s11_wide"][index]))])
-        transistors_nf = transistor_nf(run / name / "rx")
-        model_nf = float(at_carrier(rx["nf_db"]))
-        agreement.append([name, model_nf, transistors_nf, abs(model_nf - transistors_nf)])
-
-        curve = compression(blocks)
-        for drive, pout, pae in zip(curve["drive_dbm"], curve["pout_dbm"], curve["pae_pct"]):
-            curves.append([name, "model", float(drive), float(pout), float(pae)])
-        for row in tx_plateaus(run / name / "tx"):
-            curves.append([name, "tx bench", row["available_dbm"], row["pout_dbm"], row["pae_pct"]])
-
-        for q in Q_SWEEP:
-            at_q = data[name, q]
-            rx_q = receive(at_q)
-            quality.append([name, q, float(at_carrier(rx_q["nf_db"])), gain_in_band(rx_q["gain_db"]),
-                            pae_at(compression(at_q)), off_lna_stress(at_q)])
-
-    write_csv(out / "band.csv", "model results over the band",
-              ["corner", "frequency_ghz", "rx_nf_db", "rx_gain_db", "rx_s11_db", "tx_gain_db", "tx_antenna_match_db"],
-              band)
-    write_csv(out / "transistor_band.csv", "transistors (extracted layout), rx bench .ac and .noise",
-              ["corner", "frequency_ghz", "rx_nf_db", "rx_gain_db", "rx_s11_db"], transistors)
-    write_csv(out / "compression.csv", "model (fitted amplifier and network loss) and tx bench plateaus",
-              ["corner", "source", "drive_dbm", "pout_dbm", "pae_pct"], curves)
-    write_csv(out / "coil_q.csv", "model results against coil Q",
-              ["corner", "q", "rx_nf_db", "rx_gain_db", "tx_pae_pct", "stress_v"], quality)
-    write_csv(out / "agreement.csv", "model against transistors, receive NF at 2.44 GHz",
-              ["corner", "model_nf_db", "transistor_nf_db", "error_db"], agreement)
+    agreement = []
+    if "band" in parts:
+        band, transistors = [], []
+        for name in corner_names:
+            model_rows, transistor_rows, agreement_row = band_rows(name, data[name, COIL_Q], run / name / "rx")
+            band += model_rows
+            transistors += transistor_rows
+            agreement.append(agreement_row)
+        write_csv(out / "band.csv", "model results over the band",
+                  ["corner", "frequency_ghz", "rx_nf_db", "rx_gain_db", "rx_s11_db", "tx_gain_db",
+                   "tx_antenna_match_db"], band)
+        write_csv(out / "transistor_band.csv", "transistors (extracted layout), rx bench .ac and .noise",
+                  ["corner", "frequency_ghz", "rx_nf_db", "rx_gain_db", "rx_s11_db"], transistors)
+        write_csv(out / "agreement.csv", "model against transistors, receive NF at 2.44 GHz",
+                  ["corner", "model_nf_db", "transistor_nf_db", "error_db"], agreement)
+    if "compression" in parts:
+        curves = [row for name in corner_names
+                  for row in compression_rows(name, data[name, COIL_Q], run / name / "tx")]
+        write_csv(out / "compression.csv", "model (fitted amplifier and network loss) and tx bench plateaus",
+                  ["corner", "source", "drive_dbm", "pout_dbm", "pae_pct"], curves)
+    if "coil_q" in parts:
+        quality = [row for name in corner_names for row in coil_q_rows(name, data)]
+        write_csv(out / "coil_q.csv", "model results against coil Q",
+                  ["corner", "q", "rx_nf_db", "rx_gain_db", "tx_pae_pct", "stress_v"], quality)
     return agreement
 
 
@@ -728,19 +749,24 @@ def main(argv=None):
     sweep.add_argument("--run", default="build/model/runs")
     sweep.add_argument("--out", default="build/model")
     sweep.add_argument("--workers", type=int, default=None)
+    sweep.add_argument("--parts", default=",".join(PARTS), help="any of " + ", ".join(PARTS))
     args = parser.parse_args(argv)
     try:
         if args.command == "bench":
             for name, value in bench().items():
                 print(f"{name} = {value:.6g}")
         else:
-            names = args.corners.split(",")
-            agreement = sweeps(names, args.run, args.out, args.workers or spice.cores())
+            names, parts = args.corners.split(","), args.parts.split(",")
+            unknown = [part for part in parts if part not in PARTS]
+            if unknown:
+                raise ModelError(f"unknown part {', '.join(unknown)}; the parts are {', '.join(PARTS)}")
+            agreement = sweeps(names, args.run, args.out, args.workers or spice.cores(), parts)
             for corner, model_nf, transistors_nf, error in agreement:
                 print(f"{corner}: model NF {model_nf:.3f} dB, transistors {transistors_nf:.3f} dB, "
                       f"error {error:.3f} dB")
-            corner, error = worst({row[0]: row[3] for row in agreement})
-            print(f"largest NF error {error:.3f} dB at {corner}")
+            if agreement:
+                corner, error = worst({row[0]: row[3] for row in agreement})
+                print(f"largest NF error {error:.3f} dB at {corner}")
     except (ModelError, spice.SimulationError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

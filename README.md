@@ -142,6 +142,7 @@ The other targets are used while designing.
 | `make stress` | the checks kept outside CI (ring-down at ff_cold, transmit stress at 0.5 dB of overdrive) |
 | `make plots` | the PNGs of the drawn blocks in doc/plots, with a Python that has the klayout module |
 | `make model` | the scikit-rf model at the five corners: band sweeps, compression curve, coil-Q sensitivity and its NF against the transistors, in build/model |
+| `make model-band`, `make model-compression`, `make model-coil-q` | one part of `make model`: the band sweeps with the NF agreement, the compression curve against the tx bench, or the coil-Q sensitivity |
 | `make datasheet` | the datasheet's tables and plots from the last `make signoff` and `make model` |
 
 The datasheet, doc/datasheet.rst, gives every row of the front end and of the

@@ -238,7 +238,8 @@ front end's own .noise run on the extracted layout, both from `make model`.
 
 Each plot shows the five corners. Lines are model results from `make model`.
 Points, where shown, are transistor results on the extracted layout, carried
-in the same output files of `make model`.
+in the same output files of `make model`. The plots are drawn from those files
+by `make datasheet` (palna/datasheet.py).
 
 .. figure:: plots/datasheet_rx_band.png
 

@@ -176,26 +176,23 @@ save lna_xm2
 # ----------------------------------------------------------------------------
 # Transmit hold switches, inverter and cascode-gate clamp
 # ----------------------------------------------------------------------------
-# hold: odd strips SRC at the top, even strips VSS at the bottom
-device lna_hold sky130_fd_pr__nfet_01v8 {w 5 l 0.15 nf 64 min_allc 0 viasrc -40 viadrn +40}
-gate_bars 64 5
-strap 64 5 top [range 1 63]
-strap 64 5 bottom [range 0 64]
-save lna_hold
+# Odd strips (drain) strapped at the top, even strips (source) at the bottom
+proc split_switch {name w nf vias {fraction 0.4}} {
+    device $name sky130_fd_pr__nfet_01v8 [list w $w l 0.15 nf $nf min_allc 0 viasrc -$vias viadrn +$vias]
+    gate_bars $nf $w
+    strap $nf $w top [range 1 [expr {$nf - 1}]] $fraction
+    strap $nf $w bottom [range 0 $nf] $fraction
+    save $name
+}
 
-# holdm: odd strips MID at the top, even strips VSS at the bottom
-device lna_holdm sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 4 min_allc 0 viasrc -30 viadrn +30}
-gate_bars 4 2
-strap 4 2 top [range 1 3] 0.3
-strap 4 2 bottom [range 0 4] 0.3
-save lna_holdm
+# hold: SRC at the top, VSS at the bottom
+split_switch lna_hold 5 64 40
 
-# clamp: odd strips are the drain (top), even strips the source (bottom)
-device lna_clamp sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 8 min_allc 0 viasrc -40 viadrn +40}
-gate_bars 8 4
-strap 8 4 top [range 1 7]
-strap 8 4 bottom [range 0 8]
-save lna_clamp
+# holdm: MID at the top, VSS at the bottom
+split_switch lna_holdm 2 4 30 0.3
+
+# clamp: drain at the top, source at the bottom
+split_switch lna_clamp 4 8 40
 
 device lna_txn sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 viagb 100}
 gate_bars 1 1

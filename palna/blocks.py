@@ -83,23 +83,31 @@ def s_parameters(figures, bench):
     return matrices
 
 
-def lna_noise(figures, bench):
+def lna_noise(figures, bench, prefix="f_"):
+    """Lane fit of the noise factors printed as PREFIX1, PREFIX2 ... against
+    the source points zs_re_1, zs_im_1 ..."""
     sources, factors = [], []
     index = 1
-    while f"f_{index}" in figures:
+    while f"{prefix}{index}" in figures:
         sources.append(complex(need(figures, f"zs_re_{index}", bench), need(figures, f"zs_im_{index}", bench)))
-        factors.append(need(figures, f"f_{index}", bench))
+        factors.append(need(figures, f"{prefix}{index}", bench))
         index += 1
     return noise.lane_fit(sources, factors)
 
 
-def from_figures(corner, lna_on, lna_off, pa_on, pa_off, pa_dc):
-    fmin, rn, yopt = lna_noise(lna_on, "lna_on")
+def lna_stress(lna_off):
+    """Each off-LNA device voltage as [mid, half swing] at the lna_off drive."""
     stress = {}
     for device in LNA_DEVICES:
         high = need(lna_off, f"{device}_max", "lna_off")
         low = need(lna_off, f"{device}_min", "lna_off")
         stress[device] = [(high + low) / 2, (high - low) / 2]
+    return stress
+
+
+def from_figures(corner, lna_on, lna_off, pa_on, pa_off, pa_dc):
+    fmin, rn, yopt = lna_noise(lna_on, "lna_on")
+    stress = lna_stress(lna_off)
     return Blocks(
         corner=corner.name, temperature=corner.temp, vdd=corner.vdd,
         lna_s=s_parameters(lna_on, "lna_on"),

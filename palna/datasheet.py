@@ -100,13 +100,17 @@ class Config:
         fail(self.path, f"no [[spec]] row named {name}")
 
 
-def read_toml(path):
+def read_parsed(path, parse):
     if not path.is_file():
         fail(path, "missing")
     try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+        return parse(path.read_text())
+    except ValueError as error:
         fail(path, f"does not parse ({error})")
+
+
+def read_toml(path):
+    return read_parsed(path, tomllib.loads)
 
 
 def read_config(path, root=ROOT):
@@ -242,12 +246,7 @@ def read_report(path):
 
 
 def read_json(path):
-    if not path.is_file():
-        fail(path, "missing")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        fail(path, f"does not parse ({error})")
+    return read_parsed(path, json.loads)
 
 
 # ----------------------------------------------------------------------------

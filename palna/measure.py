@@ -18,8 +18,9 @@ class MeasureError(RuntimeError):
 # ----------------------------------------------------------------------------
 # Data files
 # ----------------------------------------------------------------------------
-def read_table(path, required):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_rows(path):
+    """Header names and rows of numbers of a wrdata file written with
+    wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no data file")
@@ -31,8 +32,14 @@ def read_table(path, required):
         values = np.array([[float(item) for item in row] for row in lines[1:]])
     except ValueError as error:
         raise MeasureError(f"{path}: unparsed row ({error})") from None
-    if values.shape[1] != len(names):
-        raise MeasureError(f"{path}: {values.shape[1]} columns under {len(names)} names")
+    if values.ndim != 2 or values.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} columns of its header")
+    return names, values
+
+
+def read_table(path, required):
+    """Columns of a wrdata file, by name."""
+    names, values = read_rows(path)
     table = {name.lower(): values[:, index] for index, name in enumerate(names)}
     missing = [name for name in required if name.lower() not in table]
     if missing:

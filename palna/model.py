@@ -7,7 +7,6 @@ import argparse
 import csv
 import json
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
@@ -17,13 +16,14 @@ import numpy as np
 import skrf as rf
 from skrf.network import a2s, connect, s2y
 
-from palna import benches, measure, noise, spice
+from palna import benches, measure, netlist, noise, spice
+from palna import blocks as block_figures
 from palna import network as nw
 
 BAND = rf.Frequency(2.30, 2.60, 31, unit="GHz")
-CARRIER = 2.44e9
-Z0 = 50.0
-COIL_Q = 10.0
+CARRIER = nw.F0
+Z0 = nw.Z0_PORT
+COIL_Q = nw.COIL_Q
 NOISE_FREQUENCIES = (2.30e9, 2.44e9, 2.60e9)    # Lane fits of the lna_on bench
 STRESS_DRIVE_DBM = 9.0                          # at the antenna, as the network bench
 REFERENCE_A = 100e-6                            # bias reference, counted in PAE
@@ -47,19 +47,11 @@ def read_sweep(path, names):
     ngspice writes a complex vector as two columns under the same name (real,
     then imaginary); a real vector is one column.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no data file")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) < 2:
-        raise ModelError(f"{path}: no rows of data")
-    header = [name.lower() for name in rows[0]]
     try:
-        values = np.array([[float(item) for item in row] for row in rows[1:]])
-    except ValueError as error:
-        raise ModelError(f"{path}: unparsed row ({error})") from None
-    if values.ndim != 2 or values.shape[1] != len(header):
-        raise ModelError(f"{path}: rows do not match the {len(header)} columns of its header")
+        header, values = measure.read_rows(path)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    header = [name.lower() for name in header]
     columns = {}
     for name in names:
         places = [index for index, column in enumerate(header) if column == name.lower()]
@@ -163,57 +155,29 @@ class BlockData:
 # ----------------------------------------------------------------------------
 # Network values of the top cell
 # ----------------------------------------------------------------------------
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*([-+\d.eE]+)([a-zA-Z]*)\s*$", re.I)
-
-
-def read_params(path):
-    """Numbers of the .param lines of a model file."""
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        match = PARAM.match(line)
-        if not match:
-            continue
-        name, number, suffix = match.groups()
-        try:
-            value = float(number)
-        except ValueError:
-            raise ModelError(f"{path}: unparsed value in {line.strip()!r}") from None
-        suffix = suffix.lower()
-        if suffix and suffix not in SUFFIXES:
-            raise ModelError(f"{path}: unknown suffix in {line.strip()!r}")
-        found[name.lower()] = value * SUFFIXES.get(suffix, 1.0)
-    return found
+NETWORK_VALUES = ("l_r", "l_d", "l_g", "r_c_t", "r_c_a", "r_c_n", "z_p_re", "z_p_im")
 
 
 def network_values(root=spice.ROOT):
-    values = read_params(root / "models" / "palna_network.spice")
-    wanted = ("l_r", "l_d", "l_g", "r_c_t", "r_c_a", "r_c_n", "z_p_re", "z_p_im")
-    missing = [name for name in wanted if name not in values]
+    try:
+        values = netlist.read_params(root / "models" / "palna_network.spice")
+    except (OSError, netlist.NetlistError) as error:
+        raise ModelError(str(error)) from None
+    missing = [name for name in NETWORK_VALUES if name not in values]
     if missing:
         raise ModelError(f"models/palna_network.spice lacks {', '.join(missing)}")
-    return {name: values[name] for name in wanted}
+    return {name: values[name] for name in NETWORK_VALUES}
 
 
 # ----------------------------------------------------------------------------
 # Block benches
 # ----------------------------------------------------------------------------
 BLOCK_BENCHES = ("lna_on", "lna_off", "pa_on", "pa_off", "pa", "net_y")
-LNA_DEVICES = ("vgs1", "vgd1", "vgs2", "vgd2")
 
 
-def need(figures, name, bench):
-    if name not in figures or not np.isfinite(figures[name]):
-        raise ModelError(f"bench {bench} printed no usable figure {name}")
-    return figures[name]
-
-
-def lane(figures, prefix, count=6):
-    sources = [complex(need(figures, f"zs_re_{k}", "lna_on"), need(figures, f"zs_im_{k}", "lna_on"))
-               for k in range(1, count + 1)]
-    factors = [need(figures, f"{prefix}{k}", "lna_on") for k in range(1, count + 1)]
+def lane(figures, prefix):
     try:
-        return noise.lane_fit(sources, factors)
+        return block_figures.lna_noise(figures, "lna_on", prefix)
     except noise.NoiseFitError as error:
         raise ModelError(f"lna_on: {error}") from None
 
@@ -222,6 +186,7 @@ def block_data(corner_name, temperature, vdd, figures, folders, values, coil_q=C
     """The model's view of the blocks, from the benches' figures and data files."""
     fits = [lane(figures["lna_on"], "f_band_1"), lane(figures["lna_on"], "f_"),
             lane(figures["lna_on"], "f_band_2")]
+    need = block_figures.need
     sweeps = {}
     for bench, file, names in (("lna_on", "lna_s.data", ("s_3_3", "s_4_3", "s_3_4", "s_4_4")),
                                ("pa_on", "pa_s.data", ("s11", "s21", "s12", "s22")),
@@ -239,10 +204,6 @@ def block_data(corner_name, temperature, vdd, figures, folders, values, coil_q=C
 
     net = np.stack(sweeps["net_y"], -1).reshape(BAND.npoints, 5, 5)
     lna_off, pa = figures["lna_off"], figures["pa"]
-    stress = {}
-    for device in LNA_DEVICES:
-        high, low = need(lna_off, f"{device}_max", "lna_off"), need(lna_off, f"{device}_min", "lna_off")
-        stress[device] = [(high + low) / 2, (high - low) / 2]
     plateaus = {key: [] for key in ("pin_dbm", "pout_dbm", "idd_ma", "pdrive_mw")}
     index = 0
     while f"pout_dbm_{index}" in pa:
@@ -260,7 +221,7 @@ def block_data(corner_name, temperature, vdd, figures, folders, values, coil_q=C
         lna_zoff=complex_pairs(sweeps["lna_off"][0]),
         lna_zoff_large=[need(lna_off, "zls_re", "lna_off"), need(lna_off, "zls_im", "lna_off")],
         lna_vin_pk=need(lna_off, "vin_pk", "lna_off"),
-        lna_stress=stress,
+        lna_stress=block_figures.lna_stress(lna_off),
         pa_s=complex_pairs(two_port(sweeps["pa_on"])),
         pa_yoff=complex_pairs(sweeps["pa_off"][0]),
         pa_plateaus=plateaus,
@@ -313,7 +274,7 @@ def omega():
 
 def z_coil(inductance, q):
     """Series R fixed at its 2.44 GHz value, as the coil model in models/."""
-    return 2 * np.pi * CARRIER * inductance / q + 1j * omega() * inductance
+    return nw.z_coil(BAND.f, inductance, q)
 
 
 def one_port(z):
@@ -767,7 +728,8 @@ def main(argv=None):
             if agreement:
                 corner, error = worst({row[0]: row[3] for row in agreement})
                 print(f"largest NF error {error:.3f} dB at {corner}")
-    except (ModelError, spice.SimulationError, measure.MeasureError) as error:
+    except (ModelError, block_figures.BlockDataError, noise.NoiseFitError, spice.SimulationError,
+            measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -68,6 +68,22 @@ MIM_PATTERN = re.compile(
 PARAM_PATTERN = re.compile(r"^\.param\s+(\w+)\s*=\s*(-?[\d.]+)(n|p)?\s*$", re.I)
 
 
+def read_params(path):
+    """Every .param of a file written by write_network; anything unparsed is an error."""
+    scale = {"n": 1e-9, "p": 1e-12, None: 1.0}
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        match = PARAM_PATTERN.match(stripped)
+        if not match:
+            raise NetlistError(f"{path}:{number}: unparsed line: {stripped}")
+        name, value, unit = match.groups()
+        values[name.lower()] = float(value) * scale[unit.lower() if unit else None]
+    return values
+
+
 def read_network(cell_path, coil_path):
     """Network values from the two files; anything unparsed is an error."""
     values = {}
@@ -100,16 +116,7 @@ def read_network(cell_path, coil_path):
             raise NetlistError(f"{cell_path}: no {required}")
     values.setdefault("c_n", None)
 
-    scale = {"n": 1e-9, "p": 1e-12, None: 1.0}
-    for number, line in enumerate(Path(coil_path).read_text().splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        match = PARAM_PATTERN.match(stripped)
-        if not match:
-            raise NetlistError(f"{coil_path}:{number}: unparsed line: {stripped}")
-        name, value, unit = match.groups()
-        values[name.lower()] = float(value) * scale[unit.lower() if unit else None]
+    values.update(read_params(coil_path))
     for required in NETWORK_COILS:
         if required not in values:
             raise NetlistError(f"{coil_path}: no {required}")

@@ -88,15 +88,16 @@ clone on 2026-12-21.
 | stretch: receive NF | at most 5.0 dB | 5.23 dB, missed | ss_hot | extracted layout |
 | stretch: transmit PAE | at least 25 % | 18.0 %, missed | ff_hot | extracted layout |
 
-The typical figures, from the same run at tt, are a receive NF of 4.22 dB,
-15.6 dB of gain and an S11 of -9.9 dB, and in transmit 9.94 dBm out at the
-top plateau with 20.8 % PAE at 8 dBm. The transmit mu stands just above 1 at
-both ends of the sweep, where S12 S21 vanishes and mu equals 1/|S22| of the
-passive antenna port (doc/plots/tx_mu.png, from doc/plots/tx_mu.py).
+The typical figures, from the same run at tt on the extracted layout, are a
+receive NF of 4.22 dB, 15.6 dB of gain and an S11 of -9.9 dB, and in transmit
+9.94 dBm out at the top plateau with 20.8 % PAE at 8 dBm. The transmit mu
+stands just above 1 at both ends of the sweep, where S12 S21 vanishes and mu
+equals 1/|S22| of the passive antenna port (doc/plots/tx_mu.png, from
+doc/plots/tx_mu.py).
 
 Each drawn block also signs off alone, with zero DRC errors in the kit's
 KLayout deck and Magic's full rules, an LVS match, and its own row on its
-extraction at the five corners, from the same run.
+extracted layout at the five corners, from the same run.
 
 | block | row | limit | worst | corner |
 |---|---|---|---|---|
@@ -108,8 +109,9 @@ extraction at the five corners, from the same run.
 The rows that the project adds for itself (LNA current within 5 % of 2.4 mA,
 receive mu of at least 1.03, off-LNA current, stress over the mode edges and
 at 9 dBm, the ordering of a transmit edge, the switching times) are in the
-configurations in signoff/. The switching times of the whole front end, from
-the frontend bench of the same run, are given in the table below.
+configurations in signoff/. The switching times of the whole front end on the
+extracted layout, from the frontend bench of the same run, are given in the
+table below.
 
 | time | tt | slowest | corner |
 |---|---|---|---|
@@ -124,7 +126,7 @@ and the area of each block.
 ## 3. Use
 
 Two commands cover normal work. Both set up a Python environment in .venv
-first (numpy, scipy, scikit-rf, matplotlib and pytest from PyPI).
+first (numpy, scipy, scikit-rf, matplotlib, pillow and pytest from PyPI).
 
 | command | what it does |
 |---|---|

@@ -64,7 +64,9 @@ build/merged/%.spice: build/layout/%.gds cells/%.spice palna/extraction.py | set
 # ----------------------------------------------------------------------------
 # Design runs
 # ----------------------------------------------------------------------------
-tt: setup
+# The README's main command builds the layout and its extraction first, as
+# every bench simulates the drawn blocks.
+tt: setup extract
 	@for bench in $(TT_BENCHES); do \
 	    signoff sim signoff/palna.toml $$bench --corner tt --samples 0 || exit 1; \
 	done

@@ -33,7 +33,7 @@ rref       ibias_src  ibias      50
 vmode      mode_src   0          pwl(0 0 50n 0 51n {vdd} 350n {vdd} 351n 0)
 rmode      mode_src   mode       50
 
-xbias      mode ibias vb_lna vcas_lna vb_pa vcas_pa bias_vdd bias_vddpa 0 palna_bias
+xbias      mode ibias vb_lna vcas_lna vb_pa vcas_pa bias_vdd bias_vddpa 0 0 palna_bias
 
 * top-level routes of the four lines
 cw_vbl     vb_lna     0          10f
@@ -67,7 +67,7 @@ rn_dc      n_dc       0          50
 * ----------------------------------------------------------------------------
 * PA with its coils and the network's load at P
 * ----------------------------------------------------------------------------
-xpa        pa_in pa_g pa_gate p vb_pa vcas_pa 0 palna_pa
+xpa        pa_in pa_g pa_gate p vb_pa vcas_pa 0 0 palna_pa
 rg_pa      pa_g       pa_gate    {rg_pa}
 cw_pag     pa_gate    0          30f
 rs         0          rfin       50

@@ -34,7 +34,7 @@ brf      rf_src     0          v = v(env) * sin(2 * 3.14159265358979 * 2.44e9 * 
 rs       rf_src     RFIN       50
 rout     RFOUT      0          50
 
-xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 palna_frontend
+xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 0 palna_frontend
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ rout     RFOUT      0          50
 ikickant 0          ANT        pulse(0 1m 1n 10p 10p 50p 1)
 ikickin  0          RFIN       pulse(0 1m 1n 10p 10p 50p 1)
 
-xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 palna_frontend
+xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 0 palna_frontend
 
 .control
 set num_threads=1

@@ -28,7 +28,7 @@ rant     ant_src   ANT        50 noisy=0
 rin      RFIN      0          50
 rout     RFOUT     0          50 noisy=0
 
-xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 palna_frontend
+xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 0 palna_frontend
 
 .control
 set num_threads=1

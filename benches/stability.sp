@@ -19,7 +19,7 @@ iref     0          ibias_src  100u
 rref     ibias_src  IBIAS      50
 vmode    mode_src   0          {vmode_level}
 rmode    mode_src   MODE       50
-xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 palna_frontend
+xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 0 palna_frontend
 .ends stability_fixture
 
 * receive

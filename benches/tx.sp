@@ -37,7 +37,7 @@ vac      rf_ac      rf_tran    dc 0 ac 1
 rs       rf_ac      rfin_x     50
 vrfin    rfin_x     RFIN       0
 
-xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 palna_frontend
+xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 0 palna_frontend
 
 .control
 set num_threads=1

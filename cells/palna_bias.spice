@@ -7,7 +7,7 @@
 * end strip. Arrays and matched fingers carry their count in m and their
 * mismatch area in mult, because mult alone scales only the mismatch.
 
-.subckt palna_bias MODE IBIAS VB_LNA VCAS_LNA VB_PA VCAS_PA VDD VDDPA VSS
+.subckt palna_bias MODE IBIAS VB_LNA VCAS_LNA VB_PA VCAS_PA VDD VDDPA VSS VSSPA
 
 * ----------------------------------------------------------------------------
 * Reference
@@ -222,10 +222,12 @@ XMPACASN   VCAS_PA  tx_enable_bar VSS VSS      sky130_fd_pr__nfet_01v8 w=16   l=
 * Supply decoupling
 * ----------------------------------------------------------------------------
 * 32 x 1.8 pF = 58 pF (52 pF at cap low) in series with 2.4 ohm: about the
-* 2.9 ohm characteristic impedance with the 0.5 nH bond, so the rail is damped
+* 2.9 ohm characteristic impedance with the 0.5 nH bond, so the rail is damped.
+* The VDDPA array returns to VSSPA, so that the PA's supply current closes its
+* loop on the PA's own ground.
 XRDAMPVDD  VDD      vdd_damp                   sky130_fd_pr__res_generic_po w=20 l=1
 XCDECVDD   vdd_damp VSS                        sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=32 mult=32
 XRDAMPPA   VDDPA    vddpa_damp                 sky130_fd_pr__res_generic_po w=20 l=1
-XCDECPA    vddpa_damp VSS                      sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=32 mult=32
+XCDECPA    vddpa_damp VSSPA                    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=32 mult=32
 
 .ends palna_bias

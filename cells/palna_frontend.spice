@@ -8,15 +8,15 @@
 * extraction then gives those loads, and keeps its route factor, because the
 * top level is not drawn.
 
-.subckt palna_frontend ANT RFIN RFOUT MODE IBIAS VDD VDDPA VSS
+.subckt palna_frontend ANT RFIN RFOUT MODE IBIAS VDD VDDPA VSS VSSPA
 + inner_lna=0 inner_pa=0 route_lna=1 route_pa=1 route_bias=1 route_net=1
 
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-xbias  MODE IBIAS vb_lna vcas_lna vb_pa vcas_pa VDD VDDPA VSS  palna_bias
+xbias  MODE IBIAS vb_lna vcas_lna vb_pa vcas_pa VDD VDDPA VSS VSSPA  palna_bias
 xlna   lna_in lna_g lna_gate lna_src lna_mid lna_drn lna_ld RFOUT vb_lna vcas_lna VDD VSS  palna_lna
-xpa    pa_in pa_g pa_gate P vb_pa vcas_pa VSS  palna_pa
+xpa    pa_in pa_g pa_gate P vb_pa vcas_pa VSS VSSPA  palna_pa
 xnet   net_p ANT N net_ga net_gn  palna_net
 
 * ----------------------------------------------------------------------------

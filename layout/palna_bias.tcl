@@ -510,12 +510,13 @@ res R res_generic_po 11 7.1 VSS strong_down
 # ----------------------------------------------------------------------------
 # Bus
 # ----------------------------------------------------------------------------
-# VSS is the top line, so the decoupling arrays above reach it directly.
+# VSS and VSSPA are the top lines, so the decoupling arrays above reach them
+# directly. VSSPA runs only under the VDDPA array, east of every VSS strap.
 set busnets {MODE IBIAS VB_LNA VCAS_LNA VB_PA VCAS_PA VDDPA VDD mode_bar
     tx_fast ramp_src ramp delay tx_enable_bar tx_enable rx_enable rx_enable_bar
     sense_on sense_src sense_gate hold_end window_bar window window_late_bar
     hold_bar hold hold_late hold_bar_late boost_bar boost pass_pa weak_leg
-    hold_drive ref_pa strong_up strong_down VSS}
+    hold_drive ref_pa strong_up strong_down VSS VSSPA}
 set top 0.0
 foreach c {N1 P1 N2 P2 N3 P3 N4 D P4 R} {
     set top [expr {max($top, $column($c,cursor))}]
@@ -533,11 +534,12 @@ draw_tracks $busnets $busy0
 # ----------------------------------------------------------------------------
 # Two 8 x 4 arrays of 30 x 30 um units, VDD to the west and VDDPA to the
 # east. The east strip of each column carries the bottom plates down to the
-# VSS line; the centre strips carry the top plates up to a bar that meets the
-# damping resistor beside the array.
+# array's ground line (VSS or VSSPA); the centre strips carry the top plates
+# up to a bar that meets the damping resistor beside the array.
 set yvss [expr {$busy0 + 0.8 * [lsearch -exact $busnets VSS]}]
-set ya [expr {$yvss + 0.2 + 1.0 + 63.2}]
-proc decap {xa ya yvss top} {
+set yvsspa [expr {$busy0 + 0.8 * [lsearch -exact $busnets VSSPA]}]
+set ya [expr {$yvsspa + 0.2 + 1.0 + 63.2}]
+proc decap {xa ya yground ground} {
     global busx
     set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set params w 30
@@ -548,8 +550,8 @@ proc decap {xa ya yvss top} {
     for {set j 0} {$j < 8} {incr j} {
         set xt [expr {$xa - 116.44 + 33.06 * $j}]
         set xb [expr {$xa - 100.04 + 33.06 * $j}]
-        rect metal4 [expr {$xb - 0.26}] [expr {$yvss - 0.2}] [expr {$xb + 0.26}] [expr {$ya - 63.0}]
-        lappend busx(VSS) $xb
+        rect metal4 [expr {$xb - 0.26}] [expr {$yground - 0.2}] [expr {$xb + 0.26}] [expr {$ya - 63.0}]
+        lappend busx($ground) $xb
         rect metal4 [expr {$xt - 0.26}] [expr {$ya + 63.0}] [expr {$xt + 0.26}] [expr {$ya + 64.8}]
     }
 }
@@ -582,13 +584,16 @@ proc damper {xr ya ybar xbar net xriser busnets busy0} {
 
 set xa 136.0
 set xpa [expr {$xa + 263.3 + 3.0}]
-decap $xa $ya $yvss vdd_damp
-decap $xpa $ya $yvss vddpa_damp
+decap $xa $ya $yvss VSS
+decap $xpa $ya $yvsspa VSSPA
 set ybar [expr {$ya + 64.5}]
 damper [expr {$xa - 131.64 - 12.0}] $ya $ybar [expr {$xa - 116.44 + 33.06 * 7}] VDD \
     [expr {$xa - 131.64 - 24.0}] $busnets $busy0
 damper [expr {$xpa + 131.64 + 12.0}] $ya $ybar [expr {$xpa - 116.44}] VDDPA \
     [expr {$xpa + 131.64 + 24.0}] $busnets $busy0
+
+# VSSPA runs on to the east edge for its pin
+lappend busx(VSSPA) [expr {$xpa + 131.64 + 24.0}]
 
 draw_bus $busnets $busy0
 
@@ -601,6 +606,7 @@ foreach net {MODE IBIAS VB_LNA VCAS_LNA VB_PA VCAS_PA VDD VDDPA VSS} {
     label_port $net metal4 [expr {[tcl::mathfunc::min {*}$busx($net)] + 0.1}] $yb $i
     incr i
 }
+label_port VSSPA metal4 [expr {[tcl::mathfunc::max {*}$busx(VSSPA)] + 0.1}] $yvsspa $i
 foreach net {tx_enable hold ramp boost window} {
     set yb [expr {$busy0 + 0.8 * [lsearch -exact $busnets $net]}]
     label_port $net metal4 [expr {[tcl::mathfunc::min {*}$busx($net)] + 0.1}] $yb 0

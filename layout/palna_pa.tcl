@@ -120,7 +120,7 @@ place palna_pa_cd  186.0 86.5
 place palna_pa_rd  186.0 97.0
 
 # ----------------------------------------------------------------------------
-# Input row: X on the inner even strips, VSS on the rest
+# Input row: X on the inner even strips, VSSPA on the rest
 # ----------------------------------------------------------------------------
 for {set j 0} {$j <= 102} {incr j} {
     set x [expr {$x0 + ($j - 51) * $p1}]
@@ -168,17 +168,20 @@ rect metal1 138.0 [expr {$y1 - 3.6}] $bottom_start [expr {$y1 - 2.8}]
 rect metal1 138.0 [expr {$y1 - 3.6}] 139.0 [expr {$y1 + 3.6}]
 rect metal1 191.0 [expr {$y1 - 3.6}] 192.0 [expr {$y1 + 3.6}]
 
-# Source strap and tap ring on metal2, then a metal3 sheet down to the cell's
+# Source strap on metal2, then a metal3 sheet (VSSPA) down to the cell's
 # bottom edge. Metal3 over the gate bar adds a quarter of metal2's coupling.
-rect metal2 139.6 [expr {$y1 - 1.75}] 190.4 [expr {$y1 - 0.25}]
+rect metal2 139.6 [expr {$y1 - 1.75}] 189.7 [expr {$y1 - 0.25}]
 rect via2 140.5 [expr {$y1 - 1.65}] 189.5 [expr {$y1 - 0.35}]
 rect metal3 134.5 0.0 195.0 [expr {$y1 - 0.25}]
-foreach xr {-25.05 25.05} {
-    set x [expr {$x0 + $xr}]
-    rect mcon [expr {$x - 0.085}] [expr {$y1 - 1.8}] [expr {$x + 0.085}] [expr {$y1 - 0.2}]
-    rect metal1 [expr {$x - 0.15}] [expr {$y1 - 1.9}] [expr {$x + 0.15}] [expr {$y1 - 0.1}]
-    rect via1 [expr {$x - 0.13}] [expr {$y1 - 1.7}] [expr {$x + 0.13}] [expr {$y1 - 0.3}]
-}
+
+# The tap ring is VSS alone and leaves by its east side on metal2. Joined to
+# the sources, Magic would merge VSS and VSSPA through the substrate.
+set xt [expr {$x0 + 25.05}]
+# The strip stays under 3 um tall, clear of the wide-metal spacing rule.
+rect mcon [expr {$xt - 0.085}] [expr {$y1 - 1.3}] [expr {$xt + 0.085}] [expr {$y1 + 1.3}]
+rect metal1 [expr {$xt - 0.15}] [expr {$y1 - 1.4}] [expr {$xt + 0.15}] [expr {$y1 + 1.4}]
+rect via1 [expr {$xt - 0.13}] [expr {$y1 - 1.2}] [expr {$xt + 0.13}] [expr {$y1 + 1.2}]
+rect metal2 [expr {$xt - 0.15}] [expr {$y1 - 1.4}] 196.0 [expr {$y1 + 1.4}]
 
 # X strap on metal2, under the cascode's X columns
 set c0 [expr {$y2 - 2 * $row}]
@@ -252,7 +255,7 @@ rect metal1 187.0 $cg_low 188.4 $cg_high
 # ----------------------------------------------------------------------------
 # Cascode gate bypass
 # ----------------------------------------------------------------------------
-# Bottom plates are VSS and are merged into one metal3 sheet. The top plate
+# Bottom plates are VSSPA and are merged into one metal3 sheet. The top plate
 # columns are joined on metal5 between the first two rows of plates, where
 # no MIM contact lies under the via, and dropped onto the left gate rail.
 rect metal3 8.96 52.0 140.0 145.6
@@ -263,7 +266,7 @@ for {set k 0} {$k < 4} {incr k} {
 }
 stack metal5 141.71 82.41 142.89 83.59
 
-# VSS from the sheet down to the source sheet
+# VSSPA from the sheet down to the source sheet
 rect metal3 134.5 2.0 137.0 52.0
 
 # Cascode gate resistor: CG below, VCAS above to the top edge
@@ -274,7 +277,7 @@ rect metal1 151.5 90.52 152.5 148.0
 # Drain damping above the drain strap
 # ----------------------------------------------------------------------------
 # XCD's top plate drops onto the strap; its bottom plate (DD) rises to XRD,
-# whose far end joins the bypass sheet (VSS) on metal3.
+# whose far end joins the bypass sheet (VSSPA) on metal3.
 rect metal4 182.5 79.0 188.0 82.6
 rect metal3 184.0 90.9 188.0 96.6
 stack metal3 184.0 95.0 188.0 96.5
@@ -285,7 +288,7 @@ rect metal3 139.0 102.0 188.0 104.0
 # ----------------------------------------------------------------------------
 # Input match and gate bias
 # ----------------------------------------------------------------------------
-# VSS plates of XCVB and XCSH joined and carried up to the bypass sheet
+# VSSPA plates of XCVB and XCSH joined and carried up to the bypass sheet
 rect metal3 33.86 3.0 35.5 33.4
 rect metal3 9.5 33.4 14.5 52.0
 
@@ -316,13 +319,14 @@ stack metal4 61.5 36.3 62.5 37.7
 # ----------------------------------------------------------------------------
 # Ports and probed nets
 # ----------------------------------------------------------------------------
-pin IN   1 metal3 75.0 0.0 80.0 2.0
-pin G    2 metal4 30.0 46.5 35.0 48.5
-pin GATE 3 metal1 138.0 11.0 139.0 16.0
-pin DRN  4 metal4 194.0 75.0 196.0 79.0
-pin VB   5 metal4 26.0 34.0 30.0 35.0
-pin VCAS 6 metal1 151.5 146.0 152.5 148.0
-pin VSS  7 metal3 150.0 0.0 180.0 2.0
+pin IN    1 metal3 75.0 0.0 80.0 2.0
+pin G     2 metal4 30.0 46.5 35.0 48.5
+pin GATE  3 metal1 138.0 11.0 139.0 16.0
+pin DRN   4 metal4 194.0 75.0 196.0 79.0
+pin VB    5 metal4 26.0 34.0 30.0 35.0
+pin VCAS  6 metal1 151.5 146.0 152.5 148.0
+pin VSS   7 metal2 194.0 [expr {$y1 - 1.4}] 196.0 [expr {$y1 + 1.4}]
+pin VSSPA 8 metal3 150.0 0.0 180.0 2.0
 tag X    metal2 [expr {$x0 - 10.0}] 14.5 [expr {$x0 + 10.0}] 15.5
 tag CG   metal1 141.6 78.0 143.0 80.0
 tag SH   metal4 60.0 34.0 64.0 35.0

@@ -9,12 +9,19 @@ idle : undriven front end from its operating point, oscillation check
 
 .param mode_level=0
 
-vsup     vdd_pin    0          {vdd}
-lbond    vdd_pin    vdd_bond   0.5n
-rbond    vdd_bond   VDD        0.1
-vsuppa   vddpa_pin  0          {vdd}
-lbondpa  vddpa_pin  vddpa_bond 0.5n
-rbondpa  vddpa_bond VDDPA      0.1
+* ----------------------------------------------------------------------------
+* Supplies and package
+* ----------------------------------------------------------------------------
+* One element a bond. The ground down-bonds reach the board ground (node 0)
+* through the exposed paddle, and every source and load returns there.
+vsup      vdd_pin    0          {vdd}
+vsuppa    vddpa_pin  0          {vdd}
+xbondvdd  vdd_pin    VDD        palna_supply_bond
+xbondpa   vddpa_pin  VDDPA      palna_supply_bond
+xbondvss1 VSS                   palna_ground_bond
+xbondvss2 VSS                   palna_ground_bond
+xbondpa1  VSSPA                 palna_ground_bond
+xbondpa2  VSSPA                 palna_ground_bond
 iref     0          ibias_src  100u
 rref     ibias_src  IBIAS      50
 vmode    mode_src   0          {mode_level}
@@ -25,7 +32,7 @@ rout     RFOUT      0          50
 ikickant 0          ANT        pulse(0 1m 1n 10p 10p 50p 1)
 ikickin  0          RFIN       pulse(0 1m 1n 10p 10p 50p 1)
 
-xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 0 palna_frontend
+xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA VSS VSSPA palna_frontend
 
 .control
 set num_threads=1

@@ -5,14 +5,18 @@ rx : receive gain, match, noise and power of the front end
 .include cells/palna_frontend.spice
 
 * ----------------------------------------------------------------------------
-* Supplies through the bond models
+* Supplies and package
 * ----------------------------------------------------------------------------
-vsup     vdd_pin   0          {vdd}
-lbond    vdd_pin   vdd_bond   0.5n
-rbond    vdd_bond  VDD        0.1
-vsuppa   vddpa_pin 0          {vdd}
-lbondpa  vddpa_pin vddpa_bond 0.5n
-rbondpa  vddpa_bond VDDPA     0.1
+* One element a bond. The ground down-bonds reach the board ground (node 0)
+* through the exposed paddle, and every source and load returns there.
+vsup      vdd_pin    0          {vdd}
+vsuppa    vddpa_pin  0          {vdd}
+xbondvdd  vdd_pin    VDD        palna_supply_bond
+xbondpa   vddpa_pin  VDDPA      palna_supply_bond
+xbondvss1 VSS                   palna_ground_bond
+xbondvss2 VSS                   palna_ground_bond
+xbondpa1  VSSPA                 palna_ground_bond
+xbondpa2  VSSPA                 palna_ground_bond
 
 * ----------------------------------------------------------------------------
 * Reference, mode and ports
@@ -28,7 +32,7 @@ rant     ant_src   ANT        50 noisy=0
 rin      RFIN      0          50
 rout     RFOUT     0          50 noisy=0
 
-xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 0 palna_frontend
+xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA VSS VSSPA palna_frontend
 
 .control
 set num_threads=1

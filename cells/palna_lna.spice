@@ -16,7 +16,7 @@
 * 24 x 4 um / 0.15 um: 2.4 mA as the 24x mirror of the 4 um reference finger
 XM1      MID     GATE     SRC      VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=0.66   as=0.66   pd=4.33    ps=4.33   m=24  mult=24
 * The input array's two edge dummies share its gate bars, with both strips on
-* SRC. Each adds one finger's gate capacitance from GATE to SRC, next to Cex.
+* SRC. Each adds one finger's gate capacitance from GATE to SRC.
 XMDUM    SRC     GATE     SRC      VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=1.24   as=0.66   pd=8.62    ps=4.33   m=2
 * 64 x 4 um / 0.15 um in an isolated p-well with the body on MID, so that
 * its Vgs carries no body effect.
@@ -34,14 +34,27 @@ XRWELL   well     MID      sky130_fd_pr__res_generic_po  w=1     l=3
 * ----------------------------------------------------------------------------
 * Input DC block and gate bias
 * ----------------------------------------------------------------------------
-* 3 x 20 x 20 um, 2.4 pF: keeps L_G at 14.5 nH. Its bottom plate is on IN,
-* away from the gate.
+* 3 x 20 x 20 um, 2.4 pF: 27 ohm at the carrier in series with L_G. Its
+* bottom plate is on IN, away from the gate.
 XCB      G       IN       sky130_fd_pr__cap_mim_m3_1  w=20    l=20    mult=3  m=3
-* 9.5 x 9.5 um, 0.19 pF: the off gate swing is set by Cex and Cgs. The edge
-* dummies and the drawn G wiring add about 30 fF from the gate to SRC.
-XCEX     G       SRC      sky130_fd_pr__cap_mim_m3_1  w=9.5   l=9.5
-* 6.2 kohm: 17 ns with C_B, Cex and Cgs
+* 6.2 kohm: 16 ns with C_B and the gate in receive, 21 ns in transmit with C_SW
 XRB      VB      G        VSS      sky130_fd_pr__res_high_po  w=0.69  l=12
+
+* ----------------------------------------------------------------------------
+* Transmit gate shunt
+* ----------------------------------------------------------------------------
+* In transmit the inverter drives the off branch (L_G, C_B and the gate) with
+* about V_A / (omega L_R). Across the off gate's own 0.1 pF that current gave
+* about 1.5 times the antenna swing, 2.5 V peak into a 3:1 VSWR antenna at tt.
+* XMSW closes C_SW across the gate in transmit only, and the network is
+* optimised with the off branch that results. The gate-source MIM that once
+* set the off swing is gone, since in receive it only raised the NF.
+* 20 x 20 um, 0.8 pF: eight times the off gate's capacitance; the unit plate of C_B
+XCSW     G       sw       sky130_fd_pr__cap_mim_m3_1  w=20    l=20
+* 12 x 4 um / 0.15 um: about 7 ohm on against the 81 ohm of C_SW. In receive
+* its off drain adds about 20 fF to the gate. Four more fingers would save
+* 0.03 dB of transmit loss and cost 0.02 to 0.04 dB of NF.
+XMSW     sw      transmit SRC      VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=0.66   as=0.757  pd=4.33    ps=5.045  m=12  mult=12
 
 * ----------------------------------------------------------------------------
 * Transmit hold
@@ -86,10 +99,11 @@ XCLD     LD      VSS      sky130_fd_pr__cap_mim_m3_1  w=30    l=30    mult=6  m=
 * ----------------------------------------------------------------------------
 * Output match
 * ----------------------------------------------------------------------------
-* 8.3 x 8.3 um, 0.14 pF: steps 50 ohm up to the drain tank with L_LD = 15.4 nH.
-* Sized on the extracted drain with the top level's route loads: the tank
-* sits at 2.40 GHz at tt, where ss_hot and ff_hot lose the same gain.
-XCOUT    DRN     OUT      sky130_fd_pr__cap_mim_m3_1  w=8.3   l=8.3
+* 7.85 x 7.85 um, 0.13 pF: steps 50 ohm up to the drain tank with L_LD =
+* 15.4 nH. Sized on the extracted drain in its package, with the top level's
+* route loads and the network's source at N: the tank sits at 2.395 GHz at
+* tt, and the lowest receive gain of ss_hot and ff_hot lies within 0.4 dB.
+XCOUT    DRN     OUT      sky130_fd_pr__cap_mim_m3_1  w=7.85  l=7.85
 * RFOUT needs some loss where XCOUT isolates it from the drain, below 1 GHz
 * and above 10 GHz. With 40 fF between the cascode's drain and source strips
 * the receive mu falls to 0.98 at 20 GHz (ss_hot) with 1.5 kohm here.

@@ -194,6 +194,9 @@ split_switch lna_holdm 2 4 30 0.3
 # clamp: drain at the top, source at the bottom
 split_switch lna_clamp 4 8 40
 
+# gate shunt switch: C_SW's plate at the top, SRC at the bottom
+split_switch lna_sw 4 12 40
+
 device lna_txn sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 viagb 100}
 gate_bars 1 1
 save lna_txn
@@ -206,13 +209,13 @@ save lna_txp
 # ----------------------------------------------------------------------------
 device lna_cb sky130_fd_pr__cap_mim_m3_1 {w 20 l 20 ny 3 tconnect 1 bconnect 1}
 save lna_cb
-device lna_cex sky130_fd_pr__cap_mim_m3_1 {w 9.5 l 9.5}
-save lna_cex
+device lna_csw sky130_fd_pr__cap_mim_m3_1 {w 20 l 20}
+save lna_csw
 device lna_ccas sky130_fd_pr__cap_mim_m3_1 {w 22.4 l 22.4 ny 2 tconnect 1 bconnect 1}
 save lna_ccas
 device lna_cld sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 ny 3 tconnect 1 bconnect 1}
 save lna_cld
-device lna_cout sky130_fd_pr__cap_mim_m3_1 {w 8.3 l 8.3}
+device lna_cout sky130_fd_pr__cap_mim_m3_1 {w 7.85 l 7.85}
 save lna_cout
 
 # ----------------------------------------------------------------------------
@@ -236,7 +239,8 @@ save lna_rld
 # ----------------------------------------------------------------------------
 fresh palna_lna
 place lna_cb      11.5  33.0
-place lna_cex     35.0  12.0
+place lna_csw     36.5  31.0  h
+place lna_sw      40.0  50.0
 place lna_rb      47.0  10.0
 place lna_rlift   52.0  45.0
 place lna_clamp   64.0  36.0
@@ -294,7 +298,7 @@ rect m2 93.6 4.84 106.4 12.76
 rect via2 94.0 8.5 95.8 9.2
 rect via2 96.5 5.0 105.5 6.8
 rect m3 95.0 0.0 106.0 9.3
-rect m3 40.0 8.4 96.0 9.3
+rect m3 48.0 8.4 96.0 9.3
 
 # MID: one plate from the input device to the cascode
 rect m2 94.56 13.245 105.44 26.755
@@ -441,12 +445,41 @@ rect m5 3.0 9.0 9.0 68.0
 rect m5 3.0 9.0 27.5 15.0
 rect via4 25.4 9.5 27.0 14.5
 rect m4 25.0 9.0 31.0 15.0
-rect m4 30.0 15.5 36.0 20.0
+rect m4 30.0 14.0 31.0 20.0
 rect m4 30.0 18.5 52.5 20.0
 rect m4 51.0 0.0 52.5 20.0
 rect m1 46.6 17.5 47.4 19.8
 stack m4 46.6 18.8 47.4 19.6
 rect m1 46.7 0.0 47.3 2.1
+
+# ----------------------------------------------------------------------------
+# Transmit gate shunt
+# ----------------------------------------------------------------------------
+# C_SW's top plate onto the G line, its bottom plate up to the switch's drain
+# strap on metal3
+rect m4 30.0 19.0 46.0 21.6
+rect via2 37.5 50.4 42.5 51.75
+rect m3 37.3 40.5 42.7 51.9
+
+# source strap over to a metal2 drop onto the SRC line
+rect m2 42.9 48.085 48.7 49.757
+rect m2 48.3 8.4 48.7 49.757
+rect via2 48.36 8.5 48.64 9.2
+
+# gate bars joined on the left, up to transmit on metal3
+rect m1 35.6 52.16 37.4 52.44
+rect m1 35.6 47.56 37.4 47.84
+rect m1 35.6 47.56 36.1 55.6
+rect via1 35.72 55.0 35.98 55.4
+rect m2 35.5 54.8 36.2 55.6
+rect via2 35.65 54.95 36.05 55.45
+rect m3 35.5 54.8 67.3 55.6
+
+# ring to the VSS line of the clamp
+rect mcon 43.365 48.1 43.535 49.6
+rect m1 43.27 47.9 43.8 49.8
+rect m1 43.27 48.6 61.6 49.0
+rect via1 60.97 48.6 61.23 49.0
 
 # ----------------------------------------------------------------------------
 # Output

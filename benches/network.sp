@@ -7,24 +7,37 @@ network : off-LNA branch of the shared network at 9 dBm
 * is the drawn one, from the merged extraction that `make extract` writes.
 .include build/merged/palna_lna.spice
 
-vdd      vdd      0        {vdd}
+* ----------------------------------------------------------------------------
+* Package
+* ----------------------------------------------------------------------------
+* The LNA's VDD and L_D's VDDPA each through a supply bond, VSS through two
+* down-bonds. L_S and the plate resistances return to the chip's VSS, the
+* sources and the RFOUT load to the board (node 0).
+vsup     vdd_pin  0        {vdd}
+xbvdd    vdd_pin  vdd      palna_supply_bond
+xbvddpa  vdd_pin  vddpa    palna_supply_bond
+xbvss1   vss               palna_ground_bond
+xbvss2   vss               palna_ground_bond
+
 vb       vb       0        0
 vcas     vcas     0        0.2
 vant     ant_src  0        dc 0 ac 1 sin(0 0.8913 2.44g)
 vsense   ant_src  A        0
 
-* network and off LNA, as in the top cell
+* ----------------------------------------------------------------------------
+* Network and off LNA, as in the top cell
+* ----------------------------------------------------------------------------
 xnet     P A N ga gn            palna_net
 rp_t     P        pd       {r_c_t}
-xl_d     vdd      pd       palna_coil l={l_d}
-rp_a     ga       0        {r_c_a}
-rp_n     gn       0        {r_c_n}
+xl_d     vddpa    pd       palna_coil l={l_d}
+rp_a     ga       vss      {r_c_a}
+rp_n     gn       vss      {r_c_n}
 vbranch  A        ar       0
 xl_r     ar       N        palna_coil l={l_r}
 xl_g     N        lna_in   palna_coil l={l_g}
-xlna     lna_in g gate src mid drn ld out vb vcas vdd 0  palna_lna
+xlna     lna_in g gate src mid drn ld out vb vcas vdd vss  palna_lna
 rg       g        gate     {rg_lna}
-xl_s     src      0        palna_coil l={l_s}
+xl_s     src      vss      palna_coil l={l_s}
 xl_ld    ld       drn      palna_coil l={l_ld}
 rout     out      0        50
 

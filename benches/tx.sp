@@ -5,14 +5,18 @@ tx : transmit output, compression, PAE and off-LNA stress
 .include cells/palna_frontend.spice
 
 * ----------------------------------------------------------------------------
-* Supplies through the bond models
+* Supplies and package
 * ----------------------------------------------------------------------------
-vsup     vdd_pin    0          {vdd}
-lbond    vdd_pin    vdd_bond   0.5n
-rbond    vdd_bond   VDD        0.1
-vsuppa   vddpa_pin  0          {vdd}
-lbondpa  vddpa_pin  vddpa_bond 0.5n
-rbondpa  vddpa_bond VDDPA      0.1
+* One element a bond. The ground down-bonds reach the board ground (node 0)
+* through the exposed paddle, and every source and load returns there.
+vsup      vdd_pin    0          {vdd}
+vsuppa    vddpa_pin  0          {vdd}
+xbondvdd  vdd_pin    VDD        palna_supply_bond
+xbondpa   vddpa_pin  VDDPA      palna_supply_bond
+xbondvss1 VSS                   palna_ground_bond
+xbondvss2 VSS                   palna_ground_bond
+xbondpa1  VSSPA                 palna_ground_bond
+xbondpa2  VSSPA                 palna_ground_bond
 
 * ----------------------------------------------------------------------------
 * Reference, mode and ports
@@ -29,15 +33,19 @@ rout     RFOUT      0          50
 * two keep 8 dBm bracketed when the class-AB gain expands by up to 3 dB over
 * its .ac value, as it does under mismatch. overdrive_db raises all five,
 * for stress runs outside sign-off.
+* Each plateau lasts 88 ns, because every step of drive moves the PA's gate
+* bias, which settles with 27 ns at ss. The figures are taken over the last
+* 4.8 ns of each, 83 ns after its step.
 .param a0=0.1 a1=0.1 a2=0.1 a3=0.1 a4=0.1 overdrive_db=0
 vover    over       0          {overdrive_db}
-venv     env        0          pwl(0 0 4n 0 5n {a0} 16n {a0} 17n {a1} 28n {a1} 29n {a2} 40n {a2} 41n {a3} 52n {a3} 53n {a4} 64n {a4})
+venv     env        0          pwl(0 0 4n 0 5n {a0} 92n {a0} 93n {a1} 180n {a1} 181n {a2}
++                                  268n {a2} 269n {a3} 356n {a3} 357n {a4} 444n {a4})
 brf      rf_tran    0          v = v(env) * sin(2 * 3.14159265358979 * 2.44e9 * time)
 vac      rf_ac      rf_tran    dc 0 ac 1
 rs       rf_ac      rfin_x     50
 vrfin    rfin_x     RFIN       0
 
-xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA 0 0 palna_frontend
+xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA VSS VSSPA palna_frontend
 
 .control
 set num_threads=1
@@ -68,7 +76,7 @@ reset
 
 save v(ANT) v(RFIN) i(vrfin) i(vsup) i(vsuppa) v(vdd_pin) l.xdut.xl_ld.l1#branch
 + v(xdut.lna_gate) v(xdut.lna_src) v(xdut.lna_drn) v(xdut.lna_mid) v(xdut.xlna.casg)
-tran 2p 64n 0 2p
+tran 2p 444n 0 2p
 let pdc = v(vdd_pin) * (-i(vsup) - i(vsuppa) + 100u)
 let vgs1 = v(xdut.lna_gate) - v(xdut.lna_src)
 let vgd1 = v(xdut.lna_gate) - v(xdut.lna_mid)
@@ -76,7 +84,7 @@ let vgs2 = v(xdut.xlna.casg) - v(xdut.lna_mid)
 let vgd2 = v(xdut.xlna.casg) - v(xdut.lna_drn)
 * signed average, so that the carrier in the drain coil cancels
 let ilna = l.xdut.xl_ld.l1#branch
-meas tran lna_a avg ilna from=59n to=64n
+meas tran lna_a avg ilna from=439n to=444n
 let lna_ua = 1e6 * abs(lna_a)
 echo "lna_ua = $&lna_ua"
 linearize v(ANT) v(RFIN) i(vrfin) pdc vgs1 vgs2 vgd1 vgd2

@@ -37,23 +37,25 @@ XRWELL   well     MID      sky130_fd_pr__res_generic_po  w=1     l=3
 * 3 x 20 x 20 um, 2.4 pF: 27 ohm at the carrier in series with L_G. Its
 * bottom plate is on IN, away from the gate.
 XCB      G       IN       sky130_fd_pr__cap_mim_m3_1  w=20    l=20    mult=3  m=3
-* 6.2 kohm: 16 ns with C_B and the gate in receive, 21 ns in transmit with C_SW
+* 6.2 kohm: 17 ns with C_B and the gate in receive, 22 ns in transmit with C_SW
 XRB      VB      G        VSS      sky130_fd_pr__res_high_po  w=0.69  l=12
 
 * ----------------------------------------------------------------------------
 * Transmit gate shunt
 * ----------------------------------------------------------------------------
 * In transmit the inverter drives the off branch (L_G, C_B and the gate) with
-* about V_A / (omega L_R). Across the off gate's own 0.1 pF that current gave
+* about V_A / (omega L_R). Across the off gate's own 0.17 pF that current gave
 * about 1.5 times the antenna swing, 2.5 V peak into a 3:1 VSWR antenna at tt.
 * XMSW closes C_SW across the gate in transmit only, and the network is
 * optimised with the off branch that results. The gate-source MIM that once
 * set the off swing is gone, since in receive it only raised the NF.
-* 20 x 20 um, 0.8 pF: eight times the off gate's capacitance; the unit plate of C_B
+* 20 x 20 um, 0.8 pF: five times the off gate, whose reactance in transmit
+* falls from 375 to 63 ohm; the unit plate of C_B
 XCSW     G       sw       sky130_fd_pr__cap_mim_m3_1  w=20    l=20
-* 12 x 4 um / 0.15 um: about 7 ohm on against the 81 ohm of C_SW. In receive
-* its off drain adds about 20 fF to the gate. Four more fingers would save
-* 0.03 dB of transmit loss and cost 0.02 to 0.04 dB of NF.
+* 12 x 4 um / 0.15 um: 16 ohm on at tt (23 ohm at ss_hot) against the 81 ohm
+* of C_SW. In receive the branch adds 50 fF to the gate, mostly the off
+* drain. Four more fingers would save 0.03 dB of transmit loss and cost 0.02
+* to 0.04 dB of NF.
 XMSW     sw      transmit SRC      VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=0.66   as=0.757  pd=4.33    ps=5.045  m=12  mult=12
 
 * ----------------------------------------------------------------------------

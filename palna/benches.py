@@ -11,10 +11,15 @@ import numpy as np
 
 from palna import measure
 
+# Every step of drive moves the PA's gate bias, which settles with 27 ns at
+# ss (its feed resistance into the gate node, from an .ac current into the
+# gate and from the drive step of the extracted front end), so each plateau
+# lasts over three of those before its window.
+PA_BIAS_TAU_NS = 27.0
 TX_PLATEAUS_DB = (-3.0, -1.5, 0.0, 0.5, 1.0)      # drive above 8 dBm - G
 TX_START_NS = 4.0
-TX_PLATEAU_NS = 12.0
-TX_SETTLE_NS = 7.0
+TX_PLATEAU_NS = 88.0
+TX_SETTLE_NS = 83.0
 
 
 def run_folder():
@@ -135,7 +140,43 @@ def frontend(folder):
     return figures
 
 
-BENCHES = {"rx": rx, "tx": tx, "stability": stability, "frontend": frontend}
+VSWR_PLATEAUS_NS = ((4.0, 92.0), (92.0, 180.0))   # 8 dBm - G and 1 dB above
+VSWR_WINDOW_NS = 5.0
+# each figure is the largest magnitude of its columns over both plateaus
+VSWR_PEAKS = {
+    "lna_vgs_peak_v": ("vgs1", "vgs2"),
+    "lna_vgd_peak_v": ("vgd1", "vgd2"),
+    "pa_input_vds_peak_v": ("pa_vds1",),
+    "pa_input_vgd_peak_v": ("pa_vgd1",),
+    "pa_cascode_vds_peak_v": ("pa_vds2",),
+    "pa_cascode_vgs_peak_v": ("pa_vgs2",),
+    "pa_cascode_vgd_peak_v": ("pa_vgd2",),
+}
+
+
+def vswr(folder):
+    """Device peaks over both plateaus, and the power each plateau delivers
+    into the antenna's resistance."""
+    r_antenna = printed(folder / "run.log", "antenna_r_ohm")
+    if not r_antenna > 0:
+        raise measure.MeasureError(f"antenna resistance {r_antenna} ohm is not positive")
+    columns = [column for names in VSWR_PEAKS.values() for column in names]
+    table = measure.read_table(folder / "vswr.data", ["time", "v(ant)"] + columns)
+    time = table["time"]
+    start, stop = VSWR_PLATEAUS_NS[0][0] * 1e-9, VSWR_PLATEAUS_NS[-1][1] * 1e-9
+    if time[-1] < stop - 1e-12:
+        raise measure.MeasureError(f"the run ends at {time[-1]:.4g} s, before the last plateau does")
+    mask = measure.window(time, start, stop)
+    figures = {name: float(max(np.max(np.abs(table[column][mask])) for column in names))
+               for name, names in VSWR_PEAKS.items()}
+    for index, (first, last) in enumerate(VSWR_PLATEAUS_NS):
+        v_ant = measure.fundamental(time, table["v(ant)"], (last - VSWR_WINDOW_NS) * 1e-9, last * 1e-9)
+        figures[f"pout_{index}_dbm"] = float(measure.dbm(abs(v_ant) ** 2 / (2 * r_antenna)))
+        figures[f"v_ant_{index}_v"] = float(abs(v_ant))
+    return figures
+
+
+BENCHES = {"rx": rx, "tx": tx, "stability": stability, "frontend": frontend, "vswr": vswr}
 
 
 def main(argv=None):

@@ -1,0 +1,100 @@
+vswr : transmit into a 3:1 VSWR antenna, device peak voltages
+* ----------------------------------------------------------------------------
+* vswr.sp : transmit into a mismatched antenna, device peaks
+* ----------------------------------------------------------------------------
+.include cells/palna_frontend.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and package
+* ----------------------------------------------------------------------------
+* One element a bond. The ground down-bonds reach the board ground (node 0)
+* through the exposed paddle, and every source and load returns there.
+vsup      vdd_pin    0          {vdd}
+vsuppa    vddpa_pin  0          {vdd}
+xbondvdd  vdd_pin    VDD        palna_supply_bond
+xbondpa   vddpa_pin  VDDPA      palna_supply_bond
+xbondvss1 VSS                   palna_ground_bond
+xbondvss2 VSS                   palna_ground_bond
+xbondpa1  VSSPA                 palna_ground_bond
+xbondpa2  VSSPA                 palna_ground_bond
+
+* ----------------------------------------------------------------------------
+* Reference, mode and receive load
+* ----------------------------------------------------------------------------
+iref     0          ibias_src  100u
+rref     ibias_src  IBIAS      50
+vmode    mode_src   0          {vdd}
+rmode    mode_src   MODE       50
+rout     RFOUT      0          50
+
+* ----------------------------------------------------------------------------
+* Antenna
+* ----------------------------------------------------------------------------
+* Gamma = gamma_mag at vswr_phase_deg, realised at the carrier as R in
+* parallel with L (phases 0 to 180 degrees) or C (180 to 360 degrees), so
+* that R alone returns ANT to ground at DC. gamma_mag is 0 for the .ac gain
+* and 0.5 in the transient. Where the susceptance vanishes the unused
+* element is left at 1 H or 1 aF.
+.param vswr_phase_deg = 45
+.param gamma_mag      = 0
+.param ant_w0         = {2 * 3.14159265358979 * 2.44e9}
+.param ant_phase      = {vswr_phase_deg * 3.14159265358979 / 180}
+.param ant_den        = {1 + 2 * gamma_mag * cos(ant_phase) + gamma_mag * gamma_mag}
+.param ant_r          = {50 * ant_den / (1 - gamma_mag * gamma_mag)}
+.param ant_b          = {-2 * gamma_mag * sin(ant_phase) / (50 * ant_den)}
+.param ant_l          = {ant_b < -1e-9 ? -1 / (ant_w0 * ant_b) : 1}
+.param ant_c          = {ant_b > 1e-9 ? ant_b / ant_w0 : 1e-18}
+rant     ANT        0          {ant_r}
+lant     ANT        0          {ant_l}
+cant     ANT        0          {ant_c}
+
+* ----------------------------------------------------------------------------
+* Drive
+* ----------------------------------------------------------------------------
+* Two plateaus, at 8 dBm - G and 1 dB above, G being the .ac gain into the
+* matched antenna. Each lasts 88 ns, as in the tx bench, over three times the
+* 27 ns time constant of the PA's gate bias at ss.
+.param a0=0.1 a1=0.1
+venv     env        0          pwl(0 0 4n 0 5n {a0} 92n {a0} 93n {a1} 180n {a1})
+brf      rf_tran    0          v = v(env) * sin(2 * 3.14159265358979 * 2.44e9 * time)
+vac      rf_ac      rf_tran    dc 0 ac 1
+rs       rf_ac      rfin_x     50
+vrfin    rfin_x     RFIN       0
+
+xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA VSS VSSPA palna_frontend
+
+.control
+set num_threads=1
+ac lin 1 2.44g 2.44g
+let gain_ac_db = db(2 * v(ANT))
+echo "gain_ac_db = $&gain_ac_db"
+
+let amp0 = sqrt(0.4 * exp(ln(10) * (8 - gain_ac_db) / 10))
+let amp1 = sqrt(0.4 * exp(ln(10) * (9 - gain_ac_db) / 10))
+let amp0 = real(amp0)
+let amp1 = real(amp1)
+alterparam a0 = $&amp0
+alterparam a1 = $&amp1
+alterparam gamma_mag = 0.5
+reset
+
+save v(ANT) v(xdut.lna_gate) v(xdut.lna_src) v(xdut.lna_drn) v(xdut.lna_mid)
++ v(xdut.xlna.casg) v(xdut.pa_gate) v(xdut.xpa.x) v(xdut.xpa.cg) v(xdut.P) v(VSSPA)
+tran 2p 180n 0 2p
+let antenna_r_ohm = @rant[resistance]
+echo "antenna_r_ohm = $&antenna_r_ohm"
+let vgs1 = v(xdut.lna_gate) - v(xdut.lna_src)
+let vgd1 = v(xdut.lna_gate) - v(xdut.lna_mid)
+let vgs2 = v(xdut.xlna.casg) - v(xdut.lna_mid)
+let vgd2 = v(xdut.xlna.casg) - v(xdut.lna_drn)
+let pa_vds1 = v(xdut.xpa.x) - v(VSSPA)
+let pa_vgd1 = v(xdut.pa_gate) - v(xdut.xpa.x)
+let pa_vds2 = v(xdut.P) - v(xdut.xpa.x)
+let pa_vgs2 = v(xdut.xpa.cg) - v(xdut.xpa.x)
+let pa_vgd2 = v(xdut.xpa.cg) - v(xdut.P)
+linearize v(ANT) vgs1 vgd1 vgs2 vgd2 pa_vds1 pa_vgd1 pa_vds2 pa_vgs2 pa_vgd2
+set wr_singlescale
+set wr_vecnames
+wrdata vswr.data v(ANT) vgs1 vgd1 vgs2 vgd2 pa_vds1 pa_vgd1 pa_vds2 pa_vgs2 pa_vgd2
+.endc
+.end

@@ -89,6 +89,7 @@ stress: setup
 	signoff sim signoff/palna.toml idle --corner ff_cold --samples 0 --at mode_level=0,1.98
 	signoff sim signoff/palna.toml tx --corner ff_hot --samples 0 --at overdrive_db=0.5
 	signoff sim signoff/palna.toml tx --corner ff_cold --samples 0 --at overdrive_db=0.5
+	signoff sim signoff/palna.toml vswr --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --at vswr_phase_deg=0,45,90,135,180,225,270,315
 
 # Small PNGs of the drawn blocks for the documents, from the built GDS, with
 # a Python that has the klayout module (KLAYOUT_PYTHON, the machine's tool

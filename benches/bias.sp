@@ -13,12 +13,16 @@ bias : palna_bias lines loaded by both amplifiers through a mode sequence
 * ----------------------------------------------------------------------------
 * Supplies and inputs
 * ----------------------------------------------------------------------------
+* Both amplifiers share the bias block's chip nets: vdd_rail, vddpa_rail, vss
+* and vsspa, each reaching the board through its bonds.
 vsup       vdd_pin    0          {vdd}
-lbond      vdd_pin    vdd_bond   0.5n
-rbond      vdd_bond   vdd_rail   0.1
 vsuppa     vddpa_pin  0          {vdd}
-lbondpa    vddpa_pin  vddpa_bond 0.5n
-rbondpa    vddpa_bond vddpa_rail 0.1
+xbondvdd   vdd_pin    vdd_rail   palna_supply_bond
+xbondpa    vddpa_pin  vddpa_rail palna_supply_bond
+xbondvss1  vss                   palna_ground_bond
+xbondvss2  vss                   palna_ground_bond
+xbondpa1   vsspa                 palna_ground_bond
+xbondpa2   vsspa                 palna_ground_bond
 
 * supply currents of the bias cell and of each amplifier
 vmeasvdd   vdd_rail   bias_vdd   0
@@ -33,24 +37,24 @@ rref       ibias_src  ibias      50
 vmode      mode_src   0          pwl(0 0 50n 0 51n {vdd} 350n {vdd} 351n 0)
 rmode      mode_src   mode       50
 
-xbias      mode ibias vb_lna vcas_lna vb_pa vcas_pa bias_vdd bias_vddpa 0 0 palna_bias
+xbias      mode ibias vb_lna vcas_lna vb_pa vcas_pa bias_vdd bias_vddpa vss vsspa palna_bias
 
 * top-level routes of the four lines
-cw_vbl     vb_lna     0          10f
-cw_vcl     vcas_lna   0          10f
-cw_vbp     vb_pa      0          10f
-cw_vcp     vcas_pa    0          10f
+cw_vbl     vb_lna     vss        10f
+cw_vcl     vcas_lna   vss        10f
+cw_vbp     vb_pa      vss        10f
+cw_vcp     vcas_pa    vss        10f
 
 * ----------------------------------------------------------------------------
 * LNA with its coils and the network's source at N
 * ----------------------------------------------------------------------------
-xlna       lna_in lna_g lna_gate lna_src lna_mid lna_drn lna_ld lna_out vb_lna lna_vcas lna_vdd 0 palna_lna
+xlna       lna_in lna_g lna_gate lna_src lna_mid lna_drn lna_ld lna_out vb_lna lna_vcas lna_vdd vss palna_lna
 * the LNA's cascode gate clamp draws its current through the line
 vmeascas   vcas_lna   lna_vcas   0
 rg_lna     lna_g      lna_gate   {rg_lna}
-cw_lnag    lna_gate   0          30f
+cw_lnag    lna_gate   vss        30f
 xl_g       n          lna_in     palna_coil l={l_g}
-xl_s       lna_src    0          palna_coil l={l_s}
+xl_s       lna_src    vss        palna_coil l={l_s}
 xl_ld      lna_ld     lna_drn    palna_coil l={l_ld}
 rout       lna_out    0          50
 
@@ -67,9 +71,9 @@ rn_dc      n_dc       0          50
 * ----------------------------------------------------------------------------
 * PA with its coils and the network's load at P
 * ----------------------------------------------------------------------------
-xpa        pa_in pa_g pa_gate p vb_pa vcas_pa 0 0 palna_pa
+xpa        pa_in pa_g pa_gate p vb_pa vcas_pa vss vsspa palna_pa
 rg_pa      pa_g       pa_gate    {rg_pa}
-cw_pag     pa_gate    0          30f
+cw_pag     pa_gate    vss        30f
 rs         0          rfin       50
 xl_pi      rfin       pa_in      palna_coil l={l_pi}
 xl_d       pa_supply  p          palna_coil l={l_d}

@@ -30,15 +30,26 @@ Rsrc    src    rfin   50
 * ----------------------------------------------------------------------------
 * PA with bias, L_PI, gate resistance and L_D
 * ----------------------------------------------------------------------------
-* PA reference: two 4 um fingers at 100 uA, as in palna_bias
+* PA reference: two 4 um fingers at 100 uA on the chip's VSS, as in palna_bias
 Ibias   0      vb     100u
-XD      vb     vb     0      0     sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XD      vb     vb     vss    vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XLPI    rfin   in     palna_coil l={l_pi}
-XPA     in     g      gate   drn   vb  vcas  0  0  palna_pa
+XPA     in     g      gate   drn   vb  vcas  vss  vsspa  palna_pa
 RG      g      gate   {rg_pa}
 Vcas    vcas   0      {vdd}
-Vddpa   vddpa  0      {vdd}
 XLD     vddpa  drn    palna_coil l={l_d}
+
+* The VDDPA rail stays ideal, because its bond is damped by the decoupling
+* in palna_bias, which this bench leaves out.
+Vddpa   vddpa  0      {vdd}
+
+* ----------------------------------------------------------------------------
+* Ground down-bonds to the paddle
+* ----------------------------------------------------------------------------
+XBVSS1  vss    palna_ground_bond
+XBVSS2  vss    palna_ground_bond
+XBPA1   vsspa  palna_ground_bond
+XBPA2   vsspa  palna_ground_bond
 
 * network load at P
 Cblk    drn    mid    {c_blk}

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * palna_pa.spice : class-AB cascode PA core
 * ----------------------------------------------------------------------------
-* Both devices are written one finger a instance, as the extraction sees
+* The transistors are written one finger a instance, as the extraction sees
 * them, with the count in m and the mismatch area in mult. Junction areas are
 * the drawn strips shared between neighbouring fingers: the input row puts X
 * on its 50 inner strips (0.33 x 4 um) and VSSPA on the rest, the cascode's
@@ -37,6 +37,13 @@ XRB   VB    G     VSS    sky130_fd_pr__res_high_po_1p41  l=8.9
 * The bias line is bypassed here because carrier leaking through XRB is
 * rectified by the reference diode and pulls the idle current down under drive.
 XCVB  VB    VSSPA  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+* Above 5 GHz L_PI and the plate parasitics at IN leave the input nearly
+* lossless (|S11| 0.97 at 7 GHz), so the feedback through the ground bonds
+* takes the transmit mu below 1. A high-pass load at IN absorbs there.
+* 0.13 pF and 100 ohm: 2.6 mS at 7 GHz and 0.4 mS at the carrier, where it
+* costs 1.9 dB of gain at ss_hot and no P1dB.
+XCI   XI    IN     sky130_fd_pr__cap_mim_m3_1  w=8   l=8
+XRI   XI    VSSPA  VSS    sky130_fd_pr__res_high_po_5p73  l=0.52
 
 * ----------------------------------------------------------------------------
 * Cascode gate bypass
@@ -45,17 +52,41 @@ XCVB  VB    VSSPA  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 XRC   VCAS  CG    VSS    sky130_fd_pr__res_high_po_1p41  l=1.15
 * 21.6 pF: the cascode gate must stay at RF ground against its own Cgs and
 * Cgd, or the drain conductance rises and the gain falls by 0.5 dB.
-XCC   CG    VSSPA  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  m=12
+XCC   CT    VSSPA  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  m=12
+* The bypass returns through the VSSPA bonds, which the drain current also
+* crosses, so the cascode is a common-gate stage with an inductive gate and
+* a negative drain conductance from 4 to 10 GHz (transmit mu 0.72 at
+* 5.9 GHz, ff_cold, one VSSPA bond). A series resistor damps that loop.
+* 2.4 ohm poly: each ohm more costs about 0.15 dB of P1dB at ss_hot.
+XRCC  CG    CT     sky130_fd_pr__res_generic_po  w=20  l=1
 
 * ----------------------------------------------------------------------------
 * Drain damping
 * ----------------------------------------------------------------------------
 * The drawn cascode couples DRN to X through its diffusion contacts (about
 * 0.18 pF), and with the source node's capacitance this makes the drain
-* conductance negative from 4 GHz up (-1.8 mS at 13 GHz, ss_hot), enough to
-* take the transmit mu below 1. The series RC restores it there.
-* 0.15 pF and 100 ohm: +1.2 mS at 6 GHz, 0.5 mS at the carrier
-XCD   DRN   DD     sky130_fd_pr__cap_mim_m3_1  w=8.4  l=8.4
-XRD   DD    VSSPA  VSS    sky130_fd_pr__res_high_po_5p73  l=0.52
+* conductance negative from 4 GHz up (-1.8 mS at 13 GHz, ss_hot). In the
+* package the ground bonds add to it near 6 GHz. The series RC restores it.
+* Its resistor is a switch gated by VCAS, so that the branch is there in
+* transmit only: as a fixed resistor it loaded the antenna through the off
+* PA and cost 0.8 dB of receive NF at ss_hot.
+* 0.46 pF: 5 to 9 mS at 6.5 GHz and about 3 mS at the carrier in transmit
+XCD   DRN   DD     sky130_fd_pr__cap_mim_m3_1  w=15  l=15
+* 3 x 10 / 0.5 um: about 190 ohm at ss_hot and 80 ohm at ff_cold, so the
+* damping is strongest at the fast corners, where the gain is highest and
+* the P1dB margin widest
+XSW   DD    VCAS   VSSPA  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5  nf=1  m=3  mult=3  ad=1.93  as=1.93  pd=13.72 ps=13.72
+
+* ----------------------------------------------------------------------------
+* Ground tie
+* ----------------------------------------------------------------------------
+* VSS and VSSPA reach the paddle through their own bonds, and the capacitance
+* between the nets (junctions, plate parasitics) makes a loop that rings near
+* 6 GHz and moves the devices' bodies against their sources. A resistor
+* across the two nets damps it and lets the VSS bonds carry part of the PA's
+* return. No DC current flows, since both nets sit at the paddle.
+* 2 ohm poly: 1 to 5 ohm gave the same transmit mu within 0.01, and the
+* loop is left undamped below 1 ohm.
+XRSS  VSS   VSSPA  sky130_fd_pr__res_generic_po  w=24  l=1
 
 .ends palna_pa

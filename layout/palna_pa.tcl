@@ -90,8 +90,12 @@ device palna_pa_cvb sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 1 ny 1}
 device palna_pa_rsh sky130_fd_pr__res_high_po_1p41 {l 3.97}
 device palna_pa_rb  sky130_fd_pr__res_high_po_1p41 {l 8.9}
 device palna_pa_rc  sky130_fd_pr__res_high_po_1p41 {l 1.15}
-device palna_pa_cd  sky130_fd_pr__cap_mim_m3_1 {w 8.4 l 8.4}
-device palna_pa_rd  sky130_fd_pr__res_high_po_5p73 {l 0.52}
+device palna_pa_cd  sky130_fd_pr__cap_mim_m3_1 {w 15 l 15}
+device palna_pa_sw  sky130_fd_pr__nfet_g5v0d10v5 {w 10 l 0.5 nf 3 guard 1}
+device palna_pa_ci  sky130_fd_pr__cap_mim_m3_1 {w 8 l 8}
+device palna_pa_ri  sky130_fd_pr__res_high_po_5p73 {l 0.52}
+device palna_pa_rcc sky130_fd_pr__res_generic_po {w 20 l 1 guard 0}
+device palna_pa_rss sky130_fd_pr__res_generic_po {w 24 l 1 guard 0}
 
 file delete -force palna_pa.mag
 load palna_pa -force
@@ -116,8 +120,12 @@ place palna_pa_cdc 101.46 18.2
 place palna_pa_rb  28.0 42.0
 place palna_pa_rsh 62.0 40.0
 place palna_pa_rc  152.0 90.0
-place palna_pa_cd  186.0 86.5
-place palna_pa_rd  186.0 97.0
+place palna_pa_cd  185.0 89.0
+place palna_pa_sw  185.0 105.0
+place palna_pa_ci  106.0 43.0
+place palna_pa_ri  90.0 43.0
+place palna_pa_rcc 156.0 83.0
+place palna_pa_rss 165.0 112.0
 
 # ----------------------------------------------------------------------------
 # Input row: X on the inner even strips, VSSPA on the rest
@@ -257,14 +265,17 @@ rect metal1 187.0 $cg_low 188.4 $cg_high
 # ----------------------------------------------------------------------------
 # Bottom plates are VSSPA and are merged into one metal3 sheet. The top plate
 # columns are joined on metal5 between the first two rows of plates, where
-# no MIM contact lies under the via, and dropped onto the left gate rail.
+# no MIM contact lies under the via, and carried past the left gate rail to
+# XRCC, whose far end joins the rail on metal1.
 rect metal3 8.96 52.0 140.0 145.6
 rect metal5 9.0 82.0 143.1 84.0
 for {set k 0} {$k < 4} {incr k} {
     set left [expr {8.96 + 33.06 * $k}]
     rect via4 [expr {$left + 1.0}] 82.41 [expr {$left + 29.4}] 83.59
 }
-stack metal5 141.71 82.41 142.89 83.59
+rect metal5 143.0 82.0 150.6 85.6
+stack metal5 146.6 83.9 150.2 85.3
+rect metal1 142.9 80.6 146.2 82.2
 
 # VSSPA from the sheet down to the source sheet
 rect metal3 134.5 2.0 137.0 52.0
@@ -276,14 +287,45 @@ rect metal1 151.5 90.52 152.5 148.0
 # ----------------------------------------------------------------------------
 # Drain damping above the drain strap
 # ----------------------------------------------------------------------------
-# XCD's top plate drops onto the strap; its bottom plate (DD) rises to XRD,
-# whose far end joins the bypass sheet (VSSPA) on metal3.
-rect metal4 182.5 79.0 188.0 82.6
-rect metal3 184.0 90.9 188.0 96.6
-stack metal3 184.0 95.0 188.0 96.5
-stack metal3 184.0 97.5 188.0 99.0
-rect metal3 184.0 97.4 188.0 104.0
-rect metal3 139.0 102.0 188.0 104.0
+# XCD's top plate drops onto the strap. Its bottom plate (DD) rises on
+# metal3 to a metal2 bar across the lower end of XSW, which takes the first
+# and third strips. A bar across the upper end takes the other two to the
+# VSSPA bar of the bypass sheet, and the joined gate contacts run to VCAS on
+# metal2.
+rect metal4 177.5 79.0 190.5 83.0
+set xs 185.0
+proc xw {j} {
+    return [expr {$::xs + ($j - 1.5) * 0.79}]
+}
+foreach j {0 2} {
+    strip_via [xw $j] 101.1 101.9
+}
+foreach j {1 3} {
+    strip_via [xw $j] 107.6 108.4
+}
+rect metal2 183.5 100.9 186.5 102.1
+rect metal2 183.5 107.4 186.5 108.6
+rect via2 183.7 101.0 186.3 102.0
+rect via2 183.7 107.5 186.3 108.5
+rect metal3 183.5 96.0 186.5 102.1
+rect metal3 183.5 104.0 186.5 108.6
+rect metal3 139.0 104.0 192.0 107.0
+rect metal1 183.98 110.16 186.02 110.39
+rect metal1 184.8 110.16 185.2 116.6
+rect via1 184.87 115.67 185.13 116.33
+rect metal2 151.8 115.6 185.3 116.4
+rect via1 151.87 115.67 152.13 116.33
+
+# ----------------------------------------------------------------------------
+# Ground tie
+# ----------------------------------------------------------------------------
+# XRSS sits on the VSSPA bar. Its far end takes VSS on metal2 along the
+# right edge from the tap ring.
+rect metal3 154.0 106.0 176.0 111.3
+stack metal3 154.5 109.7 175.5 111.1
+stack metal2 154.5 112.8 175.5 114.3
+rect metal2 175.5 112.7 196.0 114.4
+rect metal2 194.4 [expr {$y1 - 1.4}] 196.0 114.4
 
 # ----------------------------------------------------------------------------
 # Input match and gate bias
@@ -316,6 +358,14 @@ stack metal4 27.5 35.8 28.5 37.3
 rect metal4 60.0 32.5 64.0 37.7
 stack metal4 61.5 36.3 62.5 37.7
 
+# Input load above XCDC: XCI's bottom plate joins IN on metal3, its top
+# plate reaches XRI on metal4, and XRI's far end rises to the bypass sheet.
+rect metal3 100.86 33.0 102.06 39.0
+rect metal4 92.0 41.0 102.0 42.6
+stack metal4 87.5 41.0 92.5 42.5
+stack metal3 87.5 43.5 92.5 45.0
+rect metal3 87.4 43.4 92.6 52.5
+
 # ----------------------------------------------------------------------------
 # Ports and probed nets
 # ----------------------------------------------------------------------------
@@ -331,6 +381,8 @@ tag X    metal2 [expr {$x0 - 10.0}] 14.5 [expr {$x0 + 10.0}] 15.5
 tag CG   metal1 141.6 78.0 143.0 80.0
 tag SH   metal4 60.0 34.0 64.0 35.0
 tag DD   metal3 184.0 92.0 188.0 93.0
+tag CT   metal5 143.5 82.2 145.5 83.8
+tag XI   metal4 94.0 41.0 96.0 42.6
 
 save palna_pa
 gds write palna_pa.gds

@@ -81,12 +81,19 @@ network: setup extract
 rebuild: setup extract
 	$(PYTHON) -m palna.optimiser --run build/optimiser --write --out build/network
 
-# Runs outside CI: ring-down in each mode at ff_cold, and the transmit stress
-# at 0.5 dB more drive at the fast corners.
+# Runs outside CI: ring-down in each mode at ff_cold, the transmit stress
+# at 0.5 dB more drive at the fast corners, and the stability of both modes
+# with the inductance of each ground net swept alone from 0 to 0.5 nH. A net
+# has two bonds in parallel, so each bond is swept from 0 to 1 nH, and the
+# transmit mu must hold at least 1 up to 0.5 nH a bond (one bond lost).
 stress: setup
 	signoff sim signoff/palna.toml idle --corner ff_cold --samples 0 --at mode_level=0,1.98
 	signoff sim signoff/palna.toml tx --corner ff_hot --samples 0 --at overdrive_db=0.5
 	signoff sim signoff/palna.toml tx --corner ff_cold --samples 0 --at overdrive_db=0.5
+	signoff sim signoff/palna.toml stability --corner ff_cold --samples 0 --at l_vss_bond=0,0.125n,0.25n,0.375n,0.5n,0.625n,0.75n,0.875n,1n
+	signoff sim signoff/palna.toml stability --corner ff_cold --samples 0 --at l_vsspa_bond=0,0.125n,0.25n,0.375n,0.5n,0.625n,0.75n,0.875n,1n
+	signoff sim signoff/palna.toml stability --corner ff_hot --samples 0 --at l_vss_bond=0,0.125n,0.25n,0.375n,0.5n,0.625n,0.75n,0.875n,1n
+	signoff sim signoff/palna.toml stability --corner ff_hot --samples 0 --at l_vsspa_bond=0,0.125n,0.25n,0.375n,0.5n,0.625n,0.75n,0.875n,1n
 
 # Small PNGs of the drawn blocks for the documents, from the built GDS, with
 # a Python that has the klayout module (KLAYOUT_PYTHON, the machine's tool

@@ -57,8 +57,8 @@ XCC   CT    VSSPA  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  m=12
 * crosses, so the cascode is a common-gate stage with an inductive gate and
 * a negative drain conductance from 4 to 10 GHz (transmit mu 0.72 at
 * 5.9 GHz, ff_cold, one VSSPA bond). A series resistor damps that loop.
-* 2.4 ohm poly: each ohm more costs about 0.15 dB of P1dB at ss_hot.
-XRCC  CG    CT     sky130_fd_pr__res_generic_po  w=20  l=1
+* 3.4 ohm poly: each ohm more costs about 0.15 dB of P1dB at ss_hot.
+XRCC  CG    CT     sky130_fd_pr__res_generic_po  w=14  l=1
 
 * ----------------------------------------------------------------------------
 * Drain damping
@@ -70,12 +70,12 @@ XRCC  CG    CT     sky130_fd_pr__res_generic_po  w=20  l=1
 * Its resistor is a switch gated by VCAS, so that the branch is there in
 * transmit only: as a fixed resistor it loaded the antenna through the off
 * PA and cost 0.8 dB of receive NF at ss_hot.
-* 0.46 pF: 5 to 9 mS at 6.5 GHz and about 3 mS at the carrier in transmit
+* 0.46 pF: 3 to 7 mS at 6.5 GHz and about 3 mS at the carrier in transmit
 XCD   DRN   DD     sky130_fd_pr__cap_mim_m3_1  w=15  l=15
-* 3 x 10 / 0.5 um: about 190 ohm at ss_hot and 80 ohm at ff_cold, so the
+* 2 x 10 / 0.5 um: about 290 ohm at ss_hot and 120 ohm at ff_cold, so the
 * damping is strongest at the fast corners, where the gain is highest and
 * the P1dB margin widest
-XSW   DD    VCAS   VSSPA  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5  nf=1  m=3  mult=3  ad=1.93  as=1.93  pd=13.72 ps=13.72
+XSW   DD    VCAS   VSSPA  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5  nf=1  m=2  mult=2  ad=1.45  as=2.9   pd=10.29 ps=20.58
 
 * ----------------------------------------------------------------------------
 * Ground tie

@@ -91,10 +91,10 @@ device palna_pa_rsh sky130_fd_pr__res_high_po_1p41 {l 3.97}
 device palna_pa_rb  sky130_fd_pr__res_high_po_1p41 {l 8.9}
 device palna_pa_rc  sky130_fd_pr__res_high_po_1p41 {l 1.15}
 device palna_pa_cd  sky130_fd_pr__cap_mim_m3_1 {w 15 l 15}
-device palna_pa_sw  sky130_fd_pr__nfet_g5v0d10v5 {w 10 l 0.5 nf 3 guard 1}
+device palna_pa_sw  sky130_fd_pr__nfet_g5v0d10v5 {w 10 l 0.5 nf 2 guard 1}
 device palna_pa_ci  sky130_fd_pr__cap_mim_m3_1 {w 8 l 8}
 device palna_pa_ri  sky130_fd_pr__res_high_po_5p73 {l 0.52}
-device palna_pa_rcc sky130_fd_pr__res_generic_po {w 20 l 1 guard 0}
+device palna_pa_rcc sky130_fd_pr__res_generic_po {w 14 l 1 guard 0}
 device palna_pa_rss sky130_fd_pr__res_generic_po {w 24 l 1 guard 0}
 
 file delete -force palna_pa.mag
@@ -124,7 +124,7 @@ place palna_pa_cd  185.0 89.0
 place palna_pa_sw  185.0 105.0
 place palna_pa_ci  106.0 43.0
 place palna_pa_ri  90.0 43.0
-place palna_pa_rcc 156.0 83.0
+place palna_pa_rcc 153.0 83.0
 place palna_pa_rss 165.0 112.0
 
 # ----------------------------------------------------------------------------
@@ -288,29 +288,26 @@ rect metal1 151.5 90.52 152.5 148.0
 # Drain damping above the drain strap
 # ----------------------------------------------------------------------------
 # XCD's top plate drops onto the strap. Its bottom plate (DD) rises on
-# metal3 to a metal2 bar across the lower end of XSW, which takes the first
-# and third strips. A bar across the upper end takes the other two to the
-# VSSPA bar of the bypass sheet, and the joined gate contacts run to VCAS on
-# metal2.
+# metal3 to a metal2 bar across the lower end of XSW, which takes the middle
+# strip. A bar across the upper end takes the outer strips to the VSSPA bar
+# of the bypass sheet, and the joined gate contacts run to VCAS on metal2.
 rect metal4 177.5 79.0 190.5 83.0
 set xs 185.0
 proc xw {j} {
-    return [expr {$::xs + ($j - 1.5) * 0.79}]
+    return [expr {$::xs + ($j - 1) * 0.79}]
 }
+strip_via [xw 1] 101.1 101.9
 foreach j {0 2} {
-    strip_via [xw $j] 101.1 101.9
-}
-foreach j {1 3} {
     strip_via [xw $j] 107.6 108.4
 }
 rect metal2 183.5 100.9 186.5 102.1
 rect metal2 183.5 107.4 186.5 108.6
 rect via2 183.7 101.0 186.3 102.0
 rect via2 183.7 107.5 186.3 108.5
-rect metal3 183.5 96.0 186.5 102.1
+rect metal3 183.5 95.5 186.5 102.1
 rect metal3 183.5 104.0 186.5 108.6
 rect metal3 139.0 104.0 192.0 107.0
-rect metal1 183.98 110.16 186.02 110.39
+rect metal1 184.375 110.16 185.625 110.39
 rect metal1 184.8 110.16 185.2 116.6
 rect via1 184.87 115.67 185.13 116.33
 rect metal2 151.8 115.6 185.3 116.4

@@ -103,8 +103,9 @@ XCLD     LD      VSS      sky130_fd_pr__cap_mim_m3_1  w=30    l=30    mult=6  m=
 * ----------------------------------------------------------------------------
 * 7.85 x 7.85 um, 0.13 pF: steps 50 ohm up to the drain tank with L_LD =
 * 15.4 nH. Sized on the extracted drain in its package, with the top level's
-* route loads and the network's source at N: the tank sits at 2.395 GHz at
-* tt, and the lowest receive gain of ss_hot and ff_hot lies within 0.4 dB.
+* route loads and the network's source at N: the tank sits at 2.393 GHz at
+* tt, within 2 % of the carrier. A smaller plate trades ff_hot's receive
+* gain for ss_hot's.
 XCOUT    DRN     OUT      sky130_fd_pr__cap_mim_m3_1  w=7.85  l=7.85
 * RFOUT needs some loss where XCOUT isolates it from the drain, below 1 GHz
 * and above 10 GHz. With 40 fF between the cascode's drain and source strips

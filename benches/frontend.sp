@@ -21,19 +21,22 @@ iref     0          ibias_src  100u
 rref     ibias_src  IBIAS      50
 
 * ----------------------------------------------------------------------------
-* Mode sequence: receive, transmit from 60 to 200 ns, receive
+* Mode sequence: receive, transmit from 60 ns for burst_ns, receive
 * ----------------------------------------------------------------------------
-vmode    mode_src   0          pwl(0 0 60n 0 61n {vdd} 200n {vdd} 201n 0)
+* The run ends 150 ns after the burst. burst_ns reaches the control section
+* as the value of vburst.
+.param burst_ns=140 drive_dbm=-5
+vburst   burst      0          {burst_ns}
+vmode    mode_src   0          pwl(0 0 60n 0 61n {vdd} {(60 + burst_ns) * 1n} {vdd} {(61 + burst_ns) * 1n} 0)
 rmode    mode_src   MODE       50
 
 * Receive tone at -40 dBm available, present throughout.
 vant     ant_src    0          sin(0 6.3246m 2.44g)
 rant     ant_src    ANT        50
 
-* Transmit burst, starting on the mode edge.
-.param drive_dbm=-5
-.param drive_amp={sqrt(0.4 * pwr(10, drive_dbm / 10))}
-venv     env        0          pwl(0 0 60n 0 61n {drive_amp} 200n {drive_amp} 201n 0)
+* Transmit burst of drive_dbm available, starting on the mode edge.
+venv     env        0          pwl(0 0 60n 0 61n {sqrt(0.4 * pwr(10, drive_dbm / 10))}
++                              {(60 + burst_ns) * 1n} {sqrt(0.4 * pwr(10, drive_dbm / 10))} {(61 + burst_ns) * 1n} 0)
 brf      rf_src     0          v = v(env) * sin(2 * 3.14159265358979 * 2.44e9 * time)
 rs       rf_src     RFIN       50
 rout     RFOUT      0          50
@@ -43,7 +46,10 @@ xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA VSS VSSPA palna_frontend
 .control
 set num_threads=1
 save v(ANT) v(RFOUT) v(MODE) v(xdut.lna_gate) v(xdut.lna_src) v(xdut.lna_drn) v(xdut.lna_mid) v(xdut.xlna.casg)
-tran 5p 350n 0 5p
+let burst_ns = @vburst[dc]
+echo "burst_ns = $&burst_ns"
+let stop = (210 + burst_ns) * 1e-9
+tran 5p $&stop 0 5p
 let vgs1 = v(xdut.lna_gate) - v(xdut.lna_src)
 let vgd1 = v(xdut.lna_gate) - v(xdut.lna_mid)
 let vgs2 = v(xdut.xlna.casg) - v(xdut.lna_mid)

@@ -32,7 +32,8 @@ XCDC  G     IN     sky130_fd_pr__cap_mim_m3_1  w=30  l=30  m=2
 * 1.2 kohm with 1.8 pF: real part of the gate node, sets gain and match
 XRSH  G     SH    VSS    sky130_fd_pr__res_high_po_1p41  l=3.97
 XCSH  SH    VSSPA  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
-* 2.3 kohm: bias feed, about 14 ns into the gate node capacitance
+* 2.3 kohm: bias feed. With the bias line behind it the gate settles with a
+* time constant of 21 ns at tt and 27 ns at ss, which the tx plateaus outlast.
 XRB   VB    G     VSS    sky130_fd_pr__res_high_po_1p41  l=8.9
 * The bias line is bypassed here because carrier leaking through XRB is
 * rectified by the reference diode and pulls the idle current down under drive.

@@ -111,28 +111,44 @@ def stability(folder):
 
 
 FRONTEND_SOURCE_V = 6.3246e-3
-FRONTEND_WINDOWS_NS = {"rx_gain_before_db": (30.0, 59.0), "rx_gain_db": (300.0, 349.0)}
-FRONTEND_BURST_NS = (150.0, 199.0)
-# MODE crosses half its swing at 60.5 and 200.5 ns; each time ends where the
-# carrier stays within 1 dB of its amplitude at the end of that mode
-FRONTEND_EDGES_NS = {
-    "tx_turn_on_ns": (60.5, 199.0, FRONTEND_BURST_NS, "v(ant)"),
-    "rx_recovery_ns": (200.5, 349.0, FRONTEND_WINDOWS_NS["rx_gain_db"], "v(rfout)"),
-}
+FRONTEND_EDGE_NS = 60.0          # MODE rises at 60 ns and falls burst_ns later
+FRONTEND_TAIL_NS = 150.0         # receive after the burst, to the end of the run
+
+
+def frontend_windows(burst_ns):
+    """Measurement windows of the mode sequence, in ns, for a burst of burst_ns.
+
+    Receive gain is read over the 29 ns before the transmit edge and the last
+    49 ns of the run, transmit output over the last 49 ns of the burst. MODE
+    crosses half its swing 0.5 ns after each edge, and each switching time
+    ends where the carrier stays within 1 dB of its amplitude in that mode's
+    final window.
+    """
+    if not burst_ns > 100.0:
+        raise measure.MeasureError(f"a burst of {burst_ns} ns leaves no settled transmit window")
+    fall = FRONTEND_EDGE_NS + burst_ns
+    end = fall + FRONTEND_TAIL_NS
+    gains = {"rx_gain_before_db": (30.0, FRONTEND_EDGE_NS - 1.0), "rx_gain_db": (end - 50.0, end - 1.0)}
+    burst = (fall - 50.0, fall - 1.0)
+    edges = {
+        "tx_turn_on_ns": (FRONTEND_EDGE_NS + 0.5, fall - 1.0, burst, "v(ant)"),
+        "rx_recovery_ns": (fall + 0.5, end - 1.0, gains["rx_gain_db"], "v(rfout)"),
+    }
+    return gains, burst, edges
 
 
 def frontend(folder):
     columns = ["time", "v(ant)", "v(rfout)", "vgs1", "vgd1", "vgs2", "vgd2"]
     table = measure.read_table(folder / "frontend.data", columns)
+    gains, burst, edges = frontend_windows(printed(folder / "run.log", "burst_ns"))
     time = table["time"]
     figures = {}
-    for name, (start, stop) in FRONTEND_WINDOWS_NS.items():
+    for name, (start, stop) in gains.items():
         v_out = measure.fundamental(time, table["v(rfout)"], start * 1e-9, stop * 1e-9)
         figures[name] = float(20 * np.log10(2 * abs(v_out) / FRONTEND_SOURCE_V))
-    start, stop = FRONTEND_BURST_NS
-    v_ant = measure.fundamental(time, table["v(ant)"], start * 1e-9, stop * 1e-9)
+    v_ant = measure.fundamental(time, table["v(ant)"], burst[0] * 1e-9, burst[1] * 1e-9)
     figures["tx_pout_dbm"] = float(measure.dbm(abs(v_ant) ** 2 / (2 * measure.R_PORT)))
-    for name, (edge, stop, final, node) in FRONTEND_EDGES_NS.items():
+    for name, (edge, stop, final, node) in edges.items():
         figures[name] = 1e9 * measure.settling_time(time, table[node], edge * 1e-9, stop * 1e-9,
                                                     (final[0] * 1e-9, final[1] * 1e-9))
     figures["lna_vgs_peak_v"] = float(max(np.max(np.abs(table[name])) for name in ("vgs1", "vgs2")))

@@ -203,3 +203,48 @@ def test_vswr_with_a_garbled_row_fails(tmp_path):
     (folder / "vswr.data").write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
         benches.vswr(folder)
+
+
+# ----------------------------------------------------------------------------
+# Frontend
+# ----------------------------------------------------------------------------
+def frontend_folder(tmp_path, burst_ns, gain_before_db, gain_after_db, burst_dbm):
+    fall = benches.FRONTEND_EDGE_NS + burst_ns
+    end = fall + benches.FRONTEND_TAIL_NS
+    time = np.arange(0, end * 1e-9, 5e-12)
+    carrier = np.sin(2 * np.pi * F0 * time)
+    source = benches.FRONTEND_SOURCE_V / 2
+    rx = np.where(time < fall * 1e-9, source * 10 ** (gain_before_db / 20),
+                  source * 10 ** (gain_after_db / 20))
+    rx = np.where((time > benches.FRONTEND_EDGE_NS * 1e-9) & (time < (fall + 20) * 1e-9), 0.0, rx)
+    tx = np.where((time > (benches.FRONTEND_EDGE_NS + 20) * 1e-9) & (time < fall * 1e-9),
+                  np.sqrt(2 * 50 * 1e-3 * 10 ** (burst_dbm / 10)), 0.0)
+    write_table(tmp_path / "frontend.data", {
+        "time": time, "v(ant)": tx * carrier, "v(rfout)": rx * carrier, "v(mode)": np.zeros_like(time),
+        "vgs1": np.full_like(time, 0.8), "vgd1": np.full_like(time, -1.7),
+        "vgs2": np.full_like(time, 0.2), "vgd2": np.full_like(time, -1.5)})
+    (tmp_path / "run.log").write_text(f"burst_ns = {burst_ns}\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("burst_ns", [140.0, 440.0])
+def test_frontend_windows_follow_the_burst(tmp_path, burst_ns):
+    figures = benches.frontend(frontend_folder(tmp_path, burst_ns, 15.0, 12.0, 8.0))
+    assert figures["rx_gain_before_db"] == pytest.approx(15.0, abs=0.02)
+    assert figures["rx_gain_db"] == pytest.approx(12.0, abs=0.02)
+    assert figures["tx_pout_dbm"] == pytest.approx(8.0, abs=0.02)
+    assert figures["tx_turn_on_ns"] == pytest.approx(20.0, abs=0.6)
+    assert figures["rx_recovery_ns"] == pytest.approx(20.0, abs=0.6)
+    assert figures["lna_vgd_peak_v"] == pytest.approx(1.7)
+
+
+def test_frontend_without_its_burst_length_fails(tmp_path):
+    folder = frontend_folder(tmp_path, 140.0, 15.0, 12.0, 8.0)
+    (folder / "run.log").write_text("gain = 1\n")
+    with pytest.raises(measure.MeasureError):
+        benches.frontend(folder)
+
+
+def test_frontend_burst_too_short_fails():
+    with pytest.raises(measure.MeasureError):
+        benches.frontend_windows(50.0)

@@ -485,13 +485,125 @@ tree). The pin swap gave 0.45 to 0.90 dB over the five corners, three of them
 outside the row, in the faults check of `signoff run signoff/palna.toml
 --only faults` on 2026-12-21.
 
-4. Runs outside CI
+4. Failures and fixes in the package
+------------------------------------
+
+The failures below were met while the front end was put in its package
+(architecture section 2 bonds on every supply and ground pin, the PA's AC
+grounds on VSSPA) and made to withstand a 3:1 VSWR antenna. Every figure is
+from the merged extraction of the drawn blocks, by `signoff sim
+signoff/CONFIG.toml BENCH --corner CORNER` on 2026-12-21, at tt unless the
+row names another corner. Where a row says "copy", the figure came from the
+same deck and netlist run by `python3 -m palna.spice` with one value changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 28 28
+
+   * - No.
+     - Block
+     - Failure
+     - Cause
+     - Fix
+   * - D45
+     - palna_pa
+     - In the package the transmit mu fell to 0.855 at 6.67 GHz at ff_cold,
+       and to 0.719 at 5.94 GHz with one VSSPA bond lost (stability bench).
+     - The cascode-gate bypass and the input device's source return through
+       the VSSPA bonds, which the drain current also crosses, so the cascode
+       is a common-gate stage with an inductive gate. The input is nearly
+       lossless above 5 GHz, and VSS and VSSPA ring against each other
+       through their bonds near 6 GHz.
+     - 3.4 ohm in series with the cascode-gate bypass, the drain damping
+       branch raised to 0.46 pF, a 0.13 pF and 100 ohm high-pass load at IN,
+       and a 2 ohm tie from VSS to VSSPA: transmit mu at least 1.015 at the
+       five corners and 1.0156 with one bond of either net lost (ff_cold).
+   * - D46
+     - palna_pa
+     - With the 0.46 pF damping branch on a fixed 71 ohm resistor the receive
+       NF at ss_hot rose from 5.23 to 6.06 dB (rx bench).
+     - In receive the off PA's drain loads the antenna through C_T, and the
+       branch was there in both modes.
+     - The branch resistor is a two-finger g5v0d10v5 switch gated by VCAS,
+       so the branch is there in transmit only: NF 5.15 dB at ss_hot on the
+       LNA of that time.
+   * - D47
+     - palna_pa
+     - Damping by resistors alone left pa.p1db_dbm at 10.005 dBm at ss_hot
+       (pa bench) for a transmit mu of 1.004 with one bond lost.
+     - Every damping element at the drain or the cascode gate costs output
+       power at the slowest corner.
+     - Part of the damping moved to the input (the high-pass load, which
+       costs gain but no P1dB) and to the switched drain branch: 10.50 dBm.
+   * - D48
+     - palna_pa
+     - A 0.9 pF drain branch through a four-finger switch gave a transmit PAE
+       of 14.98 % at ff_hot (tx bench, copy).
+     - The branch draws about 6 mS at the carrier in transmit.
+     - 0.46 pF through two fingers: 16.1 % on the network and plateaus of
+       that time, 16.9 % in the final design.
+   * - D49
+     - palna_pa layout
+     - met2.3b and m2.3ab errors beside the source strap once the input
+       row's tap ring left it for its own VSS pin.
+     - The 3.8 um tall tap strip counted as wide metal, 0.2 um from the
+       strap.
+     - The strip drawn 2.8 um tall.
+   * - D50
+     - front end
+     - Receive mu 1.029 at 39.7 GHz at ss_cold over the wider sweep in the
+       package (stability bench), under the project's 1.03.
+     - The sweep now ends at 40 GHz, and mu still falls there. The two
+       ground nets ringing through their bonds took the rest.
+     - The ground tie of D45: 1.033, and 1.036 in the final design.
+   * - D51
+     - palna_lna
+     - Into a 3:1 VSWR antenna at 45 degrees the off input device's peak Vgs
+       reached 2.54 V (vswr bench, VSS bonds only).
+     - The off branch resonates on the gate's own 0.17 pF and Cex, and the
+       branch current of about V_A / (omega L_R) drives the gate to 1.57
+       times the antenna voltage.
+     - XMSW (12 x 4 um) closes C_SW (0.8 pF) across the gate in transmit
+       only, Cex is removed and the network is optimised again with the new
+       off branch: 0.784 V at tt and 0.831 V at worst over eight phases and
+       five corners. The receive NF fell from 4.22 to 3.40 dB, because the
+       inverter no longer has to hold the gate swing down.
+   * - D52
+     - palna_lna
+     - The output tank fell from 2.397 to 2.361 GHz (3.2 % low) once the
+       network's source at N moved and the lna bench was packaged.
+     - The drain sees the input network through the cascode, and the ground
+       bonds sit in the tank's return.
+     - C_OUT 7.85 um: 2.393 GHz.
+   * - D53
+     - frontend bench
+     - The transmit burst read 0.089 dB (tt) and 0.375 dB (ss_cold) below
+       tx.pout_dbm at the same drive.
+     - Its 140 ns burst ends before the PA bias has settled under drive, with
+       a time constant of 21 ns at tt and 27 ns at ss.
+     - The burst length is a deck parameter. With 440 ns the two agree within
+       0.001 dB (section 5.5). CI keeps the 140 ns burst, which only times
+       the mode edges and reads the receive gain after it.
+   * - D54
+     - frontend bench
+     - `signoff sim ... --at drive_dbm=` was refused ("never uses
+       {drive_dbm}").
+     - The deck used drive_dbm only inside another .param.
+     - The drive amplitude is written with drive_dbm in the source itself.
+
+The ground tie of D45 lets the VSS bonds carry about 40 % of the PA's
+return current at the carrier, estimated from the bond impedances. In
+transmit the LNA is off, and the tx and vswr rows hold its device voltages
+with the tie in place. The high-pass load at IN costs 1.9 dB of PA gain at
+ss_hot, which raises the drive for 8 dBm and is counted in the PAE.
+
+5. Runs outside CI
 ------------------
 
 The checks below are kept out of CI. All of them simulate the drawn blocks
 from their merged extractions.
 
-4.1 Crossings
+5.1 Crossings
 ~~~~~~~~~~~~~
 
 The five corners move process, supply, temperature and the passives
@@ -535,7 +647,7 @@ added as a row. The LNA gain has only 0.3 dB of margin at ff, 85 C and
 97.8 ns at the two crossings with R and C low, where the LNA's cascode gate
 was still returning charge when the strong divider let go.
 
-4.2 Ring-down and transmit stress
+5.2 Ring-down and transmit stress
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 `make stress` runs the undriven front end in each mode and the transmit
@@ -564,7 +676,7 @@ bench at 0.5 dB more drive, by `signoff sim` at the corner named.
      - ff_cold
      - Top plateau 9.68 dBm; peak Vgs 1.46 V, Vgd 1.81 V, 1.4 uA.
 
-5. Run times
+6. Run times
 ------------
 
 Each bench was timed once at tt by `signoff sim signoff/CONFIG.toml BENCH

@@ -56,7 +56,7 @@ severity, the fix and the run that covers it.
        9.5 dBm at both MIM corners, from a large-signal block bench.
      - tx bench prints tx.lna_vgs_peak_v, tx.lna_vgd_peak_v and tx.lna_ua at
        every corner; `make stress` runs it at 0.5 dB more drive at ff_hot and
-       ff_cold (design notes, section 2).
+       ff_cold (design notes, section 5.2).
    * - R4
      - ss_cold: the g5v0d10v5 cascode, sized at tt, saturated near 13 to 19 mA,
        and the plan's 80 to 100 ohm load left no room for its drain
@@ -98,7 +98,7 @@ severity, the fix and the run that covers it.
      - Bench lengths set from extracted run times; frontend bench at most
        500 ns; the project's own extraction with merged fingers where needed.
      - Bench and CI times on the extracted blocks are in the design notes,
-       section 5 (see R13).
+       section 6 (see R13).
 
 2. Second review of the plan
 ----------------------------
@@ -201,4 +201,84 @@ no requirement was eased.
        extract`, palna/extraction.py); the optimiser's block benches run in
        parallel; the frontend sequence is 350 ns.
      - The rebuilt check of signoff/palna.toml; the CI times in the design
-       notes, section 5.
+       notes, section 6.
+
+4. Review of the drawn and modelled front end
+---------------------------------------------
+
+The signed-off front end was read and run by two reviewers with no part in
+it, one on the circuits, benches, extraction and layout, one on the model,
+the datasheet and the sign-off. A further reading of the revised plan added
+R25. The findings fixed so far are below. R15, R17, R18, R21, R23, R24 and
+R26 to R28 (mirror matching, the model's transmit path and tests, sleep with
+IBIAS open, the drawn top level and the load-pull) are not built yet and
+stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - ff_cold, transmit: with one 0.25 nH down-bond on VSS the transmit mu
+       fell to 0.78 at 5.6 GHz, and every bench tied VSS straight to the
+       bench ground.
+     - major
+     - The bonds of every supply and ground pin in every bench, one element
+       a bond (models/package.spice), the PA's AC grounds on VSSPA and the
+       transmit path damped near 6 GHz (design notes D45 to D50).
+     - stability.tx_mu_min and rx_mu_min with the package at five corners;
+       the ground inductance sweep of `make stress` (design notes, section
+       5.3).
+   * - R16
+     - tt, 3:1 VSWR antenna at 45 degrees, drive for 8 dBm plus 1 dB: the off
+       input device's peak Vgs reached 2.50 V, and four of eight phases
+       exceeded 1.98 V.
+     - major
+     - A 0.8 pF MIM switched across the off LNA's gate in transmit, the
+       gate-source MIM removed and the network optimised again (design note
+       D51).
+     - The vswr bench's project rows (off-LNA and PA device peaks) at 0 and
+       45 degrees at five corners; all eight phases in `make stress` (design
+       notes, section 5.4).
+   * - R19
+     - ss_cold: the tx plateaus settled for 7 ns against a PA bias time
+       constant of about 14 ns, so compression and PAE at 8 dBm read up to
+       0.4 dB optimistic.
+     - major
+     - The bias time constant measured on the extraction (21 ns at tt, 27 ns
+       at ss); every tx and vswr plateau lasts 88 ns.
+     - tests/test_benches.py (windows against three time constants);
+       tx.pout_dbm against a 440 ns frontend burst at the same drive, within
+       0.001 dB at tt and ss_cold (design notes, section 5.5).
+   * - R20
+     - Every corner: the receive mu was lowest at the last point of its
+       0.05 to 20 GHz sweep and still falling.
+     - minor
+     - The stability sweep runs to 40 GHz. The datasheet states that the
+       coil model has no self-resonance.
+     - stability rows over 0.05 to 40 GHz at five corners.
+   * - R22
+     - palna.toml set as_printed on compression_db with no reason, and the
+       README gave 13.68 dB where the run gave 13.6746 dB.
+     - minor
+     - A comment at each as_printed names its reason (the pa bench's gain
+       expansion for compression_db); README figures are rounded once from
+       values.csv.
+     - Read again at this review.
+   * - R25
+     - ff_cold, VSSPA on two 0.25 nH bonds: with only the PA's source on
+       VSSPA the drain current returned through both ground nets in series,
+       the ground sweep had no pass criterion, and both grounds tapped the
+       substrate, which Magic shorts.
+     - major
+     - Every AC ground of the PA on VSSPA (source, input return, bias and
+       cascode-gate bypasses, drain damping, VDDPA decoupling), the PA's
+       substrate taps on VSS, damping near 6 GHz, and transmit mu of at
+       least 1 up to 0.25 nH a net as the sweep's criterion.
+     - LVS of palna_pa and palna_bias with VSS and VSSPA apart; the sweep of
+       `make stress` (design notes, section 5.3).

@@ -3,17 +3,19 @@
 maeve-duplex is the transmit/receive front end of a 2.4 GHz radio on SKY130.
 One 50 ohm antenna pin is shared by a cascode class-AB PA and an inductively
 degenerated cascode LNA through a single lumped network of MIM capacitors and
-Q = 10 coils, with no T/R switch. In transmit the off LNA's input is a
-series-resonant near-short, which a lumped quarter-wave inverter (C_A, L_R,
-C_N) turns into a high impedance at the antenna; in receive the same inverter
-presents the LNA with its source resistance while the off PA loads the
-antenna. The network values come from a loss-aware optimiser that writes the
-ABCD matrix and transducer gain of each mode (Abdomerovic, Silicon-Based PALNA
+Q = 10 coils, with no T/R switch. In transmit a switch closes a MIM across the
+off LNA's gate, so that the gate no longer carries the off branch's resonant
+current, and a lumped quarter-wave inverter (C_A, L_R, C_N) turns that branch
+into a high impedance at the antenna. In receive the same inverter presents
+the LNA with its source impedance while the off PA loads the antenna. The
+network values come from a loss-aware optimiser that writes the ABCD matrix
+and transducer gain of each mode (Abdomerovic, Silicon-Based PALNA
 Transmit/Receive Circuits for Integrated Millimeter Wave Phased Arrays,
 section 5.2) with coil and MIM loss as functions of value. A MODE pin collapses
 the bias of whichever amplifier is off, in a fixed order. All four blocks are
 drawn in Magic from the kit's device generators, and every figure below comes
-from their extracted netlists.
+from their extracted netlists, simulated in a package with bond wires on
+every supply and ground pin.
 
 ## 1. Block diagram
 
@@ -23,8 +25,8 @@ from their extracted netlists.
                              L_D                           L_LD
                               |                             |
  RFIN -- L_PI -- palna_pa --- P                             |
-                              |                             |
-                             C_T                            |
+                    |         |                             |
+                  VSSPA      C_T                            |
                               |                             |
  ANT -------------------------A---- L_R ---- N -- L_G -- palna_lna -- RFOUT
                               |              |              |
@@ -39,25 +41,42 @@ The pins of the top cell, palna_frontend, are listed below.
 
 | pin | kind | level and load |
 |---|---|---|
-| ANT | RF, both ways | 50 ohm antenna, DC-returned to VSS |
+| ANT | RF, both ways | 50 ohm antenna, DC-returned to the board ground |
 | RFIN | RF input | transmit drive from a 50 ohm source |
 | RFOUT | RF output | receive output into 50 ohm |
 | MODE | CMOS input | 1 transmits, 0 receives; a floating pin selects receive |
 | IBIAS | bias input | 100 uA into the pin |
 | VDD | supply | LNA and bias, 1.62 to 1.98 V |
 | VDDPA | supply | PA, same voltage as VDD, own pin |
-| VSS | ground | |
+| VSS | ground | LNA, bias and network returns, substrate |
+| VSSPA | ground | every AC ground of the PA: its source, input return, bias and cascode-gate bypasses, drain damping and the VDDPA decoupling |
+
+Every bench simulates the front end in the package below, one element a
+bond, with every RF source and load, the antenna's DC return and the IBIAS
+and MODE sources on the board ground. The RF pins are the IP's own, so their
+pads and bonds belong to the chip that places it. VSS and VSSPA are joined on
+the die by a 2 ohm tie that damps the ringing of the two nets through their
+bonds, and the PA's substrate taps stay on VSS.
+
+| pin | pads | each bond |
+|---|---|---|
+| VDD | 1 | 0.5 nH and 0.1 ohm |
+| VDDPA | 1 | 0.5 nH and 0.1 ohm |
+| VSS | 2 | down-bond to the exposed paddle, 0.25 nH and 0.05 ohm |
+| VSSPA | 2 | down-bond to the exposed paddle, 0.25 nH and 0.05 ohm |
 
 The blocks are one subcircuit a file in cells/, each drawn by one Magic
 script in layout/.
 
 | cell | content | drawn size |
 |---|---|---|
-| palna_lna | cascode LNA, nfet_01v8, 24 x 4 um input at 2.4 mA with a dummy finger at each end, cascode in an isolated p-well, DC-block and extra gate-source MIMs, cascode-gate clamp, transmit hold switches, output match | 201 x 98 um |
-| palna_pa | class-AB cascode PA, nfet_01v8 100 x 4 um input at 5 mA idle, nfet_g5v0d10v5 250 x 10 um cascode in two arrays, drain damping branch, input match | 194 x 148 um |
+| palna_lna | cascode LNA, nfet_01v8, 24 x 4 um input at 2.4 mA with a dummy finger at each end, cascode in an isolated p-well, DC-block MIM, transmit gate shunt (0.8 pF switched across the gate), cascode-gate clamp, transmit hold switches, output match | 201 x 98 um |
+| palna_pa | class-AB cascode PA, nfet_01v8 100 x 4 um input at 5 mA idle, nfet_g5v0d10v5 250 x 10 um cascode in two arrays, input match with a high-pass damping load, cascode-gate bypass with its damping resistor, switched drain damping branch, VSS to VSSPA tie | 194 x 148 um |
 | palna_bias | IBIAS reference with its PA finger, mirror lines for both amplifiers, mode decode with the ordering delay, PA gate line boost, damped decoupling of both rails | 578 x 270 um |
 | palna_net | C_T, C_A and C_N as columns of cap_mim_m3_1 unit plates, values written by the optimiser | 65 x 185 um |
 | palna_frontend | top cell: the blocks, the Q = 10 coils, gate resistance, MIM plate resistance and the wire loads of the top-level routes | not drawn |
+
+The bond models are in models/package.spice.
 
 ## 2. Results
 
@@ -130,7 +149,7 @@ first (numpy, scipy, scikit-rf, matplotlib, pillow and pytest from PyPI).
 
 | command | what it does |
 |---|---|
-| `make tt` | sets up, runs the rx, tx, stability and frontend benches at tt and prints their table |
+| `make tt` | sets up, draws and extracts the blocks, runs the rx, tx, stability and frontend benches at tt and prints their table |
 | `make test` | the unit tests, the layout and its extraction, the network rebuilt from the block benches, and `signoff run` on every configuration in signoff/ |
 
 The other targets are used while designing.
@@ -141,7 +160,7 @@ The other targets are used while designing.
 | `make extract` | Magic's extraction of each block by `signoff extract`, and the same netlist with parallel fingers merged in build/merged, which sign-off and the optimiser simulate |
 | `make network` | re-runs the block benches at tt, ss_hot and ff_hot and the optimiser, and rewrites the network cell, its coil values and terminations and the loss table of the topologies (doc/) |
 | `make crossings` | each block's own bench at the three crossings of the ranges |
-| `make stress` | the checks kept outside CI (ring-down at ff_cold, transmit stress at 0.5 dB of overdrive) |
+| `make stress` | the checks kept outside CI: ring-down at ff_cold, transmit stress at 0.5 dB of overdrive, the inductance of each ground net from 0 to 0.5 nH at ff_cold and ff_hot, and the 3:1 VSWR antenna at all eight phases and five corners |
 | `make plots` | the PNGs of the drawn blocks in doc/plots, with a Python that has the klayout module |
 | `make model` | the scikit-rf model at the five corners: band sweeps, compression curve, coil-Q sensitivity and its NF against the transistors, in build/model |
 | `make model-band`, `make model-compression`, `make model-coil-q` | one part of `make model`: the band sweeps with the NF agreement, the compression curve against the tx bench, or the coil-Q sensitivity |
@@ -153,7 +172,7 @@ area, mismatch and model curves. `make datasheet` writes its tables
 (doc/datasheet_tables.rst) and plots from the outputs of the last
 `make signoff` and `make model` under build/, and simulates nothing.
 
-CI runs `.ci/run`, which calls `make test`.
+CI runs `.ci/run`, which calls `make tt` and then `make test` on its clone.
 
 The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK
 under $PDK_ROOT, and `signoff`, the sign-off command installed on the
@@ -169,7 +188,7 @@ The views of the design are kept in folders of their own.
 |---|---|
 | cells/ | one subcircuit a file |
 | layout/ | one Magic script a drawn block |
-| models/ | the Q = 10 coil model, the amplifiers' coil values and gate resistance, the optimiser's network coils and terminations |
+| models/ | the Q = 10 coil model, the bond models of the package, the amplifiers' coil values and gate resistance, the optimiser's network coils and terminations |
 | benches/ | plain ngspice decks, one a bench |
 | palna/ | the optimiser, the scikit-rf model, the finger merge of the extraction, the bench measurements, the block bench runner and the datasheet generator |
 | signoff/ | palna.toml and one configuration a drawn block, the locked limits, the pending list |

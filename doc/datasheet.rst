@@ -11,9 +11,10 @@ maeve-duplex PALNA front end
 maeve-duplex is a switchless transmit/receive front end for a 2.4 GHz radio on
 SKY130. A cascode class-AB PA and an inductively degenerated cascode LNA share
 one 50 ohm antenna pin through a single lumped network of MIM capacitors and
-Q = 10 coils, and no T/R switch is placed in either RF path. In transmit the
-off LNA's input is a series resonance, which the quarter-wave inverter C_A,
-L_R, C_N turns into a high impedance at the antenna. In receive the same
+Q = 10 coils, and no T/R switch is placed in either RF path. In transmit a
+switch in the off LNA closes a MIM across its gate, so that the gate does not
+carry the off branch's resonant current, and the quarter-wave inverter C_A,
+L_R, C_N turns that branch into a high impedance at the antenna. In receive the
 inverter presents the LNA with its noise source resistance while the off PA
 loads the antenna. The network values come from a loss-aware optimiser that
 writes the transducer gain of each mode through its ABCD matrix, with coil and
@@ -34,8 +35,8 @@ models at the top level and are not drawn.
                               L_D                           L_LD
                                |                             |
   RFIN -- L_PI -- palna_pa --- P                             |
-                               |                             |
-                              C_T                            |
+                     |         |                             |
+                   VSSPA      C_T                            |
                                |                             |
   ANT -------------------------A---- L_R ---- N -- L_G -- palna_lna -- RFOUT
                                |              |              |
@@ -53,14 +54,15 @@ The top cell, palna_frontend, has the pins below.
 ======  =============  =====================================================
 Pin     Kind           Level and load
 ======  =============  =====================================================
-ANT     RF, both ways  50 ohm antenna, DC-returned to VSS
+ANT     RF, both ways  50 ohm antenna, DC-returned to the board ground
 RFIN    RF input       transmit drive from a 50 ohm source
 RFOUT   RF output      receive output into 50 ohm
 MODE    CMOS input     high transmits, low receives, floating selects receive
 IBIAS   bias input     reference current into the pin
 VDD     supply         LNA and bias block
 VDDPA   supply         PA, at the voltage of VDD on its own pin and bond
-VSS     ground
+VSS     ground         LNA, bias and network returns, substrate taps
+VSSPA   ground         every AC ground of the PA and the VDDPA decoupling
 ======  =============  =====================================================
 
 3. Operating conditions
@@ -71,9 +73,28 @@ VDDPA together, over -40 to 85 C. VDDPA has its own pin and bond, because a
 shared supply bond closes a loop from the LNA output to the antenna through the
 off PA. Both amplifiers are biased by mirrors of the current into IBIAS, which
 must be 100 uA. The RF ports are specified for 50 ohm at 2.44 GHz, and the
-receive band is 2.40 to 2.4835 GHz. The testbenches feed every supply through
-0.5 nH and 0.1 ohm, drive MODE through 50 ohm with 1 ns edges, and keep ANT
-DC-returned.
+receive band is 2.40 to 2.4835 GHz. The testbenches drive MODE through 50 ohm
+with 1 ns edges and keep ANT DC-returned to the board ground.
+
+Every figure of this datasheet is simulated in the package below, with each
+bond its own element and every RF source and load on the board ground. The
+PA's AC grounds return on VSSPA, so that its drain current stays out of the
+VSS bonds that the LNA's degeneration shares. The two ground nets are joined
+on the die by a 2 ohm tie, which damps their ringing through the bonds near
+6 GHz. The RF pins are bonded by the chip that places the front end.
+
+======  ====  =======================================================
+Pin     Pads  Each bond
+======  ====  =======================================================
+VDD     1     0.5 nH and 0.1 ohm
+VDDPA   1     0.5 nH and 0.1 ohm
+VSS     2     down-bond to the exposed paddle, 0.25 nH and 0.05 ohm
+VSSPA   2     down-bond to the exposed paddle, 0.25 nH and 0.05 ohm
+======  ====  =======================================================
+
+The transmit mu stays at least 1 with one bond of either ground net lost
+(0.25 nH a net), as the ground sweep of the design notes (section 5.3)
+shows.
 
 Every table of this datasheet holds the five corners below, which are those
 of the locked limits of the front end. Resistors and capacitors of the kit
@@ -291,13 +312,25 @@ plotted by `make plots`.
 
    palna_net, the network MIMs C_T, C_A and C_N.
 
-10.2 Transmit stability
-~~~~~~~~~~~~~~~~~~~~~~~
+10.2 Stability
+~~~~~~~~~~~~~~
 
-The transmit stability row (section 4.2) holds mu of the transmit two-port,
-RFIN to ANT, from 0.05 to 20 GHz. The plot below shows mu with the bound
-``1/|S22|`` of the antenna port, which mu reaches where S12 S21 vanishes at both
-ends of the sweep.
+The stability rows (section 4.2) hold mu of the receive two-port, ANT to
+RFOUT, and of the transmit two-port, RFIN to ANT, in the package from 0.05 to
+40 GHz. The coil model is an inductance with a series resistance and has no
+self-resonance, so the sweep above the band tests the amplifiers, the bonds
+and the drawn parasitics, not the coils. The first plot compares both modes
+with and without the package at ff_cold, the corner of the lowest transmit
+mu in the ground sweep.
+
+.. figure:: plots/stability_mu.png
+
+   Receive and transmit mu against frequency at ff_cold, in the package and
+   with every bond set to zero, from two runs of the stability bench on the
+   extracted layout, plotted by doc/plots/stability_mu.py.
+
+Where S12 S21 vanishes, at both ends of the sweep, the transmit mu reaches
+the bound ``1/|S22|`` of the antenna port, as the plot below shows.
 
 .. figure:: plots/tx_mu.png
 

@@ -5,6 +5,7 @@ import argparse
 import csv
 import datetime
 import io
+import itertools
 import json
 import math
 import statistics
@@ -82,6 +83,7 @@ class Row:
     samples: int
     stretch: bool
     cell: str
+    at: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -141,6 +143,8 @@ def read_config(path, root=ROOT):
                     samples=int(entry.get("samples", 0)),
                     stretch=bool(entry.get("stretch", False)),
                     cell=entry.get("cell", ""),
+                    at={name: list(values) if isinstance(values, list) else [values]
+                        for name, values in entry.get("at", {}).items()},
                 ))
             except KeyError as error:
                 fail(part_path, f"a [[spec]] row has no {error.args[0]}")
@@ -166,11 +170,22 @@ class Result:
         return self.row.samples > 0
 
 
+def at_text(value):
+    return f"{value:g}" if isinstance(value, (int, float)) else str(value)
+
+
 def expected_places(row, config):
+    """Where sign-off reports a row: 'tt', 'tt sample 3' or 'tt name=value'."""
     if row.samples:
         return [f"{corner} sample {index}" for corner in (row.corners or config.corners[:1])
                 for index in range(1, row.samples + 1)]
-    return list(row.corners or config.corners)
+    corners = list(row.corners or config.corners)
+    if not row.at:
+        return corners
+    combinations = itertools.product(*([f"{name}={at_text(value)}" for value in values]
+                                       for name, values in row.at.items()))
+    settings = [" ".join(combination) for combination in combinations]
+    return [f"{corner} {setting}" for corner in corners for setting in settings]
 
 
 def source_of(netlist, row, config, path):
@@ -370,9 +385,10 @@ def margin(value, minimum, maximum):
 
 
 def place_order(where, corners):
-    corner, _, sample = where.partition(" sample ")
+    corner, _, rest = where.partition(" ")
     rank = corners.index(corner) if corner in corners else len(corners)
-    return rank, int(sample) if sample else 0
+    sample = int(rest.split()[1]) if rest.startswith("sample ") else 0
+    return rank, sample, rest
 
 
 def worst(values, minimum, maximum, corners):
@@ -411,6 +427,9 @@ def summary(result, corners):
     if result.mismatch:
         stats = spread(values.values())
         typical = stats["mean"]
+    elif result.row.at:
+        at_typical = {where: value for where, value in values.items() if where.split(" ")[0] == corners[0]}
+        typical = worst(at_typical, result.row.minimum, result.row.maximum, corners)[1] if at_typical else None
     else:
         typical = values.get(corners[0])
     where, value = worst(values, result.row.minimum, result.row.maximum, corners)
@@ -445,6 +464,10 @@ def result_text(result, corners):
     if result.mismatch:
         stats = spread(result.values.values())
         return f"{verdict}, {stats['count']} samples, sigma {number(stats['sigma'], result.row.unit)}"
+    if result.row.at:
+        settings = "; ".join(f"{name} {', '.join(at_text(value) for value in values)}"
+                             for name, values in result.row.at.items())
+        verdict = f"{verdict}, at {settings}"
     if result.row.corners:
         return f"{verdict}, {', '.join(result.row.corners)} only"
     return verdict

@@ -47,6 +47,14 @@ def test_known_minimum_typical_and_maximum(config):
     assert datasheet.result_text(results["noise_mismatch"], CORNERS) == "met, 3 samples, sigma 0.25"
 
 
+def test_swept_row_gives_its_worst_setting(config):
+    stress = datasheet.read_values(VALUES, config)["stress"]
+    figures = datasheet.summary(stress, CORNERS)
+    assert (figures["min"], figures["typ"], figures["max"]) == (0.60, 0.80, 0.85)
+    assert (figures["worst_where"], figures["worst"]) == ("ff_cold vswr_phase_deg=45", 0.85)
+    assert datasheet.result_text(stress, CORNERS) == "met, at vswr_phase_deg 0, 45"
+
+
 def test_missing_file_fails(config, tmp_path):
     with pytest.raises(datasheet.InputError, match="values.csv: missing"):
         datasheet.read_values(tmp_path / "values.csv", config)
@@ -68,6 +76,7 @@ def test_garbled_line_fails(config, tmp_path, garbled, message):
     ("noise,", "no row noise at tt"),
     ("gain,ff_cold,", "no row gain at ff_cold"),
     ("noise_mismatch,tt sample 3,", "no row noise_mismatch at tt sample 3"),
+    ("stress,ss_hot vswr_phase_deg=45,", "no row stress at ss_hot vswr_phase_deg=45"),
 ])
 def test_missing_row_fails(config, tmp_path, dropped, message):
     lines = [line for line in data_lines() if not line.startswith(dropped)]
@@ -96,7 +105,7 @@ def test_worst_is_the_same_in_either_order(minimum, maximum, expected):
 def test_worst_of_a_reversed_file_is_unchanged(config, tmp_path):
     lines = data_lines()
     reverse = values_with(tmp_path, lines[:1] + lines[:0:-1])
-    for name in ("gain", "noise", "noise_mismatch"):
+    for name in ("gain", "noise", "noise_mismatch", "stress"):
         forward = datasheet.summary(datasheet.read_values(VALUES, config)[name], CORNERS)
         backward = datasheet.summary(datasheet.read_values(reverse, config)[name], CORNERS)
         assert forward == backward

@@ -53,3 +53,11 @@ max     = 6.0
 unit    = "dB"
 about   = "receive noise figure under mismatch"
 samples = 3
+
+[[spec]]
+name   = "stress"
+figure = "vswr.lna_vgs_peak_v"
+max    = 1.98
+unit   = "V"
+about  = "off-LNA gate stress into a mismatched antenna"
+at     = {vswr_phase_deg = [0, 45]}

@@ -651,7 +651,8 @@ was still returning charge when the strong divider let go.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 `make stress` runs the undriven front end in each mode and the transmit
-bench at 0.5 dB more drive, by `signoff sim` at the corner named.
+bench at 0.5 dB more drive, by `signoff sim` at the corner named, in the
+package. The table below gives its run of 2026-12-21 on the final design.
 
 .. list-table::
    :header-rows: 1
@@ -663,18 +664,222 @@ bench at 0.5 dB more drive, by `signoff sim` at the corner named.
    * - Undriven 200 ns transient in receive, kicked by 1 mA for 50 ps at
        ANT and RFIN
      - ff_cold
-     - RFOUT swings 30.1 mV just after the kick and 8.6e-8 mV peak to peak
+     - RFOUT swings 34.7 mV just after the kick and 7.4e-8 mV peak to peak
        over the last 100 ns: it rings down.
    * - The same in transmit
      - ff_cold
-     - PA drain 1.1e-4 mV and ANT 2.5e-6 mV peak to peak over the last
+     - PA drain 1.0e-4 mV and ANT 1.0e-6 mV peak to peak over the last
        100 ns.
-   * - Transmit stress at 0.5 dB more drive (top plateau 9.78 dBm out)
+   * - Transmit stress at 0.5 dB more drive (top plateau 9.76 dBm out)
      - ff_hot
-     - Off-LNA peak Vgs 1.50 V, Vgd 1.82 V, off-LNA supply current 5.2 uA.
+     - Off-LNA peak Vgs 0.47 V, Vgd 1.80 V, off-LNA supply current 2.3 uA.
    * - The same
      - ff_cold
-     - Top plateau 9.68 dBm; peak Vgs 1.46 V, Vgd 1.81 V, 1.4 uA.
+     - Top plateau 9.63 dBm; peak Vgs 0.46 V, Vgd 1.79 V, 1.0 uA.
+
+5.3 Ground inductance
+~~~~~~~~~~~~~~~~~~~~~
+
+`make stress` sweeps the bond inductance of each ground net in the stability
+bench at ff_cold and ff_hot, one net at a time with the other at its two
+nominal bonds (0.125 nH a net). The transmit mu must stay at least 1 up to
+0.25 nH a net, where one of the net's two bonds is lost. The table below
+gives the transmit mu and the frequency of its minimum in the run of
+2026-12-21. Up to 0.375 nH the minimum is the passive floor 1/|S22| at the
+low end of the sweep; above it a minimum near 5 to 7.5 GHz takes over. The
+receive mu stays between 1.049 and 1.068 at every step, lowest at 39.7 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Net inductance (nH)
+     - ff_cold, VSS swept
+     - ff_cold, VSSPA swept
+     - ff_hot, VSS swept
+     - ff_hot, VSSPA swept
+   * - 0
+     - 1.0157 at 0.05 GHz
+     - 1.0157 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+   * - 0.0625
+     - 1.0157 at 0.05 GHz
+     - 1.0157 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+   * - 0.125
+     - 1.0157 at 0.05 GHz
+     - 1.0157 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+   * - 0.1875
+     - 1.0157 at 0.05 GHz
+     - 1.0157 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+   * - 0.25
+     - 1.0157 at 0.05 GHz
+     - 1.0157 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+   * - 0.3125
+     - 1.0157 at 0.05 GHz
+     - 1.0157 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+   * - 0.375
+     - 1.0157 at 0.05 GHz
+     - 1.0157 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+   * - 0.4375
+     - 1.0154 at 7.48 GHz
+     - 1.0132 at 5.30 GHz
+     - 1.0152 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+   * - 0.5
+     - 1.0139 at 7.48 GHz
+     - 1.0109 at 5.30 GHz
+     - 1.0152 at 0.05 GHz
+     - 1.0152 at 0.05 GHz
+
+5.4 Antenna mismatch
+~~~~~~~~~~~~~~~~~~~~
+
+The vswr bench drives the front end in transmit at the tx bench's drive for
+8 dBm into 50 ohm and 1 dB more, each for 88 ns, into a 3:1 VSWR antenna
+(|Gamma| of 0.5) realised at the carrier as a resistor in parallel with an
+inductor or a capacitor. `make stress` runs all eight phases at the five
+corners (40 runs), and CI runs 0 and 45 degrees. The table below gives the
+worst of the five corners at each phase, from the run of 2026-12-21 on the
+final design. The off-LNA Vgd is mostly the DC between VDD and the cascode
+gate (1.78 V at ff), and at the fast corners it peaks at 315 degrees, up to
+5 mV above its value at 0 degrees (ff_cold). Every other figure peaks at 0
+or 45 degrees at every corner. The PA cascode (nfet_g5v0d10v5) is held to the 5.0 V gate and 10.5 V
+drain of its name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 9 9 9 9 9 9 9 12
+
+   * - Peak (V)
+     - 0 deg
+     - 45 deg
+     - 90 deg
+     - 135 deg
+     - 180 deg
+     - 225 deg
+     - 270 deg
+     - 315 deg
+     - Limit
+   * - Off-LNA Vgs
+     - 0.763
+     - 0.831
+     - 0.671
+     - 0.380
+     - 0.243
+     - 0.340
+     - 0.519
+     - 0.673
+     - 1.98
+   * - Off-LNA Vgd
+     - 1.821
+     - 1.805
+     - 1.771
+     - 1.788
+     - 1.798
+     - 1.807
+     - 1.817
+     - 1.823
+     - 1.98
+   * - PA input Vds
+     - 1.247
+     - 1.235
+     - 1.172
+     - 1.128
+     - 1.163
+     - 1.189
+     - 1.217
+     - 1.239
+     - 1.98
+   * - PA input Vgd
+     - 1.147
+     - 1.185
+     - 1.155
+     - 1.122
+     - 1.103
+     - 1.097
+     - 1.104
+     - 1.120
+     - 1.98
+   * - PA cascode Vds
+     - 2.195
+     - 2.368
+     - 2.210
+     - 1.613
+     - 1.334
+     - 1.588
+     - 1.878
+     - 2.036
+     - 10.5
+   * - PA cascode Vgs
+     - 1.467
+     - 1.485
+     - 1.389
+     - 1.347
+     - 1.336
+     - 1.327
+     - 1.324
+     - 1.383
+     - 5.0
+   * - PA cascode Vgd
+     - 1.375
+     - 1.422
+     - 1.192
+     - 0.872
+     - 0.707
+     - 0.889
+     - 1.114
+     - 1.274
+     - 5.0
+
+5.5 Transmit plateaus against a settled burst
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tx bench's plateaus last 88 ns, over three times the PA gate bias time
+constant. That constant was taken on the extracted front end in transmit
+from an .ac current into the PA gate node (20.8 ns at tt, 26.7 ns at
+ss_cold, 27.0 ns at ss_hot) and checked by an exponential fit to the
+period-averaged gate voltage after a drive step. The frontend bench was run
+once with a 440 ns burst at the drive of the tx bench's top plateau
+(8 dBm - G + 1 dB, G from the tx run), by `signoff sim signoff/palna.toml
+frontend --corner C --at drive_dbm=D --at burst_ns=440` on 2026-12-21. The
+table below compares the two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 22 16
+
+   * - Corner
+     - Drive (dBm)
+     - tx.pout_dbm (dBm)
+     - frontend.tx_pout_dbm (dBm)
+     - Difference (dB)
+   * - tt
+     - -1.669
+     - 10.101
+     - 10.101
+     - 0.000
+   * - ss_cold
+     - -1.428
+     - 9.929
+     - 9.930
+     - 0.001
+
+On the final design the 12 ns plateaus of before would have read the
+compression at ss_cold as -1.28 dB and the PAE as 22.90 %, against -1.32 dB
+and 22.81 % with 88 ns (tx bench on a copy with the old plateaus).
 
 6. Run times
 ------------

@@ -607,9 +607,10 @@ from their merged extractions.
 ~~~~~~~~~~~~~
 
 The five corners move process, supply, temperature and the passives
-together, so each block's own bench was run once at the three crossings of
-the ranges by `make crossings` (`python3 -m palna.crossings`). The table
-below gives its output against the locked row of each block.
+together, so each block's own bench was run at the three crossings of the
+ranges by `make crossings` (`python3 -m palna.crossings`), with the block
+benches in the package. The table below gives its output of 2026-12-21 on
+the final design against the locked row of each block.
 
 .. list-table::
    :header-rows: 1
@@ -621,14 +622,14 @@ below gives its output against the locked row of each block.
      - ff, -40 C, 1.98 V, R and C high
      - Limit
    * - lna.gain_db
-     - 18.32
-     - 15.30
-     - 16.86
+     - 21.80
+     - 18.48
+     - 19.90
      - at least 15
    * - pa.p1db_dbm
-     - 11.06
-     - 12.12
-     - 14.12
+     - 10.58
+     - 11.62
+     - 13.90
      - at least 10
    * - bias.settle_max_ns
      - 56.5
@@ -636,16 +637,17 @@ below gives its output against the locked row of each block.
      - 62.9
      - at most 100
    * - network.stress_peak_v
-     - 1.656
-     - 1.645
-     - 1.821
+     - 1.499
+     - 1.493
+     - 1.825
      - at most 1.98
 
 Every block works and meets its row at the crossings, so no crossing was
-added as a row. The LNA gain has only 0.3 dB of margin at ff, 85 C and
-1.62 V. Before the weak divider of D40 the bias settling read 97.9 and
-97.8 ns at the two crossings with R and C low, where the LNA's cascode gate
-was still returning charge when the strong divider let go.
+added as a row. The PA's P1dB has 0.58 dB of margin at ss, 85 C with R and
+C low, after the damping of D45 to D47. In the first run of the drawn core,
+before the weak divider of D40, the bias settling read 97.9 and 97.8 ns at
+the two crossings with R and C low, where the LNA's cascode gate was still
+returning charge when the strong divider let go.
 
 5.2 Ring-down and transmit stress
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

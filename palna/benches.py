@@ -93,18 +93,32 @@ def tx(folder):
     return figures
 
 
+# the stability bench's ports: receive ANT and RFOUT, transmit RFIN and ANT
+STABILITY_PORTS = {"rx": (1, 2), "tx": (3, 4)}
+STABILITY_COLUMNS = [f"s_{i}_{j}_{part}" for first, second in STABILITY_PORTS.values()
+                     for i in (first, second) for j in (first, second) for part in ("re", "im")]
+
+
+def stability_table(path):
+    return measure.read_table(path, ["frequency"] + STABILITY_COLUMNS)
+
+
+def stability_two_port(table, mode):
+    """S of one mode's two ports of the stability bench, as a two-port."""
+    first, second = STABILITY_PORTS[mode]
+    renamed = {"frequency": table["frequency"]}
+    for i, port_i in ((1, first), (2, second)):
+        for j, port_j in ((1, first), (2, second)):
+            for part in ("re", "im"):
+                renamed[f"s{i}{j}_{part}"] = table[f"s_{port_i}_{port_j}_{part}"]
+    return measure.s_from_table(renamed)
+
+
 def stability(folder):
-    names = [f"s_{i}_{j}_{part}" for i, j in ((1, 1), (1, 2), (2, 1), (2, 2), (3, 3), (3, 4), (4, 3), (4, 4))
-             for part in ("re", "im")]
-    table = measure.read_table(folder / "stability.data", ["frequency"] + names)
+    table = stability_table(folder / "stability.data")
     figures = {}
-    for mode, (first, second) in (("rx", (1, 2)), ("tx", (3, 4))):
-        renamed = {"frequency": table["frequency"]}
-        for i, port_i in ((1, first), (2, second)):
-            for j, port_j in ((1, first), (2, second)):
-                for part in ("re", "im"):
-                    renamed[f"s{i}{j}_{part}"] = table[f"s_{port_i}_{port_j}_{part}"]
-        mu = measure.mu_factor(measure.s_from_table(renamed))
+    for mode in STABILITY_PORTS:
+        mu = measure.mu_factor(stability_two_port(table, mode))
         figures[f"{mode}_mu_min"] = float(np.min(mu))
         figures[f"{mode}_mu_min_ghz"] = float(table["frequency"][np.argmin(mu)] / 1e9)
     return figures

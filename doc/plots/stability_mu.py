@@ -20,21 +20,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from palna import measure  # noqa: E402
+from palna import benches, measure  # noqa: E402
 
-PORTS = {"receive, ANT to RFOUT": (1, 2), "transmit, RFIN to ANT": (3, 4)}
-COLUMNS = [f"s_{i}_{j}_{part}" for i, j in ((1, 1), (1, 2), (2, 1), (2, 2), (3, 3), (3, 4), (4, 3), (4, 4))
-           for part in ("re", "im")]
-
-
-def two_port(table, first, second):
-    """S of two ports of the bench as a two-port."""
-    renamed = {"frequency": table["frequency"]}
-    for i, port_i in ((1, first), (2, second)):
-        for j, port_j in ((1, first), (2, second)):
-            for part in ("re", "im"):
-                renamed[f"s{i}{j}_{part}"] = table[f"s_{port_i}_{port_j}_{part}"]
-    return measure.s_from_table(renamed)
+MODES = {"receive, ANT to RFOUT": "rx", "transmit, RFIN to ANT": "tx"}
 
 
 def run_data(folder):
@@ -59,20 +47,20 @@ def main(argv=None):
         except FileNotFoundError as error:
             print(f"stability_mu: {error}", file=sys.stderr)
             return 1
-        runs[label] = (measure.read_table(path, ["frequency"] + COLUMNS), style, path.parent.name)
+        runs[label] = (benches.stability_table(path), style, path.parent.name)
 
     figure, axes = plt.subplots(2, 1, figsize=(7.0, 5.6), sharex=True)
-    for axis, (mode, (first, second)) in zip(axes, PORTS.items()):
+    for axis, (title, mode) in zip(axes, MODES.items()):
         for label, (table, style, run) in runs.items():
             ghz = table["frequency"] / 1e9
-            mu = measure.mu_factor(two_port(table, first, second))
+            mu = measure.mu_factor(benches.stability_two_port(table, mode))
             worst = int(np.argmin(mu))
             axis.semilogx(ghz, mu, style, color="C0" if label == "package" else "C1",
                           label=f"{label}: {mu[worst]:.3f} at {ghz[worst]:.2f} GHz")
         axis.axhline(1.0, color="black", linewidth=0.8)
         axis.set_ylim(0.95, 1.5)
         axis.set_ylabel("mu")
-        axis.set_title(mode, fontsize=9)
+        axis.set_title(title, fontsize=9)
         axis.legend(fontsize=7, loc="upper right")
         axis.grid(True, which="both", alpha=0.3)
     axes[-1].set_xlabel("frequency (GHz)")

@@ -17,22 +17,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from palna import measure  # noqa: E402
+from palna import benches, measure  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
-COLUMNS = [f"s_{i}_{j}_{part}" for i, j in ((1, 1), (1, 2), (2, 1), (2, 2), (3, 3), (3, 4), (4, 3), (4, 4))
-           for part in ("re", "im")]
-
-
-def transmit_s(path):
-    """Frequency and S of ports 3 (RFIN) and 4 (ANT) as a two-port."""
-    table = measure.read_table(path, ["frequency"] + COLUMNS)
-    renamed = {"frequency": table["frequency"]}
-    for i, port_i in ((1, 3), (2, 4)):
-        for j, port_j in ((1, 3), (2, 4)):
-            for part in ("re", "im"):
-                renamed[f"s{i}{j}_{part}"] = table[f"s_{port_i}_{port_j}_{part}"]
-    return table["frequency"], measure.s_from_table(renamed)
 
 
 def main(argv=None):
@@ -50,8 +37,9 @@ def main(argv=None):
         if not path.is_file():
             continue
         found += 1
-        frequency, s = transmit_s(path)
-        ghz = frequency / 1e9
+        table = benches.stability_table(path)
+        s = benches.stability_two_port(table, "tx")
+        ghz = table["frequency"] / 1e9
         colour = f"C{index}"
         top.semilogx(ghz, measure.mu_factor(s), color=colour, label=f"mu, {corner}")
         top.semilogx(ghz, 1 / np.abs(s[:, 1, 1]), color=colour, linestyle=":", linewidth=1)

@@ -129,8 +129,11 @@ extraction of the four drawn blocks with the coils and route estimates of the
 top cell. Min and max are taken over the five corners and typ is the tt value.
 A mismatch row gives the least and greatest of its samples, with their mean as
 typ, and its worst sample. Worst at names the corner or sample with the least
-margin to the limit. A stretch row is printed with its result and gates
-nothing. Noise figures come from .noise with the source referred to 290 K.
+margin to the limit. A row run at several settings of a deck parameter (the
+vswr rows, at two antenna phases) gives the worst setting at tt as typ. A
+stretch row is printed with its result and gates nothing. The descriptions
+of the two locked stability rows name the first sweep of 0.05 to 20 GHz. The
+stability bench now sweeps 0.05 to 40 GHz in the package, which covers it. Noise figures come from .noise with the source referred to 290 K.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin [characteristics]
@@ -146,6 +149,28 @@ next stage.
 .. include:: datasheet_tables.rst
    :start-after: .. begin [blocks]
    :end-before: .. end [blocks]
+
+4.4 Antenna mismatch
+~~~~~~~~~~~~~~~~~~~~
+
+The front end withstands a 3:1 VSWR antenna at any phase in transmit, at the
+drive that gives 8 dBm into 50 ohm and at 1 dB more, with every device of the
+off LNA and of the PA inside its rating. The vswr rows of section 4.2 hold
+this at 0 and 45 degrees at the five corners. `make stress` runs all eight
+phases, and the table below gives the worst of its 40 runs of 2026-12-21 on
+the extracted layout. The design notes (section 5.4) give every phase.
+
+===============================  ======  ===================  ======
+Peak voltage                     Worst   At                   Limit
+===============================  ======  ===================  ======
+Off-LNA gate-source              0.83 V  ff_cold, 45 degrees  1.98 V
+Off-LNA gate-drain               1.82 V  ff_hot, 315 degrees  1.98 V
+PA input device drain-source     1.25 V  ff_hot, 0 degrees    1.98 V
+PA input device gate-drain       1.18 V  ss_hot, 45 degrees   1.98 V
+PA cascode drain-source          2.37 V  ss_cold, 45 degrees  10.5 V
+PA cascode gate-source           1.49 V  tt, 45 degrees       5.0 V
+PA cascode gate-drain            1.42 V  tt, 45 degrees       5.0 V
+===============================  ======  ===================  ======
 
 5. Switching times
 ------------------

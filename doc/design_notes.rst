@@ -906,10 +906,18 @@ comparison to each.
      - 3.2
      - 3.6
      - 17 (PA flat, ss_hot)
-   * - tx (five plateaus)
+   * - tx (five plateaus of 12 ns)
      - 48.2
      - 17.9 (four plateaus)
      - 117 (PA flat, ss_hot)
+   * - tx (five plateaus of 88 ns, package)
+     - 173 to 189, shared machine
+     -
+     -
+   * - vswr (two plateaus of 88 ns, package)
+     - 75 to 82, shared machine
+     -
+     -
    * - stability
      - 1.2
      - 2.1
@@ -943,6 +951,9 @@ comparison to each.
      -
      -
 
+The tx and vswr times of the package were taken while other simulations
+shared the machine, so they are an upper bound of an idle run.
+
 The whole of .ci/run, from a clean clone beside a copy of the shared folder,
 with an empty HOME and the Python environment installed from PyPI, took
 11 min 2 s on 8 cores on 2026-12-20, with every block drawn. The set-up, unit
@@ -964,3 +975,9 @@ figure of 2026-12-20 took 19 min 51 s: set-up to extraction 1 min 20 s, the netw
 configurations 2 min 59 s. Both runs of 2026-12-20 ended with SIGNOFF OPEN
 for palna.toml (model_nf had no bench yet) and SIGNOFF PASS for each drawn
 block. The 2-core run was not repeated with the model.
+
+With the package, the 88 ns tx plateaus and the vswr rows, .ci/run (now
+`make tt` and then `make test`) from a clean clone beside the shared folder,
+with an empty HOME, took 21 min 13 s on 8 cores on 2026-12-21 (commit
+da61c03). The sign-off run of palna.toml spent 684 s on its rows and 32 s on
+its two faults, and every configuration ended SIGNOFF PASS.

@@ -72,8 +72,8 @@ script in layout/.
 |---|---|---|
 | palna_lna | cascode LNA, nfet_01v8, 24 x 4 um input at 2.4 mA with a dummy finger at each end, cascode in an isolated p-well, DC-block MIM, transmit gate shunt (0.8 pF switched across the gate), cascode-gate clamp, transmit hold switches, output match | 201 x 98 um |
 | palna_pa | class-AB cascode PA, nfet_01v8 100 x 4 um input at 5 mA idle, nfet_g5v0d10v5 250 x 10 um cascode in two arrays, input match with a high-pass damping load, cascode-gate bypass with its damping resistor, switched drain damping branch, VSS to VSSPA tie | 194 x 148 um |
-| palna_bias | IBIAS reference with its PA finger, mirror lines for both amplifiers, mode decode with the ordering delay, PA gate line boost, damped decoupling of both rails | 578 x 270 um |
-| palna_net | C_T, C_A and C_N as columns of cap_mim_m3_1 unit plates, values written by the optimiser | 65 x 185 um |
+| palna_bias | IBIAS reference with its PA finger, mirror lines for both amplifiers, mode decode with the ordering delay, PA gate line boost, damped decoupling of both rails | 578 x 271 um |
+| palna_net | C_T, C_A and C_N as columns of cap_mim_m3_1 unit plates, values written by the optimiser | 60 x 185 um |
 | palna_frontend | top cell: the blocks, the Q = 10 coils, gate resistance, MIM plate resistance and the wire loads of the top-level routes | not drawn |
 
 The bond models are in models/package.spice.
@@ -82,60 +82,67 @@ The bond models are in models/package.spice.
 
 The table below gives the worst figure of every row of the specification over
 the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold), from the extracted
-layout of all four blocks with the top-level route estimates, as printed by
-the sign-off run of `make test` (`signoff run signoff/palna.toml`) on a clean
-clone on 2026-12-21.
+layout of all four blocks with the top-level route estimates, in the package,
+as printed by the sign-off run of `.ci/run` (`signoff run signoff/palna.toml`
+in `make test`) on a clean clone on 2026-12-21. Each figure is rounded once
+from that run's values.csv.
 
 | row | limit | worst | corner | source |
 |---|---|---|---|---|
-| receive NF at 2.44 GHz (.noise, 290 K source) | at most 6.0 dB | 5.23 dB | ss_hot | extracted layout |
-| receive gain, 2.40 to 2.4835 GHz | at least 10 dB | 12.75 dB | ss_hot | extracted layout |
-| receive S11 over the band | at most -7 dB | -8.08 dB | ff_hot | extracted layout |
+| receive NF at 2.44 GHz (.noise, 290 K source) | at most 6.0 dB | 4.00 dB | ss_hot | extracted layout |
+| receive gain, 2.40 to 2.4835 GHz | at least 10 dB | 15.21 dB | ff_hot | extracted layout |
+| receive S11 over the band | at most -7 dB | -9.83 dB | tt | extracted layout |
 | receive DC power | at most 10 mW | 4.59 mW | tt | extracted layout |
-| transmit output, one transient | at least 8 dBm | 9.20 dBm | ff_cold | extracted layout |
-| transmit compression at 8 dBm | at most 1 dB | -0.17 dB (expansion) | ff_cold | extracted layout |
-| transmit PAE at 8 dBm | at least 15 % | 18.0 % | ff_hot | extracted layout |
-| off-LNA peak Vgs in transmit | at most 1.98 V | 1.45 V | tt | extracted layout |
-| off-LNA peak Vgd in transmit | at most 1.98 V | 1.82 V | ff_hot | extracted layout |
-| receive gain after a transmit burst, at tt | at least 10 dB | 16.35 dB | tt | extracted layout |
-| receive gain after a transmit burst | at least 10 dB | 13.68 dB | ss_hot | extracted layout |
-| receive mu, 0.05 to 20 GHz | at least 1 | 1.050 | ss_hot | extracted layout |
-| transmit mu, 0.05 to 20 GHz | at least 1 | 1.014 | ss_cold | extracted layout |
-| receive NF, 20 mismatch samples | at most 6.0 dB | 4.28 dB | tt | extracted layout |
-| transmit compression, 10 mismatch samples | at most 1 dB | -0.46 dB | tt | extracted layout |
-| model NF against the transistors | at most 0.5 dB | 0.13 dB | ff_hot | model against extracted layout |
-| stretch: receive NF | at most 5.0 dB | 5.23 dB, missed | ss_hot | extracted layout |
-| stretch: transmit PAE | at least 25 % | 18.0 %, missed | ff_hot | extracted layout |
+| transmit output, one transient | at least 8 dBm | 9.13 dBm | ss_hot | extracted layout |
+| transmit compression at 8 dBm | at most 1 dB | -0.11 dB (expansion) | ff_cold | extracted layout |
+| transmit PAE at 8 dBm | at least 15 % | 16.9 % | ff_hot | extracted layout |
+| off-LNA peak Vgs in transmit | at most 1.98 V | 0.45 V | ff_hot | extracted layout |
+| off-LNA peak Vgd in transmit | at most 1.98 V | 1.80 V | ff_hot | extracted layout |
+| receive gain after a transmit burst, at tt | at least 10 dB | 18.41 dB | tt | extracted layout |
+| receive gain after a transmit burst | at least 10 dB | 16.08 dB | ff_hot | extracted layout |
+| receive mu, swept over 0.05 to 40 GHz | at least 1 | 1.036 | ss_cold | extracted layout |
+| transmit mu, swept over 0.05 to 40 GHz | at least 1 | 1.015 | ff_hot | extracted layout |
+| receive NF, 20 mismatch samples | at most 6.0 dB | 3.44 dB | tt | extracted layout |
+| transmit compression, 10 mismatch samples | at most 1 dB | -0.67 dB | tt | extracted layout |
+| model NF against the transistors | at most 0.5 dB | 0.16 dB | ss_hot | model against extracted layout |
+| stretch: receive NF | at most 5.0 dB | 4.00 dB, met | ss_hot | extracted layout |
+| stretch: transmit PAE | at least 25 % | 16.9 %, missed | ff_hot | extracted layout |
 
-The typical figures, from the same run at tt on the extracted layout, are a
-receive NF of 4.22 dB, 15.6 dB of gain and an S11 of -9.9 dB, and in transmit
-9.94 dBm out at the top plateau with 20.8 % PAE at 8 dBm. The transmit mu
-stands just above 1 at both ends of the sweep, where S12 S21 vanishes and mu
-equals 1/|S22| of the passive antenna port (doc/plots/tx_mu.png, from
-doc/plots/tx_mu.py).
+The typical figures, from the same run at tt, are a receive NF of 3.40 dB,
+17.98 dB of gain and an S11 of -9.83 dB, and in transmit 10.10 dBm out at the
+top plateau with 19.6 % PAE at 8 dBm. The transmit mu stands just above 1 at
+the low end of the sweep, where S12 S21 vanishes and mu equals 1/|S22| of the
+passive antenna port (doc/plots/tx_mu.png). Both modes with and without the
+package are plotted in doc/plots/stability_mu.png.
 
 Each drawn block also signs off alone, with zero DRC errors in the kit's
 KLayout deck and Magic's full rules, an LVS match, and its own row on its
-extracted layout at the five corners, from the same run.
+extracted layout at the five corners in the package, from the same run.
 
 | block | row | limit | worst | corner |
 |---|---|---|---|---|
-| palna_lna | transducer gain from the network's source at N into 50 ohm | at least 15 dB | 15.65 dB | ss_hot |
-| palna_pa | output 1 dB compression into the network's drain load | at least 10 dBm | 11.13 dBm | ss_hot |
+| palna_lna | transducer gain from the network's source at N into 50 ohm | at least 15 dB | 18.87 dB | ss_hot |
+| palna_pa | output 1 dB compression into the network's drain load | at least 10 dBm | 10.49 dBm | ss_hot |
 | palna_bias | longest settling of the four bias lines after a MODE edge | at most 100 ns | 80.2 ns | ss_cold |
-| palna_net | off-LNA peak Vgs or Vgd with 9 dBm at the antenna | at most 1.98 V | 1.86 V | ff_hot |
+| palna_net | off-LNA peak Vgs or Vgd with 9 dBm at the antenna | at most 1.98 V | 1.85 V | ff_hot |
 
-The rows that the project adds for itself (LNA current within 5 % of 2.4 mA,
-receive mu of at least 1.03, off-LNA current, stress over the mode edges and
-at 9 dBm, the ordering of a transmit edge, the switching times) are in the
-configurations in signoff/. The switching times of the whole front end on the
-extracted layout, from the frontend bench of the same run, are given in the
+The rows that the project adds for itself are in the configurations in
+signoff/: the LNA current within 5 % of 2.4 mA, a receive mu of at least
+1.03, the off-LNA current, stress over the mode edges and at 9 dBm, the
+ordering of a transmit edge, the switching times, and the device ratings
+into a 3:1 VSWR antenna. The front end withstands a 3:1 VSWR antenna at any
+phase, at the drive for 8 dBm into 50 ohm and 1 dB more. In the same run, at
+the 0 and 45 degree phases that CI runs, the off LNA's peak Vgs is at most
+0.83 V (ff_cold), its Vgd at most 1.82 V (ff_hot), and the PA input device's
+Vds and Vgd at most 1.25 V and 1.18 V, all against 1.98 V. `make stress` runs
+all eight phases (design notes, section 5.4). The switching times of the
+whole front end, from the frontend bench of the same run, are given in the
 table below.
 
 | time | tt | slowest | corner |
 |---|---|---|---|
-| transmit turn-on: MODE edge to the antenna within 1 dB of its final amplitude | 67.2 ns | 83.6 ns | ss_cold |
-| receive recovery: MODE edge to RFOUT within 1 dB of its final amplitude | 64.8 ns | 87.7 ns | ss_hot |
+| transmit turn-on: MODE edge to the antenna within 1 dB of its final amplitude | 72.1 ns | 88.5 ns | ss_cold |
+| receive recovery: MODE edge to RFOUT within 1 dB of its final amplitude | 54.9 ns | 81.1 ns | ss_hot |
 
 Everything not met or not built yet is in signoff/pending, which CI prints
 after every run. The datasheet (doc/datasheet.rst) gives every row with its

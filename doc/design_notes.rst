@@ -420,8 +420,10 @@ below.
 
 Passive elements and the off amplifiers carry the thermal noise of their
 real part at the corner temperature. The P to N coupling of the network
-(under 1 fF) is left out, and so are the supply bonds, which no block bench
-carries. The transmit curve takes the pa bench's drain load (the tt
+(under 1 fF) is left out, and so is most of the package: of the model's
+block benches only pa carries bonds (on VSS and VSSPA), while lna_on,
+lna_off, pa_on, pa_off and net_y carry none, and the rx deck that the model
+is compared with carries them all. The transmit curve takes the pa bench's drain load (the tt
 termination) at every corner, and its PAE counts the PA supply and the
 100 uA reference only, whereas the tx bench counts every supply.
 

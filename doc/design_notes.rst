@@ -983,3 +983,10 @@ With the package, the 88 ns tx plateaus and the vswr rows, .ci/run (now
 with an empty HOME, took 21 min 13 s on 8 cores on 2026-12-21 (commit
 da61c03). The sign-off run of palna.toml spent 684 s on its rows and 32 s on
 its two faults, and every configuration ended SIGNOFF PASS.
+
+The same run on 2 cores (taskset -c 0,1) of commit e34440a, which differs
+from da61c03 in documents only, took 54 min 44 s: set-up and extraction
+1 min, `make tt` 6 min 40 s (its tx run 4 min 30 s), the unit tests and the
+network rebuild 1 min 54 s, the sign-off run of palna.toml 43 min 37 s (rows
+2561 s, faults 55 s) and the four block configurations 1 min 32 s. Every
+configuration ended SIGNOFF PASS.

@@ -170,7 +170,9 @@ def frontend(folder):
     return figures
 
 
-VSWR_PLATEAUS_NS = ((4.0, 92.0), (92.0, 180.0))   # 8 dBm - G and 1 dB above
+# 8 dBm - G and 1 dB above, timed as the tx plateaus
+VSWR_PLATEAUS_NS = tuple((TX_START_NS + index * TX_PLATEAU_NS, TX_START_NS + (index + 1) * TX_PLATEAU_NS)
+                         for index in range(2))
 VSWR_WINDOW_NS = 5.0
 # each figure is the largest magnitude of its columns over both plateaus
 VSWR_PEAKS = {

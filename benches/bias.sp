@@ -92,6 +92,7 @@ lp_x       p_l        0          {max(z_p_im, 1e-3) / omega}
 .control
 set num_threads=1
 save v(vb_lna) v(vcas_lna) v(vb_pa) v(vcas_pa) i(vmeasvdd) i(vmeasvddpa) i(vmeaslna) i(vmeaspa) i(vmeascas)
++ v(xpa.cg) v(xlna.transmit)
 tran 0.1n 650n 0 0.1n
 linearize
 let rise_edge = 50.5e-9
@@ -158,6 +159,16 @@ let vb_lna_rx = mean(v(vb_lna)[5800,6500])
 let outside = (abs(v(vb_lna) - vb_lna_rx) gt 0.02 * vb_lna_rx) * (time ge fall_edge)
 let lna_on_ns = (vecmax(time * outside) - fall_edge) * 1e9
 
+* Receive edge order: the PA's cascode gate below 0.3 V, where the
+* g5v0d10v5 cascode is off at every corner, and the LNA's gate shunt open
+* (its transmit line below half its level)
+let outside = (v(xpa.cg) gt 0.3) * (time ge fall_edge)
+let pa_stop_ns = (vecmax(time * outside) - fall_edge) * 1e9
+let transmit_level = mean(v(xlna.transmit)[2800,3500])
+let inside = (v(xlna.transmit) gt 0.5 * transmit_level) * (time ge fall_edge)
+let lna_release_ns = (vecmax(time * inside) - fall_edge) * 1e9
+let release_margin_ns = lna_release_ns - pa_stop_ns
+
 echo "irx_overhead_ua = $&irx_overhead_ua"
 echo "icas_rx_ua = $&icas_rx_ua"
 echo "itx_overhead_ua = $&itx_overhead_ua"
@@ -172,6 +183,9 @@ echo "lna_off_ns = $&lna_off_ns"
 echo "pa_on_delay_ns = $&pa_on_delay_ns"
 echo "pa_off_ns = $&pa_off_ns"
 echo "lna_on_ns = $&lna_on_ns"
+echo "pa_stop_ns = $&pa_stop_ns"
+echo "lna_release_ns = $&lna_release_ns"
+echo "release_margin_ns = $&release_margin_ns"
 echo "settle_max_ns = $&settle_max_ns"
 .endc
 

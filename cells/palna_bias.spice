@@ -59,6 +59,24 @@ XMDETN     delay    ramp     VSS      VSS      sky130_fd_pr__nfet_01v8 w=8    l=
 XMDETP     delay    ramp     VDD      VDD      sky130_fd_pr__pfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
+* Receive release delay
+* ----------------------------------------------------------------------------
+* release_rc is charged at once in transmit and discharged through XRREL
+* after the receive edge, so even a short transmit burst is followed by the
+* whole delay.
+XMRELUP    release_rc  mode_bar VDD   VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMRELDN    release_leg mode_bar VSS   VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+* 10 kohm with 0.5 pF
+XRREL      release_rc  release_leg VSS          sky130_fd_pr__res_high_po w=0.35 l=11
+XCREL      release_rc  VSS                      sky130_fd_pr__cap_mim_m3_1 w=30 l=8.5
+
+* two inverters square the slow edge
+XMRELN1    release_bar release_rc VSS VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMRELP1    release_bar release_rc VDD VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+XMRELN2    tx_late  release_bar VSS   VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMRELP2    tx_late  release_bar VDD   VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
+
+* ----------------------------------------------------------------------------
 * Boost current
 * ----------------------------------------------------------------------------
 * A pfet mirror of two reference fingers, on from the transmit edge until
@@ -86,12 +104,13 @@ XMTENN2    tx_stack delay   VSS      VSS      sky130_fd_pr__nfet_01v8 w=8    l=0
 XMTEN      tx_enable tx_enable_bar VSS VSS     sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 XMTEP      tx_enable tx_enable_bar VDD VDD     sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
 
-* The receive enable waits for tx_enable to fall, so the PA is released
-* before the LNA lines return.
+* The receive enable waits for tx_late, a copy of the mode that falls a
+* release delay after the receive edge, so the PA has stopped and its
+* output has rung down before the LNA's gate shunt opens.
 XMRENP1    rx_stack tx_fast VDD      VDD      sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
-XMRENP2    rx_enable tx_enable rx_stack VDD    sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
+XMRENP2    rx_enable tx_late rx_stack VDD      sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
 XMRENN1    rx_enable tx_fast VSS     VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
-XMRENN2    rx_enable tx_enable VSS   VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
+XMRENN2    rx_enable tx_late VSS     VSS      sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=2.58   ps=2.58
 XMREN      rx_enable_bar rx_enable VSS VSS     sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 XMREP      rx_enable_bar rx_enable VDD VDD     sky130_fd_pr__pfet_01v8 w=8    l=0.15 nf=2  ad=1.16   as=2.32   pd=0.58   ps=9.16
 

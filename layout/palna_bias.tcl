@@ -363,7 +363,8 @@ proc mim_column {w l ny x y top bottom busnets busy0} {
 # ----------------------------------------------------------------------------
 column N1 n 22.0 2.0 {MODE VDD VSS mode_bar tx_fast ramp_src ramp delay
     tx_enable_bar tx_stack tx_enable rx_enable rx_enable_bar sense_on
-    hold_end sense_src window_bar window_stack hold_bar window window_late_bar}
+    hold_end sense_src window_bar window_stack hold_bar window window_late_bar
+    tx_late}
 mos_long N1 nfet 0.5 20 MODE VSS VDD
 mos N1 nfet 2 0.15 1 mode_bar VSS MODE
 mos N1 nfet 4 0.15 1 tx_fast VSS mode_bar
@@ -373,7 +374,7 @@ mos N1 nfet 4 0.15 2 tx_enable_bar tx_stack tx_fast
 mos N1 nfet 4 0.15 2 tx_stack VSS delay
 mos N1 nfet 4 0.15 1 tx_enable VSS tx_enable_bar
 mos N1 nfet 2 0.15 1 rx_enable VSS tx_fast
-mos N1 nfet 2 0.15 1 rx_enable VSS tx_enable
+mos N1 nfet 2 0.15 1 rx_enable VSS tx_late
 mos N1 nfet 4 0.15 1 rx_enable_bar VSS rx_enable
 mos N1 nfet 2 0.15 1 sense_on VSS mode_bar
 mos N1 nfet 2 0.15 1 sense_on VSS hold_end
@@ -386,7 +387,7 @@ taps N1 1
 
 column P1 p 42.0 2.0 {MODE mode_bar VDD tx_fast ramp delay tx_enable_bar
     tx_enable rx_stack rx_enable rx_enable_bar sense_stack sense_on hold_end
-    window_bar hold_bar window window_late_bar}
+    window_bar hold_bar window window_late_bar tx_late}
 mos P1 pfet 4 0.15 1 mode_bar VDD MODE
 mos P1 pfet 4 0.15 2 tx_fast VDD mode_bar
 mos P1 pfet 4 0.15 1 ramp VDD tx_fast
@@ -395,7 +396,7 @@ mos P1 pfet 4 0.15 1 tx_enable_bar VDD tx_fast
 mos P1 pfet 4 0.15 1 tx_enable_bar VDD delay
 mos P1 pfet 4 0.15 2 tx_enable VDD tx_enable_bar
 mos P1 pfet 4 0.15 2 rx_stack VDD tx_fast
-mos P1 pfet 4 0.15 2 rx_enable rx_stack tx_enable
+mos P1 pfet 4 0.15 2 rx_enable rx_stack tx_late
 mos P1 pfet 4 0.15 2 rx_enable_bar VDD rx_enable
 mos P1 pfet 4 0.15 1 sense_stack VDD mode_bar
 mos P1 pfet 4 0.15 1 sense_on sense_stack hold_end
@@ -498,6 +499,24 @@ mos P4 pfet 10 0.15 8 VCAS_PA VDDPA tx_enable_bar
 taps P4
 
 # ----------------------------------------------------------------------------
+# Receive release delay
+# ----------------------------------------------------------------------------
+column N5 n 300.0 2.0 {mode_bar VSS release_leg release_rc release_bar tx_late}
+mos N5 nfet 4 0.15 1 release_leg VSS mode_bar
+mos N5 nfet 2 0.15 1 release_bar VSS release_rc
+mos N5 nfet 2 0.15 1 tx_late VSS release_bar
+taps N5
+
+column P5 p 315.0 2.0 {mode_bar VDD release_rc release_bar tx_late}
+mos P5 pfet 4 0.15 1 release_rc VDD mode_bar
+mos P5 pfet 4 0.15 1 release_bar VDD release_rc
+mos P5 pfet 4 0.15 1 tx_late VDD release_bar
+taps P5
+
+column R2 r 330.0 2.0 {release_leg release_rc}
+res R2 res_high_po_0p35 0.35 11 release_leg release_rc
+
+# ----------------------------------------------------------------------------
 # Resistors
 # ----------------------------------------------------------------------------
 column R r 201.5 2.0 {VDD VCAS_LNA weak_leg hold_drive hold strong_up strong_down VSS}
@@ -516,9 +535,10 @@ set busnets {MODE IBIAS VB_LNA VCAS_LNA VB_PA VCAS_PA VDDPA VDD mode_bar
     tx_fast ramp_src ramp delay tx_enable_bar tx_enable rx_enable rx_enable_bar
     sense_on sense_src sense_gate hold_end window_bar window window_late_bar
     hold_bar hold hold_late hold_bar_late boost_bar boost pass_pa weak_leg
-    hold_drive ref_pa strong_up strong_down VSS VSSPA}
+    hold_drive ref_pa strong_up strong_down release_leg release_rc release_bar
+    tx_late VSS VSSPA}
 set top 0.0
-foreach c {N1 P1 N2 P2 N3 P3 N4 D P4 R} {
+foreach c {N1 P1 N2 P2 N3 P3 N4 D P4 R N5 P5 R2} {
     set top [expr {max($top, $column($c,cursor))}]
 }
 set busy0 [expr {$top + 3.0}]
@@ -526,6 +546,7 @@ set busy0 [expr {$top + 3.0}]
 # small MIMs beside the columns
 mim_column 30 16.5 4 227.5 38.5 VCAS_LNA VSS $busnets $busy0
 mim_column 30 30 1 261.5 18.0 hold VSS $busnets $busy0
+mim_column 30 8.5 1 365.5 18.0 release_rc VSS $busnets $busy0
 
 draw_tracks $busnets $busy0
 

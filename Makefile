@@ -4,6 +4,8 @@
 PYTHON     ?= .venv/bin/python
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TT_BENCHES := rx tx stability frontend
+TT_RUN     := build/signoff/palna.tt
+CORES      := $(shell python3 -c 'import os; print(len(os.sched_getaffinity(0)))')
 DRAWN      := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -65,15 +67,12 @@ build/merged/%.spice: build/layout/%.gds cells/%.spice palna/extraction.py | set
 # Design runs
 # ----------------------------------------------------------------------------
 # The README's main command builds the layout and its extraction first, as
-# every bench simulates the drawn blocks.
+# every bench simulates the drawn blocks. The four benches run in one call on
+# the cores that this process may use, which taskset or a CI runner can
+# limit.
 tt: setup extract
-	@for bench in $(TT_BENCHES); do \
-	    signoff sim signoff/palna.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
-	@head -n 2 build/signoff/palna.sim.rx/spec/table.md
-	@for bench in $(TT_BENCHES); do \
-	    tail -n +3 build/signoff/palna.sim.$$bench/spec/table.md; \
-	done
+	signoff sim signoff/palna.toml $(TT_BENCHES) --corner tt --samples 0 -j $(CORES) --out $(TT_RUN)
+	@cat $(TT_RUN)/spec/table.md
 
 network: setup extract
 	$(PYTHON) -m palna.optimiser --run build/optimiser --write
@@ -88,6 +87,12 @@ rebuild: setup extract
 # with the inductance of each ground net swept alone from 0 to 0.5 nH. A net
 # has two bonds in parallel, so each bond is swept from 0 to 1 nH, and the
 # transmit mu must hold at least 1 up to 0.5 nH a bond (one bond lost).
+# The frontend carrier then starts 30 ns before the transmit edge and ends
+# 0, 10 and 30 ns after the receive edge at the five corners, and the
+# receive edge is run at ff_cold with one VSSPA bond lost, the carrier
+# ending on the edge and 100 ns after it, to show any growth above 4 GHz.
+STRESS_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+
 stress: setup
 	signoff sim signoff/palna.toml idle --corner ff_cold --samples 0 --at mode_level=0,1.98
 	signoff sim signoff/palna.toml tx --corner ff_hot --samples 0 --at overdrive_db=0.5
@@ -96,7 +101,9 @@ stress: setup
 	signoff sim signoff/palna.toml stability --corner ff_cold --samples 0 --at l_vsspa_bond=0,0.125n,0.25n,0.375n,0.5n,0.625n,0.75n,0.875n,1n
 	signoff sim signoff/palna.toml stability --corner ff_hot --samples 0 --at l_vss_bond=0,0.125n,0.25n,0.375n,0.5n,0.625n,0.75n,0.875n,1n
 	signoff sim signoff/palna.toml stability --corner ff_hot --samples 0 --at l_vsspa_bond=0,0.125n,0.25n,0.375n,0.5n,0.625n,0.75n,0.875n,1n
-	signoff sim signoff/palna.toml vswr --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --at vswr_phase_deg=0,45,90,135,180,225,270,315
+	signoff sim signoff/palna.toml vswr --corner $(STRESS_CORNERS) --samples 0 --at vswr_phase_deg=0,45,90,135,180,225,270,315
+	signoff sim signoff/palna.toml frontend --corner $(STRESS_CORNERS) --samples 0 --at carrier_lead_ns=30 --at carrier_lag_ns=0,10,30
+	signoff sim signoff/palna.toml frontend --corner ff_cold --samples 0 --at l_vsspa_bond=0.5n --at carrier_lag_ns=0,100
 
 # Small PNGs of the drawn blocks for the documents, from the built GDS, with
 # a Python that has the klayout module (KLAYOUT_PYTHON, the machine's tool

@@ -45,6 +45,10 @@ vac      rf_ac      rf_tran    dc 0 ac 1
 rs       rf_ac      rfin_x     50
 vrfin    rfin_x     RFIN       0
 
+* Time step of the transient, from the convergence check against 2 ps
+.param step_ps=5
+vstep    step       0          {step_ps}
+
 xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA VSS VSSPA palna_frontend
 
 .control
@@ -74,22 +78,24 @@ alterparam a3 = $&amp3
 alterparam a4 = $&amp4
 reset
 
-save v(ANT) v(RFIN) i(vrfin) i(vsup) i(vsuppa) v(vdd_pin) l.xdut.xl_ld.l1#branch
-+ v(xdut.lna_gate) v(xdut.lna_src) v(xdut.lna_drn) v(xdut.lna_mid) v(xdut.xlna.casg)
-tran 2p 444n 0 2p
+* nodes of the device probe table
+set probes = ( v(VDD) v(VSS) v(VSSPA) v(xdut.vcas_lna) v(xdut.lna_gate) v(xdut.lna_src)
++ v(xdut.lna_mid) v(xdut.lna_drn) v(xdut.xlna.casg) v(xdut.xlna.clamp) v(xdut.xlna.transmit)
++ v(xdut.xlna.sw) v(xdut.pa_gate) v(xdut.xpa.x) v(xdut.xpa.cg) v(xdut.P) )
+save v(ANT) v(RFIN) i(vrfin) i(vsup) i(vsuppa) v(vdd_pin) l.xdut.xl_ld.l1#branch $probes
+let step = @vstep[dc] * 1e-12
+let step_ps = @vstep[dc]
+echo "step_ps = $&step_ps"
+tran $&step 444n 0 $&step
 let pdc = v(vdd_pin) * (-i(vsup) - i(vsuppa) + 100u)
-let vgs1 = v(xdut.lna_gate) - v(xdut.lna_src)
-let vgd1 = v(xdut.lna_gate) - v(xdut.lna_mid)
-let vgs2 = v(xdut.xlna.casg) - v(xdut.lna_mid)
-let vgd2 = v(xdut.xlna.casg) - v(xdut.lna_drn)
 * signed average, so that the carrier in the drain coil cancels
 let ilna = l.xdut.xl_ld.l1#branch
 meas tran lna_a avg ilna from=439n to=444n
 let lna_ua = 1e6 * abs(lna_a)
 echo "lna_ua = $&lna_ua"
-linearize v(ANT) v(RFIN) i(vrfin) pdc vgs1 vgs2 vgd1 vgd2
+linearize v(ANT) v(RFIN) i(vrfin) pdc $probes
 set wr_singlescale
 set wr_vecnames
-wrdata tx_plateaus.data v(ANT) v(RFIN) i(vrfin) pdc vgs1 vgs2 vgd1 vgd2
+wrdata tx_plateaus.data v(ANT) v(RFIN) i(vrfin) pdc $probes
 .endc
 .end

@@ -61,6 +61,10 @@ vac      rf_ac      rf_tran    dc 0 ac 1
 rs       rf_ac      rfin_x     50
 vrfin    rfin_x     RFIN       0
 
+* Time step of the transient, as the tx bench's
+.param step_ps=5
+vstep    step       0          {step_ps}
+
 xdut ANT RFIN RFOUT MODE IBIAS VDD VDDPA VSS VSSPA palna_frontend
 
 .control
@@ -78,23 +82,20 @@ alterparam a1 = $&amp1
 alterparam gamma_mag = 0.5
 reset
 
-save v(ANT) v(xdut.lna_gate) v(xdut.lna_src) v(xdut.lna_drn) v(xdut.lna_mid)
-+ v(xdut.xlna.casg) v(xdut.pa_gate) v(xdut.xpa.x) v(xdut.xpa.cg) v(xdut.P) v(VSSPA)
-tran 2p 180n 0 2p
+* nodes of the device probe table
+set probes = ( v(VDD) v(VSS) v(VSSPA) v(xdut.vcas_lna) v(xdut.lna_gate) v(xdut.lna_src)
++ v(xdut.lna_mid) v(xdut.lna_drn) v(xdut.xlna.casg) v(xdut.xlna.clamp) v(xdut.xlna.transmit)
++ v(xdut.xlna.sw) v(xdut.pa_gate) v(xdut.xpa.x) v(xdut.xpa.cg) v(xdut.P) )
+save v(ANT) $probes
+let step = @vstep[dc] * 1e-12
+let step_ps = @vstep[dc]
+echo "step_ps = $&step_ps"
+tran $&step 180n 0 $&step
 let antenna_r_ohm = @rant[resistance]
 echo "antenna_r_ohm = $&antenna_r_ohm"
-let vgs1 = v(xdut.lna_gate) - v(xdut.lna_src)
-let vgd1 = v(xdut.lna_gate) - v(xdut.lna_mid)
-let vgs2 = v(xdut.xlna.casg) - v(xdut.lna_mid)
-let vgd2 = v(xdut.xlna.casg) - v(xdut.lna_drn)
-let pa_vds1 = v(xdut.xpa.x) - v(VSSPA)
-let pa_vgd1 = v(xdut.pa_gate) - v(xdut.xpa.x)
-let pa_vds2 = v(xdut.P) - v(xdut.xpa.x)
-let pa_vgs2 = v(xdut.xpa.cg) - v(xdut.xpa.x)
-let pa_vgd2 = v(xdut.xpa.cg) - v(xdut.P)
-linearize v(ANT) vgs1 vgd1 vgs2 vgd2 pa_vds1 pa_vgd1 pa_vds2 pa_vgs2 pa_vgd2
+linearize v(ANT) $probes
 set wr_singlescale
 set wr_vecnames
-wrdata vswr.data v(ANT) vgs1 vgd1 vgs2 vgd2 pa_vds1 pa_vgd1 pa_vds2 pa_vgs2 pa_vgd2
+wrdata vswr.data v(ANT) $probes
 .endc
 .end

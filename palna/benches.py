@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +41,78 @@ def printed(log_path, name):
 
 
 # ----------------------------------------------------------------------------
+# Device probes
+# ----------------------------------------------------------------------------
+# Gate, drain and source of every probed device, as nodes of the tx, vswr and
+# frontend decks, which save each node named here. Each group prints its
+# worst |Vgs|, |Vgd| and |Vds|, and its rows hold them to the group's rating
+# (1.98 V for thin oxide, 5.0 V on the gate of a g5v0d10v5 device).
+PROBES = {
+    # device        group          gate                  drain                 source
+    "lna_xm1":      ("lna_devices", "xdut.lna_gate",      "xdut.lna_mid",       "xdut.lna_src"),
+    "lna_xmdum":    ("lna_devices", "xdut.lna_gate",      "xdut.lna_src",       "xdut.lna_src"),
+    "lna_xm2":      ("lna_devices", "xdut.xlna.casg",     "xdut.lna_drn",       "xdut.lna_mid"),
+    "lna_xmsw":     ("lna_devices", "xdut.xlna.transmit", "xdut.xlna.sw",       "xdut.lna_src"),
+    "lna_xmtxn":    ("lna_devices", "xdut.vcas_lna",      "xdut.xlna.transmit", "vss"),
+    "lna_xmtxp":    ("lna_devices", "xdut.vcas_lna",      "xdut.xlna.transmit", "vdd"),
+    "lna_xmhold":   ("lna_devices", "xdut.xlna.transmit", "xdut.lna_src",       "vss"),
+    "lna_xmholdm":  ("lna_devices", "xdut.xlna.transmit", "xdut.lna_mid",       "vss"),
+    "lna_xmclamp1": ("lna_devices", "xdut.xlna.casg",     "xdut.xlna.casg",     "xdut.xlna.clamp"),
+    "lna_xmclamp2": ("lna_devices", "xdut.xlna.clamp",    "xdut.xlna.clamp",    "vss"),
+    "pa_xm1":       ("pa_input",    "xdut.pa_gate",       "xdut.xpa.x",         "vsspa"),
+    "pa_xm2":       ("pa_cascode",  "xdut.xpa.cg",        "xdut.p",             "xdut.xpa.x"),
+}
+# the amplifier pair of the off LNA, which the locked tx rows and the older
+# rows of the project name lna_vgs and lna_vgd
+LNA_PAIR = ("lna_xm1", "lna_xm2")
+STRESS_TERMS = ("vgs", "vgd", "vds")
+
+
+def probe_columns():
+    """Data columns of every node that the probe table names."""
+    nodes = sorted({node for _, *terminals in PROBES.values() for node in terminals})
+    return [f"v({node})" for node in nodes]
+
+
+def device_peaks(table, mask=None):
+    """Peak magnitude of Vgs, Vgd and Vds of every probed device."""
+    peaks = {}
+    for device, (_, gate, drain, source) in PROBES.items():
+        v_gate, v_drain, v_source = (table[f"v({node})"] for node in (gate, drain, source))
+        voltages = {"vgs": v_gate - v_source, "vgd": v_gate - v_drain, "vds": v_drain - v_source}
+        peaks[device] = {term: float(np.max(np.abs(values if mask is None else values[mask])))
+                         for term, values in voltages.items()}
+    return peaks
+
+
+def members(group):
+    return [device for device, (name, *_) in PROBES.items() if name == group]
+
+
+def worst(peaks, devices, term):
+    """Largest peak of one term over the devices named."""
+    values = [peaks[device][term] for device in devices]
+    if not values:
+        raise measure.MeasureError(f"no device to take the worst {term} of")
+    return max(values)
+
+
+def stress_figures(peaks, suffix="peak_v"):
+    """Peaks of every device and the worst of each group, with the LNA pair's
+    as lna_vgs and lna_vgd."""
+    figures = {}
+    for device in PROBES:
+        for term in STRESS_TERMS:
+            figures[f"{device}_{term}_{suffix}"] = peaks[device][term]
+    for group in dict.fromkeys(group for group, *_ in PROBES.values()):
+        for term in STRESS_TERMS:
+            figures[f"{group}_{term}_{suffix}"] = worst(peaks, members(group), term)
+    for term in ("vgs", "vgd"):
+        figures[f"lna_{term}_{suffix}"] = worst(peaks, LNA_PAIR, term)
+    return figures
+
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 def rx(folder):
@@ -59,33 +132,32 @@ def tx_windows():
     return windows
 
 
-TX_STRESS = {"lna_vgs": ("vgs1", "vgs2"), "lna_vgd": ("vgd1", "vgd2")}
 TX_TARGET_DBM = 8.0
+TX_COLUMNS = ["time", "v(ant)", "v(rfin)", "i(vrfin)", "pdc"]
 
 
-def worst_stress(table, row, suffix):
-    """Peak |Vgs| and |Vgd| over both LNA devices on one plateau."""
-    columns = [column for pair in TX_STRESS.values() for column in pair]
-    values = measure.peaks(table, row, [(column, column) for column in columns])
-    return {f"{name}_{suffix}": max(values[column] for column in pair) for name, pair in TX_STRESS.items()}
+def plateau_peaks(table, row):
+    return device_peaks(table, measure.window(table["time"], row["start"], row["stop"]))
 
 
 def tx(folder):
     """Plateau figures; those that need 8 dBm bracketed are left out when it is not."""
     gain_db = printed(folder / "run.log", "gain_ac_db")
     overdrive_db = printed(folder / "run.log", "overdrive_db")
-    columns = ["time", "v(ant)", "v(rfin)", "i(vrfin)", "pdc", "vgs1", "vgs2", "vgd1", "vgd2"]
-    table = measure.read_table(folder / "tx_plateaus.data", columns)
+    table = measure.read_table(folder / "tx_plateaus.data", TX_COLUMNS + probe_columns())
     available = [TX_TARGET_DBM - gain_db + overdrive_db + step for step in TX_PLATEAUS_DB]
     rows = measure.plateau_rows(table, tx_windows(), gain_db, available)
     figures = {"pout_dbm": rows[-1]["pout_dbm"]}
     for index, row in enumerate(rows):
         figures[f"pout_{index}_dbm"] = row["pout_dbm"]
         figures[f"compression_{index}_db"] = row["compression_db"]
-    figures.update(worst_stress(table, rows[-1], "top_v"))
+    top = plateau_peaks(table, rows[-1])
+    for term in ("vgs", "vgd"):
+        figures[f"lna_{term}_top_v"] = worst(top, LNA_PAIR, term)
+        figures[f"lna_devices_{term}_top_v"] = worst(top, members("lna_devices"), term)
     try:
         at_target = measure.interpolated(rows, TX_TARGET_DBM)
-        at_target.update(worst_stress(table, measure.first_reaching(rows, TX_TARGET_DBM), "peak_v"))
+        at_target.update(stress_figures(plateau_peaks(table, measure.first_reaching(rows, TX_TARGET_DBM))))
     except measure.MeasureError as error:
         print(f"tx: compression, PAE and stress not measured: {error}", file=sys.stderr)
         return figures
@@ -125,48 +197,105 @@ def stability(folder):
 
 
 FRONTEND_SOURCE_V = 6.3246e-3
-FRONTEND_EDGE_NS = 60.0          # MODE rises at 60 ns and falls burst_ns later
-FRONTEND_TAIL_NS = 150.0         # receive after the burst, to the end of the run
+FRONTEND_COLUMNS = ["time", "v(ant)", "v(rfout)"]
+
+# Mode sequence of the frontend deck, in ns. MODE rises at FRONTEND_EDGE_NS
+# and falls burst_ns later, each on a 1 ns ramp that it crosses halfway. The
+# carrier rises carrier_lead_ns before the rise and ramps down from
+# carrier_lag_ns after the fall. The transmit window closes the burst, after
+# the PA enable (at most PA_ENABLE_NS after the edge) and three bias time
+# constants. The receive window opens after the carrier has gone and no
+# earlier than the recovery row allows, and the run ends 1 ns after it.
+FRONTEND_EDGE_NS = 50.0
+PA_ENABLE_NS = 29.0
+FRONTEND_RAMP_NS = 1.0
+FRONTEND_TX_WINDOW_NS = 5.0
+FRONTEND_RX_WINDOW_NS = 20.0
+FRONTEND_RX_RECOVERY_NS = 100.0
+FRONTEND_RX_SETTLE_NS = 10.0
+FRONTEND_BEFORE_NS = 10.0
+SPUR_BAND_HZ = (4e9, 20e9)
 
 
-def frontend_windows(burst_ns):
-    """Measurement windows of the mode sequence, in ns, for a burst of burst_ns.
+@dataclass(frozen=True)
+class FrontendTiming:
+    rx_before: tuple | None
+    rx_after: tuple
+    burst: tuple
+    spurs: tuple
+    fall: float
+    end: float
+    edges: dict
 
-    Receive gain is read over the 29 ns before the transmit edge and the last
-    49 ns of the run, transmit output over the last 49 ns of the burst. MODE
-    crosses half its swing 0.5 ns after each edge, and each switching time
-    ends where the carrier stays within 1 dB of its amplitude in that mode's
-    final window.
+
+def frontend_windows(burst_ns, lead_ns=30.0, lag_ns=100.0):
+    """Measurement windows of the mode sequence, in ns.
+
+    Each switching time runs from the MODE edge until the carrier stays
+    within 1 dB of its amplitude in that mode's final window. Content above
+    4 GHz at the antenna is read once the carrier has ramped down.
     """
-    if not burst_ns > 100.0:
+    edge = FRONTEND_EDGE_NS
+    if not 0.0 <= lead_ns <= edge - FRONTEND_RAMP_NS:
+        raise measure.MeasureError(f"a carrier lead of {lead_ns} ns does not fit before the transmit edge")
+    if not lag_ns >= 0.0:
+        raise measure.MeasureError(f"a carrier lag of {lag_ns} ns ends before the receive edge")
+    settled = edge + PA_ENABLE_NS + 3 * PA_BIAS_TAU_NS
+    fall = edge + burst_ns
+    burst = (fall - FRONTEND_RAMP_NS - FRONTEND_TX_WINDOW_NS, fall - FRONTEND_RAMP_NS)
+    if burst[0] < settled:
         raise measure.MeasureError(f"a burst of {burst_ns} ns leaves no settled transmit window")
-    fall = FRONTEND_EDGE_NS + burst_ns
-    end = fall + FRONTEND_TAIL_NS
-    gains = {"rx_gain_before_db": (30.0, FRONTEND_EDGE_NS - 1.0), "rx_gain_db": (end - 50.0, end - 1.0)}
-    burst = (fall - 50.0, fall - 1.0)
+    carrier_off = fall + lag_ns + FRONTEND_RAMP_NS
+    rx_start = max(fall + FRONTEND_RX_RECOVERY_NS, carrier_off + FRONTEND_RX_SETTLE_NS - FRONTEND_RAMP_NS)
+    rx_after = (rx_start, rx_start + FRONTEND_RX_WINDOW_NS)
+    end = rx_after[1] + FRONTEND_RAMP_NS
+    before_stop = edge - lead_ns - FRONTEND_RAMP_NS
+    rx_before = (FRONTEND_BEFORE_NS, before_stop) if before_stop - FRONTEND_BEFORE_NS >= 4.0 else None
     edges = {
-        "tx_turn_on_ns": (FRONTEND_EDGE_NS + 0.5, fall - 1.0, burst, "v(ant)"),
-        "rx_recovery_ns": (fall + 0.5, end - 1.0, gains["rx_gain_db"], "v(rfout)"),
+        "tx_turn_on_ns": (edge + 0.5, burst[1], burst, "v(ant)"),
+        "rx_recovery_ns": (fall + 0.5, rx_after[1], rx_after, "v(rfout)"),
     }
-    return gains, burst, edges
+    return FrontendTiming(rx_before, rx_after, burst, (carrier_off + FRONTEND_RAMP_NS, end), fall, end, edges)
+
+
+def receive_gain_db(time, v_out, window_ns):
+    v_fundamental = measure.fundamental(time, v_out, window_ns[0] * 1e-9, window_ns[1] * 1e-9)
+    return float(20 * np.log10(2 * abs(v_fundamental) / FRONTEND_SOURCE_V))
 
 
 def frontend(folder):
-    columns = ["time", "v(ant)", "v(rfout)", "vgs1", "vgd1", "vgs2", "vgd2"]
-    table = measure.read_table(folder / "frontend.data", columns)
-    gains, burst, edges = frontend_windows(printed(folder / "run.log", "burst_ns"))
+    log = folder / "run.log"
+    timing = frontend_windows(printed(log, "burst_ns"), printed(log, "carrier_lead_ns"),
+                              printed(log, "carrier_lag_ns"))
+    table = measure.read_table(folder / "frontend.data", FRONTEND_COLUMNS + probe_columns())
     time = table["time"]
+    if time[-1] < (timing.end - 0.01) * 1e-9:
+        raise measure.MeasureError(f"the run ends at {time[-1]:.4g} s, before its receive window does")
+
+    # gains and transmit output
     figures = {}
-    for name, (start, stop) in gains.items():
-        v_out = measure.fundamental(time, table["v(rfout)"], start * 1e-9, stop * 1e-9)
-        figures[name] = float(20 * np.log10(2 * abs(v_out) / FRONTEND_SOURCE_V))
-    v_ant = measure.fundamental(time, table["v(ant)"], burst[0] * 1e-9, burst[1] * 1e-9)
+    if timing.rx_before:
+        figures["rx_gain_before_db"] = receive_gain_db(time, table["v(rfout)"], timing.rx_before)
+    figures["rx_gain_db"] = receive_gain_db(time, table["v(rfout)"], timing.rx_after)
+    v_ant = measure.fundamental(time, table["v(ant)"], timing.burst[0] * 1e-9, timing.burst[1] * 1e-9)
     figures["tx_pout_dbm"] = float(measure.dbm(abs(v_ant) ** 2 / (2 * measure.R_PORT)))
-    for name, (edge, stop, final, node) in edges.items():
+
+    # switching times
+    for name, (edge, stop, final, node) in timing.edges.items():
         figures[name] = 1e9 * measure.settling_time(time, table[node], edge * 1e-9, stop * 1e-9,
                                                     (final[0] * 1e-9, final[1] * 1e-9))
-    figures["lna_vgs_peak_v"] = float(max(np.max(np.abs(table[name])) for name in ("vgs1", "vgs2")))
-    figures["lna_vgd_peak_v"] = float(max(np.max(np.abs(table[name])) for name in ("vgd1", "vgd2")))
+
+    # antenna above 4 GHz after the carrier
+    centres, amplitudes = measure.spur_envelope(time, table["v(ant)"], timing.spurs[0] * 1e-9,
+                                                timing.spurs[1] * 1e-9, *SPUR_BAND_HZ)
+    peak = int(np.argmax(amplitudes))
+    figures["ant_spur_first_mv"] = 1e3 * float(amplitudes[0])
+    figures["ant_spur_peak_mv"] = 1e3 * float(amplitudes[peak])
+    figures["ant_spur_peak_ns"] = 1e9 * float(centres[peak]) - timing.fall
+    figures["ant_spur_last_mv"] = 1e3 * float(amplitudes[-1])
+    figures["ant_spur_growth_db"] = float(20 * np.log10(amplitudes[peak] / amplitudes[0]))
+
+    figures.update(stress_figures(device_peaks(table)))
     return figures
 
 
@@ -174,16 +303,6 @@ def frontend(folder):
 VSWR_PLATEAUS_NS = tuple((TX_START_NS + index * TX_PLATEAU_NS, TX_START_NS + (index + 1) * TX_PLATEAU_NS)
                          for index in range(2))
 VSWR_WINDOW_NS = 5.0
-# each figure is the largest magnitude of its columns over both plateaus
-VSWR_PEAKS = {
-    "lna_vgs_peak_v": ("vgs1", "vgs2"),
-    "lna_vgd_peak_v": ("vgd1", "vgd2"),
-    "pa_input_vds_peak_v": ("pa_vds1",),
-    "pa_input_vgd_peak_v": ("pa_vgd1",),
-    "pa_cascode_vds_peak_v": ("pa_vds2",),
-    "pa_cascode_vgs_peak_v": ("pa_vgs2",),
-    "pa_cascode_vgd_peak_v": ("pa_vgd2",),
-}
 
 
 def vswr(folder):
@@ -192,15 +311,12 @@ def vswr(folder):
     r_antenna = printed(folder / "run.log", "antenna_r_ohm")
     if not r_antenna > 0:
         raise measure.MeasureError(f"antenna resistance {r_antenna} ohm is not positive")
-    columns = [column for names in VSWR_PEAKS.values() for column in names]
-    table = measure.read_table(folder / "vswr.data", ["time", "v(ant)"] + columns)
+    table = measure.read_table(folder / "vswr.data", ["time", "v(ant)"] + probe_columns())
     time = table["time"]
     start, stop = VSWR_PLATEAUS_NS[0][0] * 1e-9, VSWR_PLATEAUS_NS[-1][1] * 1e-9
     if time[-1] < stop - 1e-12:
         raise measure.MeasureError(f"the run ends at {time[-1]:.4g} s, before the last plateau does")
-    mask = measure.window(time, start, stop)
-    figures = {name: float(max(np.max(np.abs(table[column][mask])) for column in names))
-               for name, names in VSWR_PEAKS.items()}
+    figures = stress_figures(device_peaks(table, measure.window(time, start, stop)))
     for index, (first, last) in enumerate(VSWR_PLATEAUS_NS):
         v_ant = measure.fundamental(time, table["v(ant)"], (last - VSWR_WINDOW_NS) * 1e-9, last * 1e-9)
         figures[f"pout_{index}_dbm"] = float(measure.dbm(abs(v_ant) ** 2 / (2 * r_antenna)))

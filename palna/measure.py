@@ -24,16 +24,17 @@ def read_rows(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no data file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 2:
         raise MeasureError(f"{path}: no rows of data")
-    names = lines[0]
+    names = lines[0].split()
+    rows = [line.split() for line in lines[1:]]
+    if any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} columns of its header")
     try:
-        values = np.array([[float(item) for item in row] for row in lines[1:]])
+        values = np.array(rows, dtype=float)
     except ValueError as error:
         raise MeasureError(f"{path}: unparsed row ({error})") from None
-    if values.ndim != 2 or values.shape[1] != len(names):
-        raise MeasureError(f"{path}: rows do not match the {len(names)} columns of its header")
     return names, values
 
 
@@ -84,6 +85,30 @@ def envelope(time, values, start, stop, frequency=F0, periods=2):
         first = start + index * span
         centres.append(first + span / 2)
         amplitudes.append(abs(fundamental(time, values, first, first + span, frequency)))
+    return np.array(centres), np.array(amplitudes)
+
+
+def spur_envelope(time, values, start, stop, low, high, frequency=F0, periods=10, points_per_period=64):
+    """Largest tone between low and high, off the harmonics of frequency,
+    over consecutive windows of a whole number of its periods: (centres,
+    amplitudes)."""
+    span = periods / frequency
+    count = int(np.floor((stop - start) / span + 1e-9))
+    if count < 1:
+        raise MeasureError(f"{start:.3g} to {stop:.3g} s holds no window of {periods} periods")
+    window(time, start, start + count * span)
+    points = periods * points_per_period
+    bins = np.arange(points // 2 + 1)
+    band = (bins / span >= low) & (bins / span <= high) & (bins % periods != 0)
+    if not band.any() or high * span * 2 >= points:
+        raise MeasureError(f"no bin between {low:.3g} and {high:.3g} Hz")
+    centres, amplitudes = [], []
+    for index in range(count):
+        first = start + index * span
+        grid = first + np.arange(points) * span / points
+        spectrum = np.fft.rfft(np.interp(grid, time, values)) * 2 / points
+        centres.append(first + span / 2)
+        amplitudes.append(float(np.max(np.abs(spectrum[band]))))
     return np.array(centres), np.array(amplitudes)
 
 

@@ -162,3 +162,30 @@ def test_a_carrier_that_never_settles_fails():
     time, wave = rising_carrier(500e-9)
     with pytest.raises(measure.MeasureError):
         measure.settling_time(time, wave, 20e-9, 150e-9, (150e-9, 199e-9))
+
+
+# ----------------------------------------------------------------------------
+# Tones above the carrier
+# ----------------------------------------------------------------------------
+def test_spur_of_known_amplitude_off_the_harmonics():
+    time = np.arange(0, 30e-9, STEP)
+    span = 10 / F0
+    # 0.3 V of third harmonic, which is left out, and 2 mV at 23 bins
+    values = 0.3 * np.sin(6 * np.pi * F0 * time) + 2e-3 * np.cos(2 * np.pi * 2.3 * F0 * time)
+    centres, amplitudes = measure.spur_envelope(time, values, 1e-9, 1e-9 + 5 * span, 4e9, 20e9)
+    assert len(centres) == 5
+    assert centres[1] - centres[0] == pytest.approx(span)
+    assert amplitudes == pytest.approx(np.full(5, 2e-3), rel=0.03)
+
+
+def test_spur_below_the_band_is_not_read():
+    time = np.arange(0, 30e-9, STEP)
+    values = 0.5 * np.sin(2 * np.pi * 1.5 * F0 * time)
+    _, amplitudes = measure.spur_envelope(time, values, 1e-9, 25e-9, 4e9, 20e9)
+    assert np.max(amplitudes) < 2e-3
+
+
+def test_spur_window_too_short_fails():
+    time = np.arange(0, 30e-9, STEP)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_envelope(time, np.zeros_like(time), 1e-9, 4e-9, 4e9, 20e9)

@@ -52,11 +52,10 @@ XRB      VB      G        VSS      sky130_fd_pr__res_high_po  w=0.69  l=12
 * 20 x 20 um, 0.8 pF: five times the off gate, whose reactance in transmit
 * falls from 375 to 63 ohm; the unit plate of C_B
 XCSW     G       sw       sky130_fd_pr__cap_mim_m3_1  w=20    l=20
-* 12 x 4 um / 0.15 um: 16 ohm on at tt (23 ohm at ss_hot) against the 81 ohm
-* of C_SW. In receive the branch adds 50 fF to the gate, mostly the off
-* drain. Four more fingers would save 0.03 dB of transmit loss and cost 0.02
-* to 0.04 dB of NF.
-XMSW     sw      transmit SRC      VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=0.66   as=0.757  pd=4.33    ps=5.045  m=12  mult=12
+* 16 x 4 um / 0.15 um with its gate at 0.86 VDD: 14 ohm on at tt (21 ohm at
+* ss_hot) against the 81 ohm of C_SW. In receive the branch adds about 65 fF
+* to the gate, mostly the off drain.
+XMSW     sw      transmit SRC      VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.15  nf=1   ad=0.66   as=0.733  pd=4.33    ps=4.866  m=16  mult=16
 
 * ----------------------------------------------------------------------------
 * Transmit hold
@@ -65,9 +64,19 @@ XMSW     sw      transmit SRC      VSS      sky130_fd_pr__nfet_01v8  w=4    l=0.
 * them the carrier across L_S drives SRC below ground at the gate peaks, the
 * input device pulls MID down with it, and the cascode turns on (0.26 mA at
 * tt with a 3 nH L_S). The inverter output is high only in transmit.
-* 1 x 2 um / 0.15 um inverter: no static current at either VCAS level
+* The transmit level is 0.86 VDD from XRTXUP and XRTXDN, not VDD. At VDD
+* the gate put 2.08 V across XMSW at ff_hot, whose drain swings 0.1 V below
+* ground, and 1.99 V across both holds, which see VDD plus the ripple
+* between VDD and VSS.
+* 1 x 1 um / 0.15 um pull-down: no static current in receive
 XMTXN    transmit  VCAS   VSS      VSS      sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1   ad=0.29   as=0.29   pd=2.58    ps=2.58
-XMTXP    transmit  VCAS   VDD      VDD      sky130_fd_pr__pfet_01v8  w=2    l=0.15  nf=1   ad=0.58   as=0.58   pd=4.58    ps=4.58
+* 1 x 8 um / 0.15 um: about 0.5 kohm on, small against the divider, so the
+* level stays within 0.85 to 0.86 VDD at every corner
+XMTXP    lift      VCAS   VDD      VDD      sky130_fd_pr__pfet_01v8  w=8    l=0.15  nf=1   ad=2.32   as=2.32   pd=16.58   ps=16.58
+* 3.4 and 23 kohm of one width: 70 uA at tt in transmit only, and 90 % of
+* the level 4.1 to 5.4 ns after the VCAS edge into the three switch gates
+XRTXUP   lift      transmit VSS      sky130_fd_pr__res_high_po  w=0.69  l=6
+XRTXDN   transmit  VSS      VSS      sky130_fd_pr__res_high_po  w=0.69  l=47.73
 * 64 x 5 um / 0.15 um: a few ohms against the 9 mA drive. In receive its
 * 0.2 pF of drain sits across L_S and is part of the degeneration.
 XMHOLD   SRC     transmit VSS      VSS      sky130_fd_pr__nfet_01v8  w=5    l=0.15  nf=1   ad=0.825  as=0.848  pd=5.33    ps=5.495  m=64  mult=64

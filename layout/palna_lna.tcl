@@ -195,13 +195,13 @@ split_switch lna_holdm 2 4 30 0.3
 split_switch lna_clamp 4 8 40
 
 # gate shunt switch: C_SW's plate at the top, SRC at the bottom
-split_switch lna_sw 4 12 40
+split_switch lna_sw 4 16 40
 
 device lna_txn sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 viagb 100}
 gate_bars 1 1
 save lna_txn
-device lna_txp sky130_fd_pr__pfet_01v8 {w 2 l 0.15 nf 1 viagb 100}
-gate_bars 1 2
+device lna_txp sky130_fd_pr__pfet_01v8 {w 8 l 0.15 nf 1 viagb 100}
+gate_bars 1 8
 save lna_txp
 
 # ----------------------------------------------------------------------------
@@ -223,6 +223,10 @@ save lna_cout
 # ----------------------------------------------------------------------------
 device lna_rb sky130_fd_pr__res_high_po_0p69 {l 12}
 save lna_rb
+device lna_rtxup sky130_fd_pr__res_high_po_0p69 {l 6}
+save lna_rtxup
+device lna_rtxdn sky130_fd_pr__res_high_po_0p69 {l 6 nx 8 snake 1}
+save lna_rtxdn
 device lna_rcas sky130_fd_pr__res_high_po_1p41 {l 20}
 save lna_rcas
 device lna_rshunt sky130_fd_pr__res_high_po_1p41 {l 1.8}
@@ -240,13 +244,15 @@ save lna_rld
 fresh palna_lna
 place lna_cb      11.5  33.0
 place lna_csw     36.5  31.0  h
-place lna_sw      40.0  50.0
+place lna_sw      40.96 50.0
 place lna_rb      47.0  10.0
 place lna_rlift   52.0  45.0
 place lna_clamp   64.0  36.0
 place lna_clamp   64.0  44.0
 place lna_txn     59.0  57.0
-place lna_txp     59.0  63.0
+place lna_txp     59.0  67.0
+place lna_rtxup   35.85 63.0
+place lna_rtxdn   42.7  62.7
 place lna_rcas    59.0  40.0
 place lna_ccas    82.0  62.0  h
 place lna_ccas   109.0  62.0
@@ -359,7 +365,7 @@ rect mcon 89.945 18.2 90.115 18.65
 rect via1 90.5 18.2 90.8 18.65
 
 # transmit: inverter output down to both hold gates
-rect m2 58.55 56.6 58.93 63.8
+rect m2 58.55 56.6 58.93 59.6
 rect m2 58.55 59.2 67.3 59.6
 rect via2 66.95 59.25 67.25 59.55
 rect m3 66.9 11.5 67.3 59.6
@@ -377,15 +383,18 @@ rect via1 85.55 17.8 85.85 18.1
 # gates joined on the right as VCAS, up to the top edge and down to XRCAS
 rect m1 59.1 57.66 61.0 57.94
 rect m1 59.1 56.06 61.0 56.34
-rect m1 59.1 64.16 61.0 64.44
-rect m1 59.1 61.56 61.0 61.84
+rect m1 59.1 71.16 61.0 71.44
+rect m1 59.1 62.56 61.0 62.84
 rect m1 60.6 51.0 61.0 97.6
 rect m1 59.3 51.0 61.0 51.6
-# drains
+# txn drain onto transmit, txp drain up to the lift line on metal3
 rect m1 58.58 56.56 58.895 57.44
 rect via1 58.61 56.7 58.87 57.3
-rect m1 58.58 62.06 58.895 63.94
-rect via1 58.61 62.4 58.87 63.6
+rect m1 58.58 63.06 58.895 70.94
+rect via1 58.61 63.4 58.87 70.6
+rect m2 58.55 63.3 58.93 73.1
+rect m2 58.3 72.3 58.93 73.1
+rect via2 58.45 72.55 58.75 72.85
 # txn source to its ring
 rect m1 59.105 56.56 59.42 57.44
 rect via1 59.13 56.7 59.39 57.3
@@ -393,14 +402,30 @@ rect m2 59.1 55.3 59.45 57.35
 rect m1 59.0 55.3 59.5 55.83
 rect via1 59.12 55.4 59.38 55.7
 # txp source to its ring, and the ring to VDD
-rect m1 59.105 62.06 59.42 63.94
-rect via1 59.13 62.4 59.39 63.6
-rect m2 59.1 60.75 59.45 63.65
-rect m1 59.0 60.75 59.5 61.285
-rect via1 59.12 60.85 59.38 61.15
-rect m1 57.4 60.9 58.3 61.285
-rect via1 57.55 60.95 57.85 61.25
+rect m1 59.105 63.06 59.42 70.94
+rect via1 59.13 63.4 59.39 70.6
+rect m2 59.1 61.75 59.45 70.65
+rect m1 59.0 61.75 59.5 62.285
+rect via1 59.12 61.85 59.38 62.15
+rect m1 57.4 61.9 58.3 62.285
+rect via1 57.55 61.95 57.85 62.25
 rect m2 57.5 60.9 57.9 88.1
+
+# ----------------------------------------------------------------------------
+# Transmit level divider
+# ----------------------------------------------------------------------------
+# lift from the txp drain over to the top of XRTXUP
+rect m3 35.45 72.4 58.95 73.0
+rect m1 35.555 67.9 36.145 73.0
+stack m3 35.45 72.2 36.25 73.1
+# XRTXUP foot onto the switch's gate line
+rect m1 35.6 55.5 36.1 58.1
+# XRTXDN: left end onto transmit, right end down to the VSS line
+rect mcon 38.52 58.5 38.69 60.4
+rect m1 38.4 54.8 38.8 60.5
+stack m3 38.2 54.8 39.0 55.6
+rect mcon 46.71 58.5 46.88 60.4
+rect m1 46.6 48.6 47.0 60.5
 
 # ----------------------------------------------------------------------------
 # Cascode gate: CASG line, clamp, XRCAS, XRLIFT
@@ -476,9 +501,9 @@ rect via2 35.65 54.95 36.05 55.45
 rect m3 35.5 54.8 67.3 55.6
 
 # ring to the VSS line of the clamp
-rect mcon 43.365 48.1 43.535 49.6
-rect m1 43.27 47.9 43.8 49.8
-rect m1 43.27 48.6 61.6 49.0
+rect mcon 45.285 48.1 45.455 49.6
+rect m1 45.19 47.9 45.72 49.8
+rect m1 45.19 48.6 61.6 49.0
 rect via1 60.97 48.6 61.23 49.0
 
 # ----------------------------------------------------------------------------
@@ -544,6 +569,8 @@ rect m3 63.0 39.0 63.6 41.0
 label clamp c m3
 rect m3 66.9 30.0 67.3 32.0
 label transmit c m3
+rect m3 44.0 72.4 46.0 73.0
+label lift c m3
 
 save palna_lna
 gds write palna_lna.gds

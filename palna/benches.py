@@ -54,7 +54,7 @@ PROBES = {
     "lna_xm2":      ("lna_devices", "xdut.xlna.casg",     "xdut.lna_drn",       "xdut.lna_mid"),
     "lna_xmsw":     ("lna_devices", "xdut.xlna.transmit", "xdut.xlna.sw",       "xdut.lna_src"),
     "lna_xmtxn":    ("lna_devices", "xdut.vcas_lna",      "xdut.xlna.transmit", "vss"),
-    "lna_xmtxp":    ("lna_devices", "xdut.vcas_lna",      "xdut.xlna.transmit", "vdd"),
+    "lna_xmtxp":    ("lna_devices", "xdut.vcas_lna",      "xdut.xlna.lift",     "vdd"),
     "lna_xmhold":   ("lna_devices", "xdut.xlna.transmit", "xdut.lna_src",       "vss"),
     "lna_xmholdm":  ("lna_devices", "xdut.xlna.transmit", "xdut.lna_mid",       "vss"),
     "lna_xmclamp1": ("lna_devices", "xdut.xlna.casg",     "xdut.xlna.casg",     "xdut.xlna.clamp"),

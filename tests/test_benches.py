@@ -38,6 +38,7 @@ TX_SHAPES = {
     "v(xdut.xlna.transmit)": (1.9, 0.0),
     "v(xdut.xlna.sw)": (0.0, -0.15),
     "v(xdut.vcas_lna)": (0.2, 0.0),
+    "v(xdut.xlna.lift)": (1.95, 0.0),
     "v(vdd)": (1.8, 0.0),
 }
 
@@ -83,9 +84,9 @@ def test_tx_figures_of_known_plateaus(tmp_path):
     assert figures["lna_xmsw_vds_peak_v"] == pytest.approx(0.15 * antenna, rel=0.01)
     assert figures["lna_devices_vgd_peak_v"] == pytest.approx(1.9 + 0.15 * antenna, rel=0.002)
     assert figures["lna_devices_vgs_peak_v"] == pytest.approx(1.9, abs=1e-6)
-    # the inverter's pfet: gate 0.2 V, source at 1.8 V, drain at 1.9 V
+    # the lift pfet: gate 0.2 V, source at 1.8 V, drain at 1.95 V
     assert figures["lna_xmtxp_vgs_peak_v"] == pytest.approx(1.6, abs=1e-6)
-    assert figures["lna_xmtxp_vgd_peak_v"] == pytest.approx(1.7, abs=1e-6)
+    assert figures["lna_xmtxp_vgd_peak_v"] == pytest.approx(1.75, abs=1e-6)
     # the top plateau at 9.2 dBm
     top = np.sqrt(0.1 * 10 ** 0.92)
     assert figures["lna_devices_vgd_top_v"] == pytest.approx(1.9 + 0.15 * top, rel=0.002)

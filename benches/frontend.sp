@@ -98,5 +98,8 @@ linearize v(ANT) v(RFOUT) $probes
 set wr_singlescale
 set wr_vecnames
 wrdata frontend.data v(ANT) v(RFOUT) $probes
+
+* analysis CPU time, for the run-time record
+rusage time
 .endc
 .end

@@ -72,5 +72,8 @@ let ilna = abs(l.xdut.xl_ld.l1#branch)
 meas tran lna_tran_a avg ilna from=80n to=100n
 let lna_tran_ma = 1e3 * lna_tran_a
 echo "lna_tran_ma = $&lna_tran_ma"
+
+* analysis CPU time, for the run-time record
+rusage time
 .endc
 .end

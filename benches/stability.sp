@@ -78,5 +78,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata stability.data s_1_1_re s_1_1_im s_1_2_re s_1_2_im s_2_1_re s_2_1_im s_2_2_re s_2_2_im
 + s_3_3_re s_3_3_im s_3_4_re s_3_4_im s_4_3_re s_4_3_im s_4_4_re s_4_4_im
+
+* analysis CPU time, for the run-time record
+rusage time
 .endc
 .end

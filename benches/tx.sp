@@ -99,5 +99,8 @@ linearize v(ANT) v(RFIN) i(vrfin) pdc $probes
 set wr_singlescale
 set wr_vecnames
 wrdata tx_plateaus.data v(ANT) v(RFIN) i(vrfin) pdc $probes
+
+* analysis CPU time, for the run-time record
+rusage time
 .endc
 .end

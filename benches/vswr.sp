@@ -97,5 +97,8 @@ linearize v(ANT) $probes
 set wr_singlescale
 set wr_vecnames
 wrdata vswr.data v(ANT) $probes
+
+* analysis CPU time, for the run-time record
+rusage time
 .endc
 .end

@@ -34,7 +34,7 @@ Rsrc    src    rfin   50
 Ibias   0      vb     100u
 XD      vb     vb     vss    vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XLPI    rfin   in     palna_coil l={l_pi}
-XPA     in     g      gate   drn   vb  vcas  vss  vsspa  palna_pa
+XPA     in     g      gate   drn   vb  vcas  vddpa  vss  vsspa  palna_pa
 RG      g      gate   {rg_pa}
 Vcas    vcas   0      {vdd}
 XLD     vddpa  drn    palna_coil l={l_d}

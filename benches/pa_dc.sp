@@ -8,9 +8,10 @@ pa_dc : PA stack output characteristic at full gate drive
 
 Vgate   gate   0      {vdrive}
 Vbias   vb     0      {vdrive}
-XPA     0      g      gate   drn  vb  vcas  0  0  palna_pa
+XPA     0      g      gate   drn  vb  vcas  vddpa  0  0  palna_pa
 RG      g      gate   {rg_pa}
 Vcas    vcas   0      {vdd}
+Vddpa   vddpa  0      {vdd}
 Vdrn    drn    0      {vdd}
 
 .control

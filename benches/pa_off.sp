@@ -7,10 +7,11 @@ pa_off : PA off, drain admittance seen from the antenna network
 * ----------------------------------------------------------------------------
 Rsrc    0      rfin   50
 XLPI    rfin   in     palna_coil l={l_pi}
-XPA     in     g      gate drn vb vcas 0 0 palna_pa
+XPA     in     g      gate drn vb vcas vddpa 0 0 palna_pa
 RG      g      gate   {rg_pa}
 Vb      vb     0      0
 Vcas    vcas   0      0
+Vddpa   vddpa  0      {vdd}
 Vdrn    drn    0      dc {vdd} ac 1
 
 .control

@@ -18,7 +18,7 @@ XD1     vb1     vb1     0       0      sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m
 Vrf1    src1    0       dc 0 ac 1
 Rsrc1   src1    rfin1   50
 XLPI1   rfin1   in1     palna_coil l={l_pi}
-XPA1    in1     g1      gate1   drn1   vb1  vcas1  0  0  palna_pa
+XPA1    in1     g1      gate1   drn1   vb1  vcas1  vddpa1  0  0  palna_pa
 RG1     g1      gate1   {rg_pa}
 Vcas1   vcas1   0       {vdd}
 Vddpa1  vddpa1  0       {vdd}
@@ -34,10 +34,11 @@ Ibias2  0       vb2     100u
 XD2     vb2     vb2     0       0      sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
 Rsrc2   0       rfin2   50
 XLPI2   rfin2   in2     palna_coil l={l_pi}
-XPA2    in2     g2      gate2   drn2   vb2  vcas2  0  0  palna_pa
+XPA2    in2     g2      gate2   drn2   vb2  vcas2  vddpa2  0  0  palna_pa
 RG2     g2      gate2   {rg_pa}
 Vcas2   vcas2   0       {vdd}
 Vdrn2   drn2    0       dc {vdd} ac 1
+Vddpa2  vddpa2  0       {vdd}
 
 * ----------------------------------------------------------------------------
 * Two-port RFIN to DRN, port 1 driven
@@ -47,7 +48,7 @@ XD3     vb3     vb3     0       0      sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m
 Vp13    src3    0       dc 0 ac 1
 Rp13    src3    p13     50
 XLPI3   p13     in3     palna_coil l={l_pi}
-XPA3    in3     g3      gate3   drn3   vb3  vcas3  0  0  palna_pa
+XPA3    in3     g3      gate3   drn3   vb3  vcas3  feed3  0  0  palna_pa
 RG3     g3      gate3   {rg_pa}
 Vcas3   vcas3   0       {vdd}
 Vfeed3  feed3   0       {vdd}
@@ -62,7 +63,7 @@ Ibias4  0       vb4     100u
 XD4     vb4     vb4     0       0      sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=2 mult=2 ad=1.16 as=1.16 pd=4.58 ps=4.58
 Rp14    0       p14     50
 XLPI4   p14     in4     palna_coil l={l_pi}
-XPA4    in4     g4      gate4   drn4   vb4  vcas4  0  0  palna_pa
+XPA4    in4     g4      gate4   drn4   vb4  vcas4  feed4  0  0  palna_pa
 RG4     g4      gate4   {rg_pa}
 Vcas4   vcas4   0       {vdd}
 Vfeed4  feed4   0       {vdd}

@@ -16,7 +16,7 @@
 * ----------------------------------------------------------------------------
 xbias  MODE IBIAS vb_lna vcas_lna vb_pa vcas_pa VDD VDDPA VSS VSSPA  palna_bias
 xlna   lna_in lna_g lna_gate lna_src lna_mid lna_drn lna_ld RFOUT vb_lna vcas_lna VDD VSS  palna_lna
-xpa    pa_in pa_g pa_gate P vb_pa vcas_pa VSS VSSPA  palna_pa
+xpa    pa_in pa_g pa_gate P vb_pa vcas_pa VDDPA VSS VSSPA  palna_pa
 xnet   net_p ANT N net_ga net_gn  palna_net
 
 * ----------------------------------------------------------------------------

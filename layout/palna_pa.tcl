@@ -92,6 +92,12 @@ device palna_pa_rb  sky130_fd_pr__res_high_po_1p41 {l 8.9}
 device palna_pa_rc  sky130_fd_pr__res_high_po_1p41 {l 1.15}
 device palna_pa_cd  sky130_fd_pr__cap_mim_m3_1 {w 15 l 15}
 device palna_pa_sw  sky130_fd_pr__nfet_g5v0d10v5 {w 10 l 0.5 nf 2 guard 1}
+device palna_pa_stop  sky130_fd_pr__nfet_g5v0d10v5 {w 10 l 0.5 nf 32 guard 1}
+device palna_pa_stopn sky130_fd_pr__nfet_g5v0d10v5 {w 10 l 0.5 nf 1 guard 1}
+device palna_pa_reset sky130_fd_pr__nfet_g5v0d10v5 {w 10 l 0.5 nf 1 guard 1}
+device palna_pa_stopp sky130_fd_pr__pfet_g5v0d10v5 {w 10 l 0.5 nf 10 guard 1 viagr 100}
+device palna_pa_cstop sky130_fd_pr__cap_mim_m3_1 {w 30 l 30 nx 4 ny 1}
+device palna_pa_rstop sky130_fd_pr__res_high_po_0p69 {l 6}
 device palna_pa_ci  sky130_fd_pr__cap_mim_m3_1 {w 8 l 8}
 device palna_pa_ri  sky130_fd_pr__res_high_po_5p73 {l 0.52}
 device palna_pa_rcc sky130_fd_pr__res_generic_po {w 14 l 1 guard 0}
@@ -126,6 +132,12 @@ place palna_pa_ci  106.0 43.0
 place palna_pa_ri  90.0 43.0
 place palna_pa_rcc 153.0 83.0
 place palna_pa_rss 165.0 112.0
+place palna_pa_stop  172.0 127.0
+place palna_pa_stopn 160.0 141.0
+place palna_pa_reset 146.0 164.0
+place palna_pa_stopp 172.0 142.5
+place palna_pa_cstop 74.48 162.0
+place palna_pa_rstop 148.5 141.0
 
 # ----------------------------------------------------------------------------
 # Input row: X on the inner even strips, VSSPA on the rest
@@ -290,7 +302,8 @@ rect metal1 151.5 90.52 152.5 148.0
 # XCD's top plate drops onto the strap. Its bottom plate (DD) rises on
 # metal3 to a metal2 bar across the lower end of XSW, which takes the middle
 # strip. A bar across the upper end takes the outer strips to the VSSPA bar
-# of the bypass sheet, and the joined gate contacts run to VCAS on metal2.
+# of the bypass sheet, and the joined gate contacts run left on metal2 to
+# the CG riser of the fast stop.
 rect metal4 177.5 79.0 190.5 83.0
 set xs 185.0
 proc xw {j} {
@@ -310,8 +323,102 @@ rect metal3 139.0 104.0 192.0 107.0
 rect metal1 184.375 110.16 185.625 110.39
 rect metal1 184.8 110.16 185.2 116.6
 rect via1 184.87 115.67 185.13 116.33
-rect metal2 151.8 115.6 185.3 116.4
-rect via1 151.87 115.67 152.13 116.33
+rect metal2 145.5 115.6 185.3 116.4
+
+# ----------------------------------------------------------------------------
+# Fast stop
+# ----------------------------------------------------------------------------
+# CG rises on metal2 from the bar under XRC to XMSTOP's drain bar, and
+# XSW's gate bar joins it on the way.
+rect metal2 145.5 87.8 147.5 131.5
+rect via1 145.8 87.9 147.2 89.0
+rect metal1 145.4 87.6 147.6 89.3
+
+# XMSTOP: drains (odd strips) to CG on the upper bar, sources to VSSPA on the
+# lower bar, which drops on metal3 to the VSSPA bar of the ground tie
+set xm 172.0
+set ym 127.0
+for {set j 0} {$j <= 32} {incr j} {
+    set x [expr {$xm + ($j - 16) * 0.79}]
+    if {$j % 2} {
+        strip_via $x [expr {$ym + 1.6}] [expr {$ym + 4.4}]
+    } else {
+        strip_via $x [expr {$ym - 4.4}] [expr {$ym - 1.6}]
+    }
+}
+rect metal2 145.5 [expr {$ym + 1.5}] 185.0 [expr {$ym + 4.5}]
+rect metal2 159.0 [expr {$ym - 4.5}] 185.0 [expr {$ym - 1.5}]
+rect metal3 159.2 [expr {$ym - 4.5}] 182.0 [expr {$ym - 1.5}]
+rect via2 159.4 [expr {$ym - 4.4}] 181.8 [expr {$ym - 1.6}]
+rect metal3 162.0 104.0 182.0 [expr {$ym - 1.5}]
+
+# gate contacts joined on metal1 and taken up on metal4 to stop_gate
+rect metal1 156.4 [expr {$ym + 5.16}] 184.5 [expr {$ym + 5.7}]
+stack metal4 156.6 [expr {$ym + 5.3}] 158.0 [expr {$ym + 6.6}]
+rect metal4 156.5 [expr {$ym + 5.2}] 158.3 179.6
+
+# XMSTOPN: drain to stop at the top, source to VSSPA at the bottom on metal3
+strip_via 160.395 143.0 145.0
+rect metal2 160.1 142.9 165.0 145.1
+strip_via 159.605 137.0 139.0
+rect metal2 159.25 136.9 159.95 139.1
+rect via2 159.45 137.0 159.75 139.0
+rect metal3 159.2 [expr {$ym - 4.5}] 160.0 139.1
+
+# XMSTOPP: drains (odd strips) to stop at the bottom, sources and the well
+# ring to VDDPA at the top
+for {set j 0} {$j <= 10} {incr j} {
+    set x [expr {172.0 + ($j - 5) * 0.79}]
+    if {$j % 2} {
+        strip_via $x 138.2 139.8
+    } else {
+        strip_via $x 145.2 146.8
+    }
+}
+rect metal2 164.0 138.1 175.5 139.9
+rect metal2 164.0 138.1 165.0 150.5
+rect metal2 167.7 145.1 179.0 146.9
+rect metal1 176.4 145.1 177.2 146.9
+rect via1 176.67 145.3 176.93 146.7
+rect metal2 177.2 145.1 179.0 181.0
+
+# VCAS from its column to both inverter gates on metal1
+rect metal1 151.5 147.66 175.8 148.0
+rect metal1 159.77 146.16 160.23 148.0
+rect metal1 151.5 148.0 152.5 181.0
+
+# XCSTOP above the bypass: its bottom plates (stop) on one metal3 sheet fed
+# from the inverter, its top plates joined on metal5 past their upper edge,
+# where no MIM contact lies under the vias
+set yc 162.0
+rect metal3 8.96 [expr {$yc - 15.2}] 140.0 [expr {$yc + 15.2}]
+rect metal3 140.0 149.2 165.0 150.5
+rect via2 164.2 149.3 164.8 150.3
+for {set k 0} {$k < 4} {incr k} {
+    set left [expr {8.96 + 33.06 * $k}]
+    rect metal4 [expr {$left + 5.0}] [expr {$yc + 14.0}] [expr {$left + 25.0}] [expr {$yc + 17.6}]
+    rect via4 [expr {$left + 5.3}] [expr {$yc + 16.0}] [expr {$left + 24.7}] [expr {$yc + 17.3}]
+}
+rect metal5 9.0 [expr {$yc + 15.7}] 158.3 [expr {$yc + 17.6}]
+rect via4 156.7 [expr {$yc + 16.0}] 158.1 [expr {$yc + 17.3}]
+
+# XRSTOP: stop_gate at the top on metal4, VSSPA at the bottom into the
+# bypass sheet on metal3
+stack metal4 148.0 144.2 149.0 145.8
+rect metal4 147.9 144.1 158.3 145.9
+stack metal3 148.0 136.2 149.0 137.8
+rect metal3 139.5 136.1 149.1 137.9
+
+# XMRESET: gate to VCAS, drain to stop_gate on metal4, source down on
+# metal2 to the VSSPA bar of XRSTOP
+rect metal1 145.77 169.16 152.5 169.7
+strip_via 146.395 165.3 167.7
+stack metal4 146.2 165.2 146.6 167.8
+rect metal4 146.1 165.1 158.3 167.9
+strip_via 145.605 159.4 161.6
+rect metal2 141.0 159.3 145.8 161.7
+rect metal2 141.0 136.1 142.0 161.7
+rect via2 141.2 136.3 141.8 137.7
 
 # ----------------------------------------------------------------------------
 # Ground tie
@@ -371,15 +478,18 @@ pin G     2 metal4 30.0 46.5 35.0 48.5
 pin GATE  3 metal1 138.0 11.0 139.0 16.0
 pin DRN   4 metal4 194.0 75.0 196.0 79.0
 pin VB    5 metal4 26.0 34.0 30.0 35.0
-pin VCAS  6 metal1 151.5 146.0 152.5 148.0
-pin VSS   7 metal2 194.0 [expr {$y1 - 1.4}] 196.0 [expr {$y1 + 1.4}]
-pin VSSPA 8 metal3 150.0 0.0 180.0 2.0
+pin VCAS  6 metal1 151.5 179.0 152.5 181.0
+pin VDDPA 7 metal2 177.2 179.0 179.0 181.0
+pin VSS   8 metal2 194.0 [expr {$y1 - 1.4}] 196.0 [expr {$y1 + 1.4}]
+pin VSSPA 9 metal3 150.0 0.0 180.0 2.0
 tag X    metal2 [expr {$x0 - 10.0}] 14.5 [expr {$x0 + 10.0}] 15.5
 tag CG   metal1 141.6 78.0 143.0 80.0
 tag SH   metal4 60.0 34.0 64.0 35.0
 tag DD   metal3 184.0 92.0 188.0 93.0
 tag CT   metal5 143.5 82.2 145.5 83.8
 tag XI   metal4 94.0 41.0 96.0 42.6
+tag stop metal2 164.0 140.5 165.0 142.0
+tag stop_gate metal4 156.5 160.0 158.3 162.0
 
 save palna_pa
 gds write palna_pa.gds

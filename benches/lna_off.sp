@@ -115,20 +115,26 @@ echo "vgs2_min = $&vgs2_min"
 echo "vgd2_max = $&vgd2_max"
 echo "vgd2_min = $&vgd2_min"
 
-* gate shunt switch and holds, whose gates sit at the transmit level; the
-* switch's Vgs is also the Vgd of XMHOLD
+* gate shunt switch and holds at the transmit level, where the switch's
+* Vgs is also the Vgd of XMHOLD
 let level = v(xlna.transmit)[first,last]
 let vgs_sw = level - v(src)[first,last]
 let vgd_sw = level - v(xlna.sw)[first,last]
 let vgd_holdm = level - v(mid)[first,last]
 let level_max = vecmax(level)
-let vgs_sw_max = vecmax(abs(vgs_sw))
-let vgd_sw_max = vecmax(abs(vgd_sw))
-let vgd_holdm_max = vecmax(abs(vgd_holdm))
+let vgs_sw_max = vecmax(vgs_sw)
+let vgs_sw_min = vecmin(vgs_sw)
+let vgd_sw_max = vecmax(vgd_sw)
+let vgd_sw_min = vecmin(vgd_sw)
+let vgd_holdm_max = vecmax(vgd_holdm)
+let vgd_holdm_min = vecmin(vgd_holdm)
 echo "level_max = $&level_max"
 echo "vgs_sw_max = $&vgs_sw_max"
+echo "vgs_sw_min = $&vgs_sw_min"
 echo "vgd_sw_max = $&vgd_sw_max"
+echo "vgd_sw_min = $&vgd_sw_min"
 echo "vgd_holdm_max = $&vgd_holdm_max"
+echo "vgd_holdm_min = $&vgd_holdm_min"
 
 * supply current
 let idd_off_ua = -1e6*mean(i(vdd)[first,last])

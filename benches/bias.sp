@@ -71,7 +71,7 @@ rn_dc      n_dc       0          50
 * ----------------------------------------------------------------------------
 * PA with its coils and the network's load at P
 * ----------------------------------------------------------------------------
-xpa        pa_in pa_g pa_gate p vb_pa vcas_pa vss vsspa palna_pa
+xpa        pa_in pa_g pa_gate p vb_pa vcas_pa pa_supply vss vsspa palna_pa
 rg_pa      pa_g       pa_gate    {rg_pa}
 cw_pag     pa_gate    vss        30f
 rs         0          rfin       50

@@ -85,7 +85,8 @@ reset
 * nodes of the device probe table
 set probes = ( v(VDD) v(VSS) v(VSSPA) v(xdut.vcas_lna) v(xdut.lna_gate) v(xdut.lna_src)
 + v(xdut.lna_mid) v(xdut.lna_drn) v(xdut.xlna.casg) v(xdut.xlna.clamp) v(xdut.xlna.transmit)
-+ v(xdut.xlna.sw) v(xdut.xlna.lift) v(xdut.pa_gate) v(xdut.xpa.x) v(xdut.xpa.cg) v(xdut.P) )
++ v(xdut.xlna.sw) v(xdut.xlna.lift) v(xdut.pa_gate) v(xdut.xpa.x) v(xdut.xpa.cg) v(xdut.P)
++ v(VDDPA) v(xdut.vcas_pa) v(xdut.xpa.stop) v(xdut.xpa.stop_gate) v(xdut.xpa.dd) )
 save v(ANT) $probes
 let step = @vstep[dc] * 1e-12
 let step_ps = @vstep[dc]

@@ -61,6 +61,11 @@ PROBES = {
     "lna_xmclamp2": ("lna_devices", "xdut.xlna.clamp",    "xdut.xlna.clamp",    "vss"),
     "pa_xm1":       ("pa_input",    "xdut.pa_gate",       "xdut.xpa.x",         "vsspa"),
     "pa_xm2":       ("pa_cascode",  "xdut.xpa.cg",        "xdut.p",             "xdut.xpa.x"),
+    "pa_xmstop":    ("pa_switches", "xdut.xpa.stop_gate", "xdut.xpa.cg",        "vsspa"),
+    "pa_xmstopn":   ("pa_switches", "xdut.vcas_pa",       "xdut.xpa.stop",      "vsspa"),
+    "pa_xmstopp":   ("pa_switches", "xdut.vcas_pa",       "xdut.xpa.stop",      "vddpa"),
+    "pa_xmreset":   ("pa_switches", "xdut.vcas_pa",       "xdut.xpa.stop_gate", "vsspa"),
+    "pa_xsw":       ("pa_switches", "xdut.xpa.cg",        "xdut.xpa.dd",        "vsspa"),
 }
 # the amplifier pair of the off LNA, which the locked tx rows and the older
 # rows of the project name lna_vgs and lna_vgd

@@ -66,7 +66,9 @@ XMDETP     delay    ramp     VDD      VDD      sky130_fd_pr__pfet_01v8 w=2    l=
 * whole delay.
 XMRELUP    release_rc  mode_bar VDD   VDD      sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
 XMRELDN    release_leg mode_bar VSS   VSS      sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=4.58   ps=4.58
-* 10 kohm with 0.5 pF
+* 10 kohm with 0.5 pF: the gate shunt opens 8.7 ns (ff) to 18.6 ns
+* (ss_cold) after the edge, 5.8 to 12.0 ns after the PA's cascode gate is
+* below 0.3 V, and the carrier at the antenna is 40 dB down by then
 XRREL      release_rc  release_leg VSS          sky130_fd_pr__res_high_po w=0.35 l=11
 XCREL      release_rc  VSS                      sky130_fd_pr__cap_mim_m3_1 w=30 l=8.5
 
@@ -226,8 +228,10 @@ XMLATEN    window_late_bar window VSS VSS      sky130_fd_pr__nfet_01v8 w=12   l=
 XMLATEP    window_late_bar window VDD VDD      sky130_fd_pr__pfet_01v8 w=24   l=0.15 nf=2  ad=3.48   as=6.96   pd=0.58   ps=25.16
 * 56 / 0.15 um: half the channel area of the two switches
 XMDUMMYCAS VCAS_LNA window_late_bar VCAS_LNA VSS sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=4  ad=8.12   as=12.18  pd=1.16   ps=29.74
-* 4 x 1 pF: smooths the skew between the switches and their dummy
-XCCASLNA   VCAS_LNA VSS                        sky130_fd_pr__cap_mim_m3_1 w=30 l=16.5 m=4 mult=4
+* 5 x 1 pF: smooths the skew between the switches and their dummy. With
+* 4 pF the line dipped 52 mV below its level when the window closed at
+* ff_cold, past the 50 mV of the LNA-off row.
+XCCASLNA   VCAS_LNA VSS                        sky130_fd_pr__cap_mim_m3_1 w=30 l=16.5 m=5 mult=5
 
 * ----------------------------------------------------------------------------
 * PA cascode line

@@ -282,3 +282,70 @@ stand in signoff/pending.
        least 1 up to 0.25 nH a net as the sweep's criterion.
      - LVS of palna_pa and palna_bias with VSS and VSSPA apart; the sweep of
        `make stress` (design notes, section 5.3).
+
+5. Review of the mode edges
+---------------------------
+
+The signed-off front end in its package was run again with more probes, the
+carrier overlapping both MODE edges and every device of palna_lna measured.
+The table below gives what was found and how each finding was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - ff_hot, the carrier at the top tx plateau's drive lasting 10 or 30 ns
+       past the fall of MODE: the LNA's cascode saw Vgd -2.58 V and Vds
+       2.73 V, its input device Vgs 1.43 V. The receive enable followed the
+       transmit enable by one gate, while the PA's cascode gate fell with
+       12.6 ns and its input gate with 13 to 27 ns.
+     - blocker
+     - The PA stops first: a g5v0d10v5 switch inside palna_pa pulls the
+       cascode gate to VSSPA on the receive edge (XMSTOP, driven from VCAS
+       through an inverter and a coupling MIM). palna_bias opens the LNA's
+       gate shunt and returns its lines only after a release delay
+       (XRREL, XCREL). The PA's new devices are thick oxide and are held to
+       the 5.0 V gate of their name.
+     - bias_pa_stop and bias_receive_order of palna_bias at five corners;
+       the frontend rows on every LNA device, the PA input device and the
+       PA's switches, with the carrier 30 ns before the transmit edge and
+       100 ns past the receive edge; `make stress` with the carrier ending
+       0, 10 and 30 ns after the receive edge (design notes, section 5.6).
+   * - R30
+     - ff_hot, matched antenna, top plateau: XMSW's gate at VDD with its
+       drain 0.1 V below ground gave Vgd 2.08 V, and 2.14 V into a 3:1 VSWR
+       antenna at 45 degrees; XMHOLDM reached 2.00 V. Only XM1 and XM2 were
+       probed.
+     - major
+     - The gate shunt and hold devices are driven to 0.86 VDD by a divider
+       that draws current in transmit only, and XMSW has 16 fingers (design
+       note D62 gives the options and their cost).
+     - tx, vswr (0 and 45 degrees) and frontend rows on every thin-oxide
+       device of palna_lna at five corners.
+   * - R31
+     - ff_cold, every receive edge: XSW's gate fell with VCAS while the
+       cascode still conducted, a state with transmit mu 0.972 (0.946 with
+       one VSSPA bond lost).
+     - major
+     - XSW's gate is on the cascode gate, so the damping branch stays while
+       the cascode conducts, and the fast stop ends that state within a few
+       ns.
+     - Transmit mu at least 1.0157 at every cascode gate level from 0 to
+       1.98 V with nominal bonds and one VSSPA bond lost (design note D56);
+       the frontend run at ff_cold with one VSSPA bond lost in `make
+       stress`, whose antenna shows no tone above 4 GHz that grows (design
+       notes, section 5.6).
+   * - R32
+     - ss_cold: frontend_turn_on was timed against the mean of the 140 ns
+       burst's last 49 ns, 0.375 dB below the settled output.
+     - minor
+     - A 160 ns burst whose final 5 ns window follows the PA enable by more
+       than three bias time constants.
+     - frontend_turn_on at five corners; the burst's output against
+       tx.pout_dbm at the same drive at ss_cold (design note D65).

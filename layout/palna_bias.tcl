@@ -547,6 +547,7 @@ set busy0 [expr {$top + 3.0}]
 mim_column 30 16.5 4 227.5 38.5 VCAS_LNA VSS $busnets $busy0
 mim_column 30 30 1 261.5 18.0 hold VSS $busnets $busy0
 mim_column 30 8.5 1 365.5 18.0 release_rc VSS $busnets $busy0
+mim_column 30 16.5 1 399.5 18.0 VCAS_LNA VSS $busnets $busy0
 
 draw_tracks $busnets $busy0
 

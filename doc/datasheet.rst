@@ -178,15 +178,28 @@ PA cascode gate-drain            1.42 V  tt, 45 degrees       5.0 V
 5.1 Mode change
 ~~~~~~~~~~~~~~~
 
-Transmit turn-on is the time from the MODE edge to the carrier at ANT within
-1 dB of its final amplitude. Receive recovery is the time from the falling
-MODE edge to the carrier at RFOUT within 1 dB of its final amplitude. Both are
-measured in one transient of the whole front end (receive, a transmit burst
-starting on the MODE edge, then receive again), as given below.
+The front end is driven through a whole mode sequence in one transient:
+receive, MODE high for 160 ns, then receive again, with the transmit carrier
+at the drive of the tx bench's top plateau (8 dBm - G + 1 dB available, G the
+bench's own .ac gain) from 30 ns before the transmit edge to 100 ns after the
+receive edge. Transmit turn-on is the time from the MODE edge to the carrier
+at ANT within 1 dB of its amplitude in the burst's last 5 ns, which follow
+the PA enable by more than three PA bias time constants. Receive recovery is
+the time from the falling MODE edge to the receive tone at RFOUT within 1 dB
+of its final amplitude. It is taken from a second run in which the carrier
+ends on the receive edge, because the carrier's leak through the off PA
+reaches RFOUT at the tone's frequency. Both are given below.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin [switching]
    :end-before: .. end [switching]
+
+The carrier may overlap either MODE edge. From 30 ns before the transmit
+edge to 100 ns after the receive edge every device of the off LNA, the PA's
+input device and the PA's switches stay inside their ratings at the five
+corners (the mode_edge rows of section 4.2), and `make stress` shows the
+same with the carrier ending 0, 10 and 30 ns after the receive edge (design
+notes, section 5.6).
 
 5.2 Decode order
 ~~~~~~~~~~~~~~~~
@@ -207,9 +220,13 @@ Mirrors                      LNA on, PA off     PA on, LNA off
 
 On a transmit edge the LNA lines move first and the PA enable follows through
 an RC delay of kit parts, so that the PA never drives an LNA that is still
-biased. On a receive edge the PA is released first. The bias block's own
-sign-off run times this order on its extraction, loaded by the amplifiers'
-bias networks, as given below.
+biased. On a receive edge the PA stops first: a switch inside palna_pa pulls
+its cascode gate to VSSPA, and the bias block holds the LNA's gate shunt
+closed and its lines at their transmit levels for a release delay, until the
+carrier at the antenna is 40 dB down. The bias block's own sign-off run
+times this order on its extraction, loaded by the amplifiers' bias networks,
+as given below (bias_pa_stop to the cascode gate below 0.3 V, and
+bias_receive_order from there to the LNA's gate shunt opening).
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin [decode]

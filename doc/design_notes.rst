@@ -990,3 +990,204 @@ from da61c03 in documents only, took 54 min 44 s: set-up and extraction
 network rebuild 1 min 54 s, the sign-off run of palna.toml 43 min 37 s (rows
 2561 s, faults 55 s) and the four block configurations 1 min 32 s. Every
 configuration ended SIGNOFF PASS.
+
+7. Failures and fixes at the mode edges
+---------------------------------------
+
+The failures below were met while the front end was made safe across its
+MODE edges: the PA stopped before the LNA returns, every thin-oxide device
+of palna_lna held inside 1.98 V, and the carrier free to overlap either
+edge. Every figure is from the merged extraction of the drawn blocks in the
+package, by `signoff sim signoff/CONFIG.toml BENCH --corner CORNER` on
+2026-12-21, unless the row says "copy" (the same deck on an edited merged
+netlist through `python3 -m palna.spice`, not a figure of record) or names
+a scratch deck (a copy of a committed bench with the change the row gives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 28 28
+
+   * - No.
+     - Block
+     - Failure
+     - Cause
+     - Fix
+   * - D55
+     - front end
+     - With the carrier at the top plateau's drive lasting 10 or 30 ns past
+       the fall of MODE, the LNA's cascode saw Vgd -2.58 V and Vds 2.73 V at
+       ff_hot (scratch frontend deck).
+     - The receive enable followed the transmit enable by one gate, so the
+       gate shunt opened within a few ns while the PA's cascode gate fell
+       through its 0.54 kohm feed and 21.6 pF bypass with 12.6 ns. The
+       antenna still swung 1.1 V when the LNA returned.
+     - A fast stop in palna_pa (XMSTOP, 32 x 10 / 0.5 um g5v0d10v5, on the
+       cascode gate) and a release delay in palna_bias (XRREL and XCREL,
+       10 kohm and 0.5 pF, squared by two inverters into the receive
+       enable). The carrier is 20 dB down 2.57 ns (ff_hot) to 4.59 ns
+       (ss_cold) after MODE, against 6.93 to 8.74 ns before, and the gate
+       shunt opens 5.8 to 12.0 ns after the cascode gate is below 0.3 V
+       (bias bench).
+   * - D56
+     - palna_pa
+     - With XSW off and the PA biased, the transmit mu was 0.946 at
+       4.72 GHz at ff_cold with one VSSPA bond lost, and stayed below 1 for
+       every cascode gate level down to about 1.25 V (scratch stability
+       deck with VCAS and the cascode gate held at fixed levels).
+     - XSW's gate was VCAS, which the bias block pulls down at once on the
+       receive edge, while the cascode conducted for another 12 ns.
+     - XSW's gate on the cascode gate, so the damping branch lasts exactly
+       as long as the cascode conducts: transmit mu at least 1.0157 at
+       every level from 0 to 1.98 V, nominal bonds and one bond lost. It
+       costs 0.037 dB of P1dB at ss_hot (10.458 dBm, pa bench).
+   * - D57
+     - palna_pa
+     - A first stop with a 2 x 10 um pfet inverter and a 16-finger switch
+       took 5.04 ns to bring the carrier 20 dB down at ss_cold (copy).
+     - The thick-oxide pfet has under 0.7 V of overdrive at 1.62 V.
+     - Ten pfet fingers and 32 switch fingers: 3.67 ns (copy), 4.59 ns in
+       the final design with its gate coupling.
+   * - D58
+     - palna_pa
+     - With XMSTOP driven straight from the inverter, the receive NF at
+       ss_hot read 3.981 dB, against 3.998 dB with the switch removed and
+       3.994 dB with a 30 ohm resistor in its place (rx bench, copies).
+     - A closed g5v0d10v5 switch has negative thermal noise in the kit's
+       model (Tool notes for this machine, section 3).
+     - XMSTOP's gate is coupled through XCSTOP (7.6 pF) with XRSTOP
+       (about 4 kohm) to VSSPA, so the switch closes for a pulse of 14 to
+       16 ns above 1 V after the edge and is open in steady receive, where
+       XRC holds the cascode gate at VCAS: 3.9935 dB.
+   * - D59
+     - palna_pa
+     - With the coupled gate alone, a 70 ns burst at ss_cold ended with a
+       pulse of only 0.89 V and 8.37 ns to 20 dB down.
+     - The inverter's falling edge at the transmit edge left the coupled
+       gate at -0.9 V, and XRSTOP had not recharged it.
+     - XMRESET (10 / 0.5 um g5v0d10v5, gate on VCAS) holds the gate at
+       VSSPA in transmit.
+   * - D60
+     - palna_pa
+     - With a 5 um XMSTOPN the pulse after a 70 ns burst peaked at 1.19 to
+       1.23 V, and `stop` had only fallen to 0.17 V at the receive edge.
+     - The 7.6 pF coupling MIM is a heavy load for the inverter's
+       pull-down.
+     - 10 um: the pulse peaks at 1.37 V at ss_cold and the stop takes
+       4.23 ns after a 70 ns burst.
+   * - D61
+     - palna_pa layout
+     - Magic's rules flagged via4 over the coupling MIM's contacts ("Can't
+       overlap those layers").
+     - via4 may not sit on the MIM contact.
+     - The top plates are joined on metal5 through metal4 tabs beyond the
+       plates' upper edge.
+   * - D62
+     - palna_lna
+     - In transmit at ff_hot XMSW's Vgd peaked at 2.08 V, and 2.14 V into
+       a 3:1 VSWR antenna at 45 degrees; XMHOLD and XMHOLDM reached 1.99 V
+       (tx and vswr scratch decks with every device probed).
+     - Every gate on `transmit` sat at VDD while its drain or source sat
+       near VSS, and VDD and VSS ripple against each other in transmit,
+       so at 1.98 V there was no room at all.
+     - The `transmit` node is driven to 0.86 VDD by XMTXP (now 8 um) into a
+       divider, XRTXUP (3.35 kohm) over XRTXDN (23.0 kohm), which draws
+       current only while VCAS_LNA is low, and XMSW has 16 fingers (14 ohm
+       at tt, 21 ohm at ss_hot). Worst device 1.832 V (XMSW Vgd, vswr
+       45 degrees, ff_hot). The options are compared in the table below.
+   * - D63
+     - palna_lna
+     - A divider of 1.41 x 4 um over 0.69 x 24 um set 0.857 to 0.878 VDD
+       over the corners and drew about 150 uA (copy).
+     - The 2 um pull-up's on-resistance was comparable to the upper
+       resistor.
+     - An 8 um pull-up and twice the resistance: 0.851 to 0.859 VDD.
+   * - D64
+     - palna_lna
+     - With both resistors 0.69 um wide the level came out at 0.84 VDD.
+     - Each resistor carries its end resistance (525 ohm at tt) once, not
+       in proportion to its length.
+     - XRTXDN drawn as a 6 um snake of eight folds (47.73 um).
+   * - D65
+     - frontend bench
+     - A 122 ns burst read over its last 10 ns ended 0.274 dB below
+       tx.pout_dbm at ss_cold (9.643 against 9.917 dBm).
+     - The PA starts from off and VB_PA settles inside palna_bias too, so
+       three gate time constants after the enable were not enough (R32
+       again).
+     - A 160 ns burst read over its last 5 ns: 0.038 dB short at ss_cold,
+       0.004 dB over at tt.
+   * - D66
+     - frontend bench
+     - With the carrier lasting 100 ns past the receive edge,
+       frontend_recovery read 102.46 ns at tt.
+     - The carrier leaks through the off PA to RFOUT at the receive tone's
+       frequency and lifts its amplitude by several dB until it ends, so
+       the row timed the carrier itself.
+     - frontend_recovery runs with the carrier ending on the edge
+       (carrier_lag_ns = 0, one more frontend run a corner); the stress
+       rows keep the 100 ns lag.
+   * - D67
+     - palna_bias
+     - bias_lna_off read 44.5 ns at ff_cold against 5 ns once the release
+       delay was drawn (signoff run of palna_bias).
+     - When the strong divider's window closed, the LNA cascode line dipped
+       52 mV below its transmit level, past the row's 50 mV band. The dip
+       was just under the band before and moved with the new routing.
+     - A fifth 1 pF unit on the line (XCCASLNA): 40 mV, and the row reads
+       1.3 ns at ff_cold.
+
+The table below compares the ways of keeping the gate shunt inside 1.98 V,
+with the receive figures at tt and ss_hot, the transmit PAE at ff_hot and
+the worst thin-oxide device left, each on the network of that time. Option
+A is a figure of record on the extracted layout; A12, B and C are copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 14 12 12 22
+
+   * - Option
+     - NF tt / ss_hot (dB)
+     - S11 tt (dB)
+     - PAE ff_hot
+     - Area
+     - Worst device left
+   * - Gate at VDD, 12 fingers (before)
+     - 3.399 / 3.997
+     - -9.83
+     - 16.90 %
+     -
+     - XMSW Vgd 2.081 V, holds 1.992 V
+   * - A: 0.86 VDD, 16 fingers (drawn)
+     - 3.429 / 4.046
+     - -9.39
+     - 16.87 %
+     - +157 um2
+     - XMSW Vgd 1.832 V
+   * - A12: 0.86 VDD, 12 fingers
+     - 3.404 / 4.004
+     - -9.78
+     - 16.78 %
+     - +145 um2
+     - XMSW Vgd 1.811 V
+   * - B: g5v0d10v5 switch, 24 x 10 / 0.5 um, gate at VDD
+     - 3.848 / 4.666
+     - -6.95
+     - 16.91 %
+     - switch 264 against 44 um2
+     - holds 2.004 V
+   * - C: 24 fingers, gate at VDD
+     - 3.485 / 4.139
+     - -8.75
+     - 17.08 %
+     - about +34 um2
+     - XMSW Vgd 2.032 V, holds 1.992 V
+
+A return for C_SW on a bypassed node above ground was not simulated. Like B
+and C it leaves the hold devices at VDD plus ripple. Option A's four extra
+fingers over A12 cost 0.025 dB (tt) and 0.042 dB (ss_hot) of NF and gain
+0.1 point of PAE, which has the smaller margin. The divider draws 67 uA at
+tt and 84 uA at ff_hot from VDD whenever VCAS_LNA is low, over the 50 uA
+that the architecture budgets for the off LNA in transmit. That is at most
+0.17 mW against about 30 mW of transmit DC power, and the PAE counts it.
+The row tx_lna_current measures the drain branch only and does not see it.
+The sleep state, not built yet, must switch the divider off.

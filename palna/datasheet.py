@@ -28,7 +28,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = "palna"
 BLOCKS = ("palna_lna", "palna_pa", "palna_bias", "palna_net")
 SWITCHING = ("frontend_turn_on", "frontend_recovery")
-DECODE = ("bias_lna_off", "bias_pa_delay", "bias_settle")
+DECODE = ("bias_lna_off", "bias_pa_delay", "bias_pa_stop", "bias_receive_order", "bias_settle")
 POWER = ("rx_power", "rx_lna_current_low", "tx_lna_current", "tx_pae")
 AGREEMENT = "model_nf"
 

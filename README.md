@@ -70,9 +70,9 @@ script in layout/.
 
 | cell | content | drawn size |
 |---|---|---|
-| palna_lna | cascode LNA, nfet_01v8, 24 x 4 um input at 2.4 mA with a dummy finger at each end, cascode in an isolated p-well, DC-block MIM, transmit gate shunt (0.8 pF switched across the gate), cascode-gate clamp, transmit hold switches, output match | 201 x 98 um |
-| palna_pa | class-AB cascode PA, nfet_01v8 100 x 4 um input at 5 mA idle, nfet_g5v0d10v5 250 x 10 um cascode in two arrays, input match with a high-pass damping load, cascode-gate bypass with its damping resistor, switched drain damping branch, VSS to VSSPA tie | 194 x 148 um |
-| palna_bias | IBIAS reference with its PA finger, mirror lines for both amplifiers, mode decode with the ordering delay, PA gate line boost, damped decoupling of both rails | 578 x 271 um |
+| palna_lna | cascode LNA, nfet_01v8, 24 x 4 um input at 2.4 mA with a dummy finger at each end, cascode in an isolated p-well, DC-block MIM, transmit gate shunt (0.8 pF switched across the gate), cascode-gate clamp, transmit hold switches driven to 0.86 VDD, output match | 201 x 98 um |
+| palna_pa | class-AB cascode PA, nfet_01v8 100 x 4 um input at 5 mA idle, nfet_g5v0d10v5 250 x 10 um cascode in two arrays, input match with a high-pass damping load, cascode-gate bypass with its damping resistor, fast stop of the cascode gate on the receive edge, drain damping branch switched by the cascode gate, VSS to VSSPA tie | 194 x 181 um |
+| palna_bias | IBIAS reference with its PA finger, mirror lines for both amplifiers, mode decode with the transmit ordering delay and the receive release delay, PA gate line boost, damped decoupling of both rails | 578 x 274 um |
 | palna_net | C_T, C_A and C_N as columns of cap_mim_m3_1 unit plates, values written by the optimiser | 60 x 185 um |
 | palna_frontend | top cell: the blocks, the Q = 10 coils, gate resistance, MIM plate resistance and the wire loads of the top-level routes | not drawn |
 
@@ -167,7 +167,7 @@ The other targets are used while designing.
 | `make extract` | Magic's extraction of each block by `signoff extract`, and the same netlist with parallel fingers merged in build/merged, which sign-off and the optimiser simulate |
 | `make network` | re-runs the block benches at tt, ss_hot and ff_hot and the optimiser, and rewrites the network cell, its coil values and terminations and the loss table of the topologies (doc/) |
 | `make crossings` | each block's own bench at the three crossings of the ranges |
-| `make stress` | the checks kept outside CI: ring-down at ff_cold, transmit stress at 0.5 dB of overdrive, the inductance of each ground net from 0 to 0.5 nH at ff_cold and ff_hot, and the 3:1 VSWR antenna at all eight phases and five corners |
+| `make stress` | the checks kept outside CI: ring-down at ff_cold, transmit stress at 0.5 dB of overdrive, the inductance of each ground net from 0 to 0.5 nH at ff_cold and ff_hot, the 3:1 VSWR antenna at all eight phases and five corners, the transmit carrier ending 0, 10 and 30 ns after the receive edge at five corners, and the receive edge at ff_cold with one VSSPA bond lost |
 | `make plots` | the PNGs of the drawn blocks in doc/plots, with a Python that has the klayout module |
 | `make model` | the scikit-rf model at the five corners: band sweeps, compression curve, coil-Q sensitivity and its NF against the transistors, in build/model |
 | `make model-band`, `make model-compression`, `make model-coil-q` | one part of `make model`: the band sweeps with the NF agreement, the compression curve against the tx bench, or the coil-Q sensitivity |

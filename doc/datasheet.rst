@@ -158,19 +158,25 @@ drive that gives 8 dBm into 50 ohm and at 1 dB more, with every device of the
 off LNA and of the PA inside its rating. The vswr rows of section 4.2 hold
 this at 0 and 45 degrees at the five corners. `make stress` runs all eight
 phases, and the table below gives the worst of its 40 runs of 2026-12-21 on
-the extracted layout. The design notes (section 5.4) give every phase.
+the extracted layout. The design notes (section 5.4) give every phase. The
+off-LNA pair is XM1 and XM2, and the PA switches are the g5v0d10v5 stop
+switch, its drivers and the drain damping switch.
 
-===============================  ======  ===================  ======
-Peak voltage                     Worst   At                   Limit
-===============================  ======  ===================  ======
-Off-LNA gate-source              0.83 V  ff_cold, 45 degrees  1.98 V
-Off-LNA gate-drain               1.82 V  ff_hot, 315 degrees  1.98 V
-PA input device drain-source     1.25 V  ff_hot, 0 degrees    1.98 V
-PA input device gate-drain       1.18 V  ss_hot, 45 degrees   1.98 V
-PA cascode drain-source          2.37 V  ss_cold, 45 degrees  10.5 V
-PA cascode gate-source           1.49 V  tt, 45 degrees       5.0 V
-PA cascode gate-drain            1.42 V  tt, 45 degrees       5.0 V
-===============================  ======  ===================  ======
+===============================  ======  ====================  ======
+Peak voltage                     Worst   At                    Limit
+===============================  ======  ====================  ======
+Off-LNA pair gate-source         0.84 V  ff_cold, 45 degrees   1.98 V
+Off-LNA pair gate-drain          1.83 V  ff_hot, 315 degrees   1.98 V
+Any LNA device, gate-source      1.76 V  ff_cold, 180 degrees  1.98 V
+Any LNA device, gate-drain       1.83 V  ff_hot, 45 degrees    1.98 V
+PA input device drain-source     1.25 V  ff_hot, 0 degrees     1.98 V
+PA input device gate-drain       1.18 V  ss_hot, 45 degrees    1.98 V
+PA cascode drain-source          2.35 V  ss_cold, 45 degrees   10.5 V
+PA cascode gate-source           1.48 V  tt, 45 degrees        5.0 V
+PA cascode gate-drain            1.40 V  tt, 45 degrees        5.0 V
+PA switches gate-source          2.12 V  ff_hot, 45 degrees    5.0 V
+PA switches gate-drain           2.77 V  ff_cold, 0 degrees    5.0 V
+===============================  ======  ====================  ======
 
 5. Switching times
 ------------------

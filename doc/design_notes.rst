@@ -757,11 +757,14 @@ The vswr bench drives the front end in transmit at the tx bench's drive for
 inductor or a capacitor. `make stress` runs all eight phases at the five
 corners (40 runs), and CI runs 0 and 45 degrees. The table below gives the
 worst of the five corners at each phase, from the run of 2026-12-21 on the
-final design. The off-LNA Vgd is mostly the DC between VDD and the cascode
-gate (1.78 V at ff), and at the fast corners it peaks at 315 degrees, up to
-5 mV above its value at 0 degrees (ff_cold). Every other figure peaks at 0
-or 45 degrees at every corner. The PA cascode (nfet_g5v0d10v5) is held to the 5.0 V gate and 10.5 V
-drain of its name.
+final design with the fast stop and the lowered transmit level (`signoff sim
+signoff/palna.toml vswr --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0
+--at vswr_phase_deg=0,45,90,135,180,225,270,315`). The off-LNA pair is XM1
+and XM2. Every LNA device covers each thin-oxide device of palna_lna, and the
+PA switches are the g5v0d10v5 stop switch, its drivers and XSW, held like
+the cascode to the 5.0 V gate of their name. The pair's Vgd
+is mostly the DC between VDD and the cascode gate (1.78 V at ff) and peaks
+at 315 degrees. Every figure is inside its rating at every phase and corner.
 
 .. list-table::
    :header-rows: 1
@@ -777,76 +780,116 @@ drain of its name.
      - 270 deg
      - 315 deg
      - Limit
-   * - Off-LNA Vgs
-     - 0.763
-     - 0.831
-     - 0.671
-     - 0.380
-     - 0.243
-     - 0.340
-     - 0.519
-     - 0.673
+   * - Off-LNA pair Vgs
+     - 0.783
+     - 0.842
+     - 0.674
+     - 0.379
+     - 0.244
+     - 0.346
+     - 0.530
+     - 0.689
      - 1.98
-   * - Off-LNA Vgd
-     - 1.821
-     - 1.805
-     - 1.771
-     - 1.788
-     - 1.798
-     - 1.807
-     - 1.817
-     - 1.823
+   * - Off-LNA pair Vgd
+     - 1.825
+     - 1.809
+     - 1.774
+     - 1.786
+     - 1.797
+     - 1.808
+     - 1.819
+     - 1.826
+     - 1.98
+   * - Every LNA device Vgs
+     - 1.763
+     - 1.762
+     - 1.763
+     - 1.764
+     - 1.764
+     - 1.764
+     - 1.764
+     - 1.764
+     - 1.98
+   * - Every LNA device Vgd
+     - 1.825
+     - 1.834
+     - 1.812
+     - 1.786
+     - 1.797
+     - 1.808
+     - 1.819
+     - 1.826
      - 1.98
    * - PA input Vds
-     - 1.247
-     - 1.235
+     - 1.246
+     - 1.234
      - 1.172
      - 1.128
-     - 1.163
+     - 1.162
      - 1.189
-     - 1.217
-     - 1.239
+     - 1.216
+     - 1.237
      - 1.98
    * - PA input Vgd
      - 1.147
-     - 1.185
-     - 1.155
-     - 1.122
+     - 1.184
+     - 1.156
+     - 1.123
      - 1.103
      - 1.097
      - 1.104
-     - 1.120
+     - 1.121
      - 1.98
    * - PA cascode Vds
-     - 2.195
-     - 2.368
-     - 2.210
-     - 1.613
-     - 1.334
-     - 1.588
-     - 1.878
-     - 2.036
+     - 2.175
+     - 2.345
+     - 2.198
+     - 1.605
+     - 1.329
+     - 1.582
+     - 1.868
+     - 2.026
      - 10.5
    * - PA cascode Vgs
-     - 1.467
-     - 1.485
-     - 1.389
-     - 1.347
+     - 1.465
+     - 1.484
+     - 1.390
+     - 1.346
      - 1.336
      - 1.327
      - 1.324
-     - 1.383
-     - 5.0
+     - 1.380
+     - 5
    * - PA cascode Vgd
-     - 1.375
-     - 1.422
-     - 1.192
-     - 0.872
-     - 0.707
+     - 1.372
+     - 1.399
+     - 1.178
+     - 0.875
+     - 0.705
      - 0.889
-     - 1.114
-     - 1.274
-     - 5.0
+     - 1.112
+     - 1.270
+     - 5
+   * - PA switches Vgs
+     - 2.097
+     - 2.116
+     - 2.098
+     - 2.055
+     - 2.020
+     - 2.032
+     - 2.052
+     - 2.073
+     - 5
+   * - PA switches Vgd
+     - 2.769
+     - 2.623
+     - 2.428
+     - 2.364
+     - 2.334
+     - 2.464
+     - 2.606
+     - 2.722
+     - 5
 
 5.5 Transmit plateaus against a settled burst
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -884,6 +927,97 @@ table below compares the two.
 On the final design the 12 ns plateaus of before would have read the
 compression at ss_cold as -1.28 dB and the PAE as 22.90 %, against -1.32 dB
 and 22.81 % with 88 ns (tx bench on a copy with the old plateaus).
+
+5.6 Carrier across the mode edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The frontend bench's carrier, at the drive of the tx bench's top plateau,
+starts 30 ns before the transmit edge, and `make stress` ends it 0, 10 and
+30 ns after the receive edge at the five corners (15 runs, `signoff sim
+signoff/palna.toml frontend --corner tt,ss_hot,ss_cold,ff_hot,ff_cold
+--samples 0 --at carrier_lead_ns=30 --at carrier_lag_ns=0,10,30` on
+2026-12-21, extracted layout of the final design). CI runs the same with the
+carrier ending 100 ns after the edge. The table below gives the worst of the
+three endings at each corner. Every figure is inside its rating in every
+run. The largest LNA figures at ff are the inverter XMTXN and XMTXP in
+receive, whose gate sits at VDD (VCAS_LNA) with the source at VSS, so they
+read the die supply less its drop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 11 11 12
+
+   * - Peak (V)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+     - Limit
+   * - LNA devices, Vgs
+     - 1.791
+     - 1.615
+     - 1.619
+     - 1.962
+     - 1.966
+     - 1.98
+   * - LNA devices, Vgd
+     - 1.792
+     - 1.618
+     - 1.622
+     - 1.965
+     - 1.968
+     - 1.98
+   * - PA input, Vgs
+     - 1.242
+     - 1.359
+     - 1.315
+     - 1.134
+     - 1.071
+     - 1.98
+   * - PA input, Vgd
+     - 1.195
+     - 1.300
+     - 1.244
+     - 1.085
+     - 1.032
+     - 1.98
+   * - PA switches, Vgs
+     - 1.880
+     - 1.701
+     - 1.696
+     - 2.055
+     - 2.043
+     - 5.0
+   * - PA switches, Vgd
+     - 2.461
+     - 2.185
+     - 2.196
+     - 2.590
+     - 2.537
+     - 5.0
+
+The receive gain after the carrier was at least 16.02 dB (ff_hot) and the
+recovery from the receive edge the same in each run as in CI's row with the
+carrier ending on the edge (86.9 ns at ss_cold, the slowest). The LNA's
+cascode Vgd, which reached 2.58 V at ff_hot with a late carrier before the
+fast stop, is at most 1.803 V.
+
+The receive edge was also run at ff_cold with each VSSPA bond at 0.5 nH (one
+of the pair lost) and the carrier ending on the edge and 100 ns after it
+(`signoff sim signoff/palna.toml frontend --corner ff_cold --samples 0 --at
+l_vsspa_bond=0.5n --at carrier_lag_ns=0,100`). The bench reads the largest
+tone at ANT from 4 to 20 GHz, off the carrier's harmonics, in windows of ten
+carrier periods from 1 ns after the carrier ends. With the carrier ending on
+the edge it is 0.35 mV in the first window, while the PA stops, and
+0.03 uV at the end of the run; with the carrier ending 100 ns later it is
+9.1 uV falling to 0.03 uV. Nothing grows above 4 GHz. In that call the
+command line replaced the recovery row's own setting, so its row read
+102.46 ns with the 100 ns carrier, which times the carrier itself (D66).
+Among the 15 runs above, the tone rose from its first window by up to 11 dB
+(to 29 uV at ff_cold with the carrier ending 10 ns after the edge), 20 to
+30 ns after the carrier ended, while the LNA's lines settled, and it then
+fell by 60 dB to the end of the run.
 
 6. Run times
 ------------

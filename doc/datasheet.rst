@@ -178,6 +178,41 @@ PA switches gate-source          2.12 V  ff_hot, 45 degrees    5.0 V
 PA switches gate-drain           2.77 V  ff_cold, 0 degrees    5.0 V
 ===============================  ======  ====================  ======
 
+4.5 Device stress
+~~~~~~~~~~~~~~~~~
+
+Every device of palna_lna and the PA's input device, cascode and switches
+are probed in the tx, vswr and frontend benches. The table below gives the
+largest peak of each over those runs of the sign-off run at the five corners,
+with the vswr bench at 0 and 45 degrees, the frontend carrier from 30 ns
+before the transmit edge to 100 ns after the receive edge (and ending on the
+edge for the recovery row), and the tx mismatch samples. The gate voltages
+are held to the rating in the last column by the rows of section 4.2. Vds is recorded and not held. Above
+1.98 V it belongs to an off device standing at VDD plus ripple: the LNA
+cascode in transmit and the transmit pull-up XMTXP in receive.
+
+===========================  =======  ========================  =======  ========================  =======  =======
+Device                       Vgs      At                        Vgd      At                        Vds      Gate
+===========================  =======  ========================  =======  ========================  =======  =======
+XM1, LNA input               0.92 V   frontend, ss_cold         0.84 V   vswr, ff_cold, 45 deg     0.88 V   1.98 V
+XMDUM, input dummies         0.92 V   frontend, ss_cold         0.92 V   frontend, ss_cold         0.00 V   1.98 V
+XM2, LNA cascode             0.87 V   frontend, ss_cold         1.82 V   vswr, ff_hot, 0 deg       2.03 V   1.98 V
+XMSW, gate shunt switch      1.71 V   vswr, ff_hot, 45 deg      1.83 V   vswr, ff_hot, 45 deg      0.74 V   1.98 V
+XMTXN, transmit inverter     1.97 V   frontend, ff_cold         1.97 V   frontend, ff_cold         1.73 V   1.98 V
+XMTXP, transmit pull-up      1.80 V   frontend, ff_cold         1.97 V   frontend, ff_cold         2.00 V   1.98 V
+XMHOLD, source hold          1.73 V   vswr, ff_hot, 45 deg      1.71 V   vswr, ff_hot, 45 deg      0.04 V   1.98 V
+XMHOLDM, MID hold            1.73 V   vswr, ff_hot, 45 deg      1.72 V   vswr, ff_hot, 45 deg      0.88 V   1.98 V
+XMCLAMP1, cascode clamp      0.81 V   frontend, ss_cold         0.00 V   vswr, ss_cold, 45 deg     0.81 V   1.98 V
+XMCLAMP2, cascode clamp      0.70 V   frontend, ss_cold         0.00 V   vswr, ss_cold, 45 deg     0.70 V   1.98 V
+XM1, PA input                1.36 V   frontend, ss_hot          1.30 V   frontend, ss_hot          1.25 V   1.98 V
+XM2, PA cascode              1.48 V   vswr, tt, 45 deg          1.99 V   frontend, ff_cold         2.35 V   5.0 V
+XMSTOP, PA stop switch       1.72 V   frontend, ff_cold         2.09 V   vswr, ff_hot, 45 deg      2.12 V   5.0 V
+XMSTOPN, stop inverter       2.03 V   vswr, ff_hot, 45 deg      2.05 V   vswr, ff_hot, 0 deg       2.06 V   5.0 V
+XMSTOPP, stop inverter       1.98 V   frontend, ff_hot          2.05 V   vswr, ff_hot, 0 deg       2.08 V   5.0 V
+XMRESET, stop gate reset     2.03 V   vswr, ff_hot, 45 deg      2.24 V   frontend, ff_hot          1.72 V   5.0 V
+XSW, drain damping switch    2.12 V   vswr, ff_hot, 45 deg      2.77 V   vswr, ff_cold, 0 deg      2.01 V   5.0 V
+===========================  =======  ========================  =======  ========================  =======  =======
+
 5. Switching times
 ------------------
 

@@ -1125,6 +1125,59 @@ network rebuild 1 min 54 s, the sign-off run of palna.toml 43 min 37 s (rows
 2561 s, faults 55 s) and the four block configurations 1 min 32 s. Every
 configuration ended SIGNOFF PASS.
 
+The tx and vswr transients once ran at a 2 ps step. Their step is now a deck
+parameter (step_ps, 5 ps), set by the convergence check below: the tx bench
+at 2 ps and at 5 ps at tt and ss_cold, by `signoff sim signoff/palna.toml tx
+--corner C --samples 0 -j 1` with and without `--at step_ps=2` on
+2026-12-21, on the design before the fast stop and the lowered transmit
+level. The allowance was 0.05 dB and 0.2
+points of PAE. The plateau timing stays at 88 ns a plateau with its figures
+from the last 4.8 ns, as architecture section 6 requires. CPU time is that
+of each ngspice run on a machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt, 2 ps
+     - tt, 5 ps
+     - ss_cold, 2 ps
+     - ss_cold, 5 ps
+   * - tx.pout_dbm
+     - 10.1012
+     - 10.0882
+     - 9.9291
+     - 9.9168
+   * - tx.compression_db
+     - -1.1174
+     - -1.1039
+     - -1.3182
+     - -1.2984
+   * - tx.pae_pct
+     - 19.5965
+     - 19.5774
+     - 22.8067
+     - 22.7844
+   * - LNA pair Vgs / Vgd (V)
+     - 0.4392 / 1.6315
+     - 0.4383 / 1.6314
+     - 0.4012 / 1.4639
+     - 0.4003 / 1.4638
+   * - Every LNA device Vgs / Vgd (V)
+     - 1.8098 / 1.8993
+     - 1.8098 / 1.8992
+     - 1.6294 / 1.7219
+     - 1.6294 / 1.7218
+   * - ngspice CPU (s)
+     - 334.7
+     - 138.0
+     - 290.7
+     - 124.5
+
+The largest moves are 0.020 dB (compression at ss_cold) and 0.022 points of
+PAE, for about 41 % of the CPU time.
+
 7. Failures and fixes at the mode edges
 ---------------------------------------
 

@@ -90,27 +90,27 @@ from that run's values.csv.
 | row | limit | worst | corner | source |
 |---|---|---|---|---|
 | receive NF at 2.44 GHz (.noise, 290 K source) | at most 6.0 dB | 4.00 dB | ss_hot | extracted layout |
-| receive gain, 2.40 to 2.4835 GHz | at least 10 dB | 15.21 dB | ff_hot | extracted layout |
-| receive S11 over the band | at most -7 dB | -9.83 dB | tt | extracted layout |
+| receive gain, 2.40 to 2.4835 GHz | at least 10 dB | 15.13 dB | ff_hot | extracted layout |
+| receive S11 over the band | at most -7 dB | -10.01 dB | tt | extracted layout |
 | receive DC power | at most 10 mW | 4.59 mW | tt | extracted layout |
-| transmit output, one transient | at least 8 dBm | 9.13 dBm | ss_hot | extracted layout |
-| transmit compression at 8 dBm | at most 1 dB | -0.11 dB (expansion) | ff_cold | extracted layout |
-| transmit PAE at 8 dBm | at least 15 % | 16.9 % | ff_hot | extracted layout |
+| transmit output, one transient | at least 8 dBm | 9.09 dBm | ss_hot | extracted layout |
+| transmit compression at 8 dBm | at most 1 dB | -0.09 dB (expansion) | ff_cold | extracted layout |
+| transmit PAE at 8 dBm | at least 15 % | 16.8 % | ff_hot | extracted layout |
 | off-LNA peak Vgs in transmit | at most 1.98 V | 0.45 V | ff_hot | extracted layout |
 | off-LNA peak Vgd in transmit | at most 1.98 V | 1.80 V | ff_hot | extracted layout |
-| receive gain after a transmit burst, at tt | at least 10 dB | 18.41 dB | tt | extracted layout |
-| receive gain after a transmit burst | at least 10 dB | 16.08 dB | ff_hot | extracted layout |
+| receive gain after a transmit burst, at tt | at least 10 dB | 18.38 dB | tt | extracted layout |
+| receive gain after a transmit burst | at least 10 dB | 16.03 dB | ff_hot | extracted layout |
 | receive mu, swept over 0.05 to 40 GHz | at least 1 | 1.036 | ss_cold | extracted layout |
 | transmit mu, swept over 0.05 to 40 GHz | at least 1 | 1.015 | ff_hot | extracted layout |
 | receive NF, 20 mismatch samples | at most 6.0 dB | 3.44 dB | tt | extracted layout |
-| transmit compression, 10 mismatch samples | at most 1 dB | -0.67 dB | tt | extracted layout |
-| model NF against the transistors | at most 0.5 dB | 0.16 dB | ss_hot | model against extracted layout |
+| transmit compression, 10 mismatch samples | at most 1 dB | -0.61 dB | tt | extracted layout |
+| model NF against the transistors | at most 0.5 dB | 0.15 dB | ss_hot | model against extracted layout |
 | stretch: receive NF | at most 5.0 dB | 4.00 dB, met | ss_hot | extracted layout |
-| stretch: transmit PAE | at least 25 % | 16.9 %, missed | ff_hot | extracted layout |
+| stretch: transmit PAE | at least 25 % | 16.8 %, missed | ff_hot | extracted layout |
 
-The typical figures, from the same run at tt, are a receive NF of 3.40 dB,
-17.98 dB of gain and an S11 of -9.83 dB, and in transmit 10.10 dBm out at the
-top plateau with 19.6 % PAE at 8 dBm. The transmit mu stands just above 1 at
+The typical figures, from the same run at tt, are a receive NF of 3.39 dB,
+17.95 dB of gain and an S11 of -10.01 dB, and in transmit 10.05 dBm out at
+the top plateau with 19.4 % PAE at 8 dBm. The transmit mu stands just above 1 at
 the low end of the sweep, where S12 S21 vanishes and mu equals 1/|S22| of the
 passive antenna port (doc/plots/tx_mu.png). Both modes with and without the
 package are plotted in doc/plots/stability_mu.png.
@@ -121,28 +121,34 @@ extracted layout at the five corners in the package, from the same run.
 
 | block | row | limit | worst | corner |
 |---|---|---|---|---|
-| palna_lna | transducer gain from the network's source at N into 50 ohm | at least 15 dB | 18.87 dB | ss_hot |
-| palna_pa | output 1 dB compression into the network's drain load | at least 10 dBm | 10.49 dBm | ss_hot |
-| palna_bias | longest settling of the four bias lines after a MODE edge | at most 100 ns | 80.2 ns | ss_cold |
+| palna_lna | transducer gain from the network's source at N into 50 ohm | at least 15 dB | 18.77 dB | ss_hot |
+| palna_pa | output 1 dB compression into the network's drain load | at least 10 dBm | 10.44 dBm | ss_hot |
+| palna_bias | longest settling of the four bias lines after a MODE edge | at most 100 ns | 80.4 ns | ss_cold |
 | palna_net | off-LNA peak Vgs or Vgd with 9 dBm at the antenna | at most 1.98 V | 1.85 V | ff_hot |
 
 The rows that the project adds for itself are in the configurations in
 signoff/: the LNA current within 5 % of 2.4 mA, a receive mu of at least
-1.03, the off-LNA current, stress over the mode edges and at 9 dBm, the
-ordering of a transmit edge, the switching times, and the device ratings
-into a 3:1 VSWR antenna. The front end withstands a 3:1 VSWR antenna at any
-phase, at the drive for 8 dBm into 50 ohm and 1 dB more. In the same run, at
-the 0 and 45 degree phases that CI runs, the off LNA's peak Vgs is at most
-0.83 V (ff_cold), its Vgd at most 1.82 V (ff_hot), and the PA input device's
-Vds and Vgd at most 1.25 V and 1.18 V, all against 1.98 V. `make stress` runs
-all eight phases (design notes, section 5.4). The switching times of the
-whole front end, from the frontend bench of the same run, are given in the
-table below.
+1.03, the off-LNA current, the stress of every device of the off LNA, the
+PA's input device and its switches in transmit, over the mode edges and
+into a 3:1 VSWR antenna, the off-LNA stress at 9 dBm, the order of both MODE
+edges and the switching times. The transmit carrier may overlap either MODE
+edge: from 30 ns before the transmit edge to 100 ns after the receive edge
+every thin-oxide device stays at or under 1.97 V (the transmit inverter of
+the LNA, whose gate sits at VDD in receive, at ff_cold) and the PA's
+g5v0d10v5 switches at or under 2.59 V, against 1.98 V and 5.0 V. The front
+end withstands a 3:1 VSWR antenna at any phase, at the drive for 8 dBm into
+50 ohm and 1 dB more. In the same run, at the 0 and 45 degree phases that CI
+runs, every thin-oxide device of the off LNA peaks at most at 1.83 V (XMSW's
+Vgd at ff_hot), and the PA input device's Vds and Vgd at most at 1.25 V and
+1.18 V. `make stress` runs all eight phases and the carrier ending 0, 10
+and 30 ns after the receive edge (design notes, sections 5.4 and 5.6). The
+switching times of the whole front end, from the frontend bench of the same
+run, are given in the table below.
 
 | time | tt | slowest | corner |
 |---|---|---|---|
-| transmit turn-on: MODE edge to the antenna within 1 dB of its final amplitude | 72.1 ns | 88.5 ns | ss_cold |
-| receive recovery: MODE edge to RFOUT within 1 dB of its final amplitude | 54.9 ns | 81.1 ns | ss_hot |
+| transmit turn-on: MODE edge to the antenna within 1 dB of its settled amplitude | 63.9 ns | 86.9 ns | ss_cold |
+| receive recovery: MODE edge to RFOUT within 1 dB of its final amplitude, carrier ending on the edge | 61.5 ns | 86.9 ns | ss_cold |
 
 Everything not met or not built yet is in signoff/pending, which CI prints
 after every run. The datasheet (doc/datasheet.rst) gives every row with its

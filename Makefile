@@ -30,24 +30,11 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # The pending list is printed first, so that the verdicts end the output.
-# Every configuration runs at once, because the drawn blocks' DRC runs on
-# one core each while palna's benches fill the rest; each log is printed
-# whole, in turn, once all have ended.
-SIGNOFF_LOGS := build/signoff/logs
-
 signoff: setup rebuild
 	@echo "== pending (signoff/pending)"; cat signoff/pending
-	@mkdir -p $(SIGNOFF_LOGS)
-	@for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    { signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status; } & \
-	done; \
-	wait; \
-	status=0; for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
+	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    cat $(SIGNOFF_LOGS)/$$name.log; \
-	    test "$$(cat $(SIGNOFF_LOGS)/$$name.status)" = 0 || status=1; \
+	    signoff run $$config || status=1; \
 	done; \
 	exit $$status
 

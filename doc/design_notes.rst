@@ -928,6 +928,14 @@ On the final design the 12 ns plateaus of before would have read the
 compression at ss_cold as -1.28 dB and the PAE as 22.90 %, against -1.32 dB
 and 22.81 % with 88 ns (tx bench on a copy with the old plateaus).
 
+The frontend bench of CI now drives the same top-plateau drive for 160 ns of
+MODE (the carrier starting 30 ns earlier) and takes the settled amplitude
+from the burst's last 5 ns. In the clean-clone run of 2026-12-21 on the
+final design it read 10.057 dBm at tt and 9.830 dBm at ss_cold, against
+tx.pout_dbm of 10.052 and 9.867 dBm at the same drive (the same .ac gain,
+10.660 and 10.405 dB): 0.004 dB over and 0.037 dB under. frontend_turn_on
+is timed against that amplitude.
+
 5.6 Carrier across the mode edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

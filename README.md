@@ -185,7 +185,8 @@ area, mismatch and model curves. `make datasheet` writes its tables
 (doc/datasheet_tables.rst) and plots from the outputs of the last
 `make signoff` and `make model` under build/, and simulates nothing.
 
-CI runs `.ci/run`, which calls `make tt` and then `make test` on its clone.
+CI runs `.ci/run`, which builds the layout and its extraction and then calls
+`make tt` and `make test` side by side on its clone.
 
 The project needs ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK
 under $PDK_ROOT, and `signoff`, the sign-off command installed on the

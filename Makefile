@@ -30,11 +30,30 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # The pending list is printed first, so that the verdicts end the output.
+# The front end's run fills every core on its own. The drawn blocks' runs,
+# whose DRC takes one core each, then run side by side, and each log is
+# printed whole once all have ended.
+TOP_CONFIG    := signoff/palna.toml
+BLOCK_CONFIGS := $(filter-out $(TOP_CONFIG),$(CONFIGS))
+SIGNOFF_LOGS  := build/signoff/logs
+
 signoff: setup rebuild
 	@echo "== pending (signoff/pending)"; cat signoff/pending
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p $(SIGNOFF_LOGS)
+	@status=0; \
+	echo "== signoff run $(TOP_CONFIG)"; \
+	signoff run $(TOP_CONFIG) || status=1; \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    rm -f $(SIGNOFF_LOGS)/$$name.status; \
+	    { signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status; } & \
+	done; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    cat $(SIGNOFF_LOGS)/$$name.log; \
+	    test "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	exit $$status
 

@@ -1133,6 +1133,53 @@ network rebuild 1 min 54 s, the sign-off run of palna.toml 43 min 37 s (rows
 2561 s, faults 55 s) and the four block configurations 1 min 32 s. Every
 configuration ended SIGNOFF PASS.
 
+With the mode-edge work (device probes in tx, vswr and frontend, a frontend
+carrier across both edges with a second run a corner for the recovery row,
+and the tx and vswr step at 5 ps), `.ci/run` builds the layout and its
+extraction and then runs `make tt` beside `make test`, and the drawn blocks'
+configurations run side by side once palna's has ended. From a clean clone
+beside the shared folder, with an empty HOME, it took 18 min 56 s on 8 cores
+on 2026-12-21 (commit 100f7d1): set-up 51 s, layout and extraction 40 s,
+`make tt` 4 min 14 s alongside the unit tests (60 s) and the network rebuild,
+the sign-off run of palna.toml 13 min 43 s (rows 777 s, faults 45 s) and the
+four block configurations 73 s. Every configuration ended SIGNOFF PASS. The
+same design, with the configurations one after another and `make tt` before
+`make test`, took 21 min 22 s.
+
+The decks print ngspice's own analysis CPU time (`rusage time`). Summed by
+bench over that run, with eight runs sharing the machine, it is given in the
+table below. The model and network benches print none, and are left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 20
+
+   * - Bench
+     - Runs
+     - ngspice CPU (s)
+   * - tx (rows)
+     - 15
+     - 3019
+   * - frontend (rows)
+     - 10
+     - 1504
+   * - vswr (rows)
+     - 10
+     - 761
+   * - rx (rows)
+     - 25
+     - 122
+   * - stability (rows)
+     - 5
+     - 3
+   * - tx, frontend, rx, stability (`make tt`)
+     - 5
+     - 550
+   * - all
+     - 70
+     - 5961
+
+
 The tx and vswr transients once ran at a 2 ps step. Their step is now a deck
 parameter (step_ps, 5 ps), set by the convergence check below: the tx bench
 at 2 ps and at 5 ps at tt and ss_cold, by `signoff sim signoff/palna.toml tx

@@ -530,13 +530,23 @@ def characteristics_table(results, corners):
     return grid_table(header, rows, [40, 28, 16, 8, 8, 8, 5, 12, 18, 10, 22])
 
 
+def at_corner(result, corner, corners):
+    """A row's value at one corner: its plain value there, or the worst of
+    its deck settings at that corner; None where it was not run."""
+    values = {where: value for where, value in result.values.items()
+              if where == corner or where.startswith(corner + " ")}
+    if not values:
+        return None
+    return worst(values, result.row.minimum, result.row.maximum, corners)[1]
+
+
 def corner_rows_table(results, corners, with_cell=False):
     header = (["cell"] if with_cell else []) + ["parameter", "row", "limit"] + list(corners) + ["unit", "run"]
     rows = []
     for result in results:
         unit = result.row.unit
         line = [result.row.about, literal(result.row.name), limit_text(result.row)]
-        line += [number(result.values.get(corner), unit) if corner in result.values else "not run"
+        line += ["not run" if (value := at_corner(result, corner, corners)) is None else number(value, unit)
                  for corner in corners]
         line += [unit, result.run]
         rows.append(([result.row.cell or result.run] if with_cell else []) + line)

@@ -55,6 +55,17 @@ def test_swept_row_gives_its_worst_setting(config):
     assert datasheet.result_text(stress, CORNERS) == "met, at vswr_phase_deg 0, 45"
 
 
+def test_corner_table_takes_the_worst_setting_at_each_corner(config):
+    stress = datasheet.read_values(VALUES, config)["stress"]
+    assert [datasheet.at_corner(stress, corner, CORNERS) for corner in CORNERS] == [0.80, 0.65, 0.85]
+    reversed_values = datasheet.Result(stress.row, stress.run, stress.source,
+                                       dict(reversed(list(stress.values.items()))))
+    assert [datasheet.at_corner(reversed_values, corner, CORNERS) for corner in CORNERS] == [0.80, 0.65, 0.85]
+    assert datasheet.at_corner(stress, "ff_hot", CORNERS) is None
+    table = datasheet.corner_rows_table([stress], CORNERS)
+    assert "not run" not in table and "0.85" in table
+
+
 def test_missing_file_fails(config, tmp_path):
     with pytest.raises(datasheet.InputError, match="values.csv: missing"):
         datasheet.read_values(tmp_path / "values.csv", config)

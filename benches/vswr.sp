@@ -86,7 +86,9 @@ reset
 set probes = ( v(VDD) v(VSS) v(VSSPA) v(xdut.vcas_lna) v(xdut.lna_gate) v(xdut.lna_src)
 + v(xdut.lna_mid) v(xdut.lna_drn) v(xdut.xlna.casg) v(xdut.xlna.clamp) v(xdut.xlna.transmit)
 + v(xdut.xlna.sw) v(xdut.xlna.lift) v(xdut.pa_gate) v(xdut.xpa.x) v(xdut.xpa.cg) v(xdut.P)
-+ v(VDDPA) v(xdut.vcas_pa) v(xdut.xpa.stop) v(xdut.xpa.stop_gate) v(xdut.xpa.dd) )
++ v(VDDPA) v(xdut.vcas_pa) v(xdut.xpa.stop) v(xdut.xpa.stop_gate) v(xdut.xpa.dd)
++ v(xdut.xbias.mode_bar) v(xdut.xbias.release_rc) v(xdut.xbias.release_leg) v(xdut.xbias.release_bar)
++ v(xdut.xbias.tx_late) v(xdut.xbias.rx_enable) v(xdut.xbias.rx_stack) )
 save v(ANT) $probes
 let step = @vstep[dc] * 1e-12
 let step_ps = @vstep[dc]

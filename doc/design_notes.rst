@@ -1377,7 +1377,21 @@ a scratch deck (a copy of a committed bench with the change the row gives).
        was just under the band before and moved with the new routing.
      - A fifth 1 pF unit on the line (XCCASLNA): 40 mV, and the row reads
        1.3 ns at ff_cold.
-
+   * - D68
+     - palna_bias
+     - Once probed, the receive release delay (XMRELUP to XMRELP2) and the
+       receive-enable gates that it drives (XMRENN2, XMRENP2) read 1.982 V
+       in transmit at ff_hot (tx and vswr benches) and 2.049 V across
+       XMRELN2 and XMRELP2 at the transmit edge at ff_cold (frontend bench),
+       against 1.98 V.
+     - These are logic gates on VDD. At ff the supply pin is at 1.98 V, the
+       die supply ripples up to 1.983 V in transmit and 1.996 V when the
+       strong divider lets go, and at a fast edge release_bar rose 36 mV
+       above VDD while tx_late fell 44 mV below VSS for under 1 ns. Every
+       other logic gate of palna_bias stands the same way and is not probed.
+     - None yet. The rows stay in signoff/pending with these figures. Slower
+       logic edges would take off the overshoot, but not the die supply's
+       own ripple above the pin.
 The table below compares the ways of keeping the gate shunt inside 1.98 V,
 with the receive figures at tt and ss_hot, the transmit PAE at ff_hot and
 the worst thin-oxide device left, each on the network of that time. Option

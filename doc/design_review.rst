@@ -313,8 +313,8 @@ The table below gives what was found and how each finding was fixed.
        (XRREL, XCREL). The PA's new devices are thick oxide and are held to
        the 5.0 V gate of their name.
      - bias_pa_stop and bias_receive_order of palna_bias at five corners;
-       the frontend rows on every LNA device, the PA input device and the
-       PA's switches, with the carrier 30 ns before the transmit edge and
+       the frontend rows on every LNA device, the PA input device, the PA's
+       switches and the bias block's release delay, with the carrier 30 ns before the transmit edge and
        100 ns past the receive edge; `make stress` with the carrier ending
        0, 10 and 30 ns after the receive edge (design notes, section 5.6).
    * - R30

@@ -66,6 +66,14 @@ PROBES = {
     "pa_xmstopp":   ("pa_switches", "xdut.vcas_pa",       "xdut.xpa.stop",      "vddpa"),
     "pa_xmreset":   ("pa_switches", "xdut.vcas_pa",       "xdut.xpa.stop_gate", "vsspa"),
     "pa_xsw":       ("pa_switches", "xdut.xpa.cg",        "xdut.xpa.dd",        "vsspa"),
+    "bias_xmrelup": ("bias_release", "xdut.xbias.mode_bar",  "xdut.xbias.release_rc",  "vdd"),
+    "bias_xmreldn": ("bias_release", "xdut.xbias.mode_bar",  "xdut.xbias.release_leg", "vss"),
+    "bias_xmreln1": ("bias_release", "xdut.xbias.release_rc", "xdut.xbias.release_bar", "vss"),
+    "bias_xmrelp1": ("bias_release", "xdut.xbias.release_rc", "xdut.xbias.release_bar", "vdd"),
+    "bias_xmreln2": ("bias_release", "xdut.xbias.release_bar", "xdut.xbias.tx_late",   "vss"),
+    "bias_xmrelp2": ("bias_release", "xdut.xbias.release_bar", "xdut.xbias.tx_late",   "vdd"),
+    "bias_xmrenn2": ("bias_release", "xdut.xbias.tx_late",   "xdut.xbias.rx_enable",   "vss"),
+    "bias_xmrenp2": ("bias_release", "xdut.xbias.tx_late",   "xdut.xbias.rx_enable",   "xdut.xbias.rx_stack"),
 }
 # the amplifier pair of the off LNA, which the locked tx rows and the older
 # rows of the project name lna_vgs and lna_vgd

@@ -432,5 +432,5 @@ def test_worst_of_no_device_fails():
 
 
 def test_probe_table_names_known_groups_and_distinct_devices():
-    assert set(group for group, *_ in benches.PROBES.values()) <= {"lna_devices", "pa_input", "pa_cascode", "pa_switches"}
+    assert set(group for group, *_ in benches.PROBES.values()) <= {"lna_devices", "pa_input", "pa_cascode", "pa_switches", "bias_release"}
     assert set(benches.LNA_PAIR) <= set(benches.members("lna_devices"))

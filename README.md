@@ -129,13 +129,16 @@ extracted layout at the five corners in the package, from the same run.
 The rows that the project adds for itself are in the configurations in
 signoff/: the LNA current within 5 % of 2.4 mA, a receive mu of at least
 1.03, the off-LNA current, the stress of every device of the off LNA, the
-PA's input device and its switches in transmit, over the mode edges and
-into a 3:1 VSWR antenna, the off-LNA stress at 9 dBm, the order of both MODE
+PA's input device, the PA's switches and the bias block's release delay in
+transmit, over the mode edges and into a 3:1 VSWR antenna, the off-LNA stress at 9 dBm, the order of both MODE
 edges and the switching times. The transmit carrier may overlap either MODE
 edge: from 30 ns before the transmit edge to 100 ns after the receive edge
-every thin-oxide device stays at or under 1.97 V (the transmit inverter of
-the LNA, whose gate sits at VDD in receive, at ff_cold) and the PA's
-g5v0d10v5 switches at or under 2.59 V, against 1.98 V and 5.0 V. The front
+every thin-oxide device of the LNA and the PA stays at or under 1.97 V (the
+transmit inverter of the LNA, whose gate sits at VDD in receive, at ff_cold)
+and the PA's g5v0d10v5 switches at or under 2.59 V, against 1.98 V and
+5.0 V. The bias block's release delay, logic on VDD, is not inside 1.98 V
+at ff: it reads the die supply's ripple (1.982 V in transmit) and up to
+2.049 V on a fast edge, and its rows stand unmet in signoff/pending. The front
 end withstands a 3:1 VSWR antenna at any phase, at the drive for 8 dBm into
 50 ohm and 1 dB more. In the same run, at the 0 and 45 degree phases that CI
 runs, every thin-oxide device of the off LNA peaks at most at 1.83 V (XMSW's

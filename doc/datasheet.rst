@@ -131,7 +131,9 @@ A mismatch row gives the least and greatest of its samples, with their mean as
 typ, and its worst sample. Worst at names the corner or sample with the least
 margin to the limit. A row run at several settings of a deck parameter (the
 vswr rows, at two antenna phases) gives the worst setting at tt as typ. A
-stretch row is printed with its result and gates nothing. The descriptions
+stretch row is printed with its result and gates nothing. The six rows on
+the bias block's release delay are missed at ff and stand in
+signoff/pending, so the palna run ends SIGNOFF OPEN (section 4.5). The descriptions
 of the two locked stability rows name the first sweep of 0.05 to 20 GHz. The
 stability bench now sweeps 0.05 to 40 GHz in the package, which covers it. Noise figures come from .noise with the source referred to 290 K.
 
@@ -188,7 +190,10 @@ largest peak of each over those runs of the sign-off run at the five corners,
 with the vswr bench at 0 and 45 degrees, the frontend carrier from 30 ns
 before the transmit edge to 100 ns after the receive edge (and ending on the
 edge for the recovery row), and the tx mismatch samples. The gate voltages
-are held to the rating in the last column by the rows of section 4.2. Vds is recorded and not held. Above
+are held to the rating in the last column by the rows of section 4.2. Those
+of the bias block's release delay, logic on VDD, stand above 1.98 V at ff
+and are listed as unmet: they carry the die supply, which ripples above the
+1.98 V pin in transmit, and overshoot the rails on fast edges. Vds is recorded and not held. Above
 1.98 V it belongs to an off device standing at VDD plus ripple: the LNA
 cascode in transmit and the transmit pull-up XMTXP in receive.
 
@@ -212,6 +217,14 @@ XMSTOPN, stop inverter       2.03 V   vswr, ff_hot, 45 deg      2.05 V   vswr, f
 XMSTOPP, stop inverter       1.98 V   frontend, ff_hot          2.05 V   vswr, ff_hot, 0 deg       2.08 V   5.0 V
 XMRESET, stop gate reset     2.03 V   vswr, ff_hot, 45 deg      2.24 V   frontend, ff_hot          1.72 V   5.0 V
 XSW, drain damping switch    2.12 V   vswr, ff_hot, 45 deg      2.77 V   vswr, ff_cold, 0 deg      2.01 V   5.0 V
+XMRELUP, release pull-up     2.00 V   frontend, ff_hot          2.00 V   frontend, ff_cold         1.98 V   1.98 V
+XMRELDN, release pull-down   2.00 V   frontend, ff_cold         2.00 V   frontend, ff_cold         1.99 V   1.98 V
+XMRELN1, release inverter    1.99 V   frontend, ff_cold         1.99 V   frontend, ff_cold         2.02 V   1.98 V
+XMRELP1, release inverter    1.98 V   frontend, ff_cold         1.99 V   frontend, ff_cold         2.00 V   1.98 V
+XMRELN2, release inverter    2.02 V   frontend, ff_cold         2.06 V   frontend, ff_hot          2.03 V   1.98 V
+XMRELP2, release inverter    2.00 V   frontend, ff_hot          2.06 V   frontend, ff_hot          2.02 V   1.98 V
+XMRENN2, receive enable      2.03 V   frontend, ff_cold         2.04 V   frontend, ff_hot          1.99 V   1.98 V
+XMRENP2, receive enable      2.00 V   frontend, ff_cold         2.04 V   frontend, ff_hot          2.04 V   1.98 V
 ===========================  =======  ========================  =======  ========================  =======  =======
 
 5. Switching times

@@ -1380,10 +1380,10 @@ a scratch deck (a copy of a committed bench with the change the row gives).
    * - D68
      - palna_bias
      - Once probed, the receive release delay (XMRELUP to XMRELP2) and the
-       receive-enable gates that it drives (XMRENN2, XMRENP2) read 1.982 V
-       in transmit at ff_hot (tx and vswr benches) and 2.049 V across
-       XMRELN2 and XMRELP2 at the transmit edge at ff_cold (frontend bench),
-       against 1.98 V.
+       receive-enable gates that it drives (XMRENN2, XMRENP2) read up to
+       1.983 V in transmit at ff (tx and vswr benches) and 2.057 V across
+       XMRELN2 and XMRELP2 at a mode edge at ff_hot (frontend bench),
+       against 1.98 V (clean-clone run of 2026-12-21).
      - These are logic gates on VDD. At ff the supply pin is at 1.98 V, the
        die supply ripples up to 1.983 V in transmit and 1.996 V when the
        strong divider lets go, and at a fast edge release_bar rose 36 mV

@@ -1146,6 +1146,19 @@ four block configurations 73 s. Every configuration ended SIGNOFF PASS. The
 same design, with the configurations one after another and `make tt` before
 `make test`, took 21 min 22 s.
 
+The same commit on 2 cores (taskset -c 0,1) took 55 min 30 s, while a
+run of a later commit held the other six cores for its first 41 minutes:
+set-up 45 s, layout and extraction 38 s, `make tt` 7 min 42 s alongside the
+unit tests and the network rebuild, the sign-off run of palna.toml 44 min
+18 s (rows 2569 s, faults 88 s) and the four block configurations 2 min
+32 s, every configuration SIGNOFF PASS. Its decks' analysis CPU time summed
+to 5589 s.
+
+That later commit (b81872a), which adds the probes of the bias block's
+release delay and their six rows, took 23 min 55 s on the six cores left
+(taskset -c 2-7). Its palna run ended SIGNOFF OPEN with only those rows
+open, as signoff/pending lists them, and the four blocks SIGNOFF PASS.
+
 The decks print ngspice's own analysis CPU time (`rusage time`). Summed by
 bench over that run, with eight runs sharing the machine, it is given in the
 table below. The model and network benches print none, and are left out.

@@ -288,7 +288,10 @@ stand in signoff/pending.
 
 The signed-off front end in its package was run again with more probes, the
 carrier overlapping both MODE edges and every device of palna_lna measured.
-The table below gives what was found and how each finding was fixed.
+The table below gives what was found and how each finding was fixed. The
+probes that came with the fix of R29 found the bias block's release delay,
+logic on VDD, above 1.98 V at ff (design note D68). No fix has been tried
+yet, and its rows stand open in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -946,8 +946,9 @@ signoff/palna.toml frontend --corner tt,ss_hot,ss_cold,ff_hot,ff_cold
 --samples 0 --at carrier_lead_ns=30 --at carrier_lag_ns=0,10,30` on
 2026-12-21, extracted layout of the final design). CI runs the same with the
 carrier ending 100 ns after the edge. The table below gives the worst of the
-three endings at each corner. Every figure is inside its rating in every
-run. The largest LNA figures at ff are the inverter XMTXN and XMTXP in
+three endings at each corner. Every figure of the table is inside its
+rating in every run. These runs came before the bias block's release delay
+was probed (D68). The largest LNA figures at ff are the inverter XMTXN and XMTXP in
 receive, whose gate sits at VDD (VCAS_LNA) with the source at VSS, so they
 read the die supply less its drop.
 

@@ -1159,6 +1159,8 @@ That later commit (b81872a), which adds the probes of the bias block's
 release delay and their six rows, took 23 min 55 s on the six cores left
 (taskset -c 2-7). Its palna run ended SIGNOFF OPEN with only those rows
 open, as signoff/pending lists them, and the four blocks SIGNOFF PASS.
+Commit d389abd, which differs from it in documents only, took 19 min 50 s
+on all 8 cores with the same verdicts and the same values.csv files.
 
 The decks print ngspice's own analysis CPU time (`rusage time`). Summed by
 bench over that run, with eight runs sharing the machine, it is given in the

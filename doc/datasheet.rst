@@ -186,7 +186,8 @@ PA switches gate-drain           2.77 V  ff_cold, 0 degrees    5.0 V
 Every device of palna_lna, the PA's input device, cascode and switches, and
 the devices of the bias block's receive release delay are probed in the tx,
 vswr and frontend benches. The table below gives the
-largest peak of each over those runs of the sign-off run at the five corners,
+largest peak of each over those runs of the sign-off run on the extracted
+layout at the five corners,
 with the vswr bench at 0 and 45 degrees, the frontend carrier from 30 ns
 before the transmit edge to 100 ns after the receive edge (and ending on the
 edge for the recovery row), and the tx mismatch samples. The gate voltages

@@ -194,7 +194,11 @@ edge for the recovery row), and the tx mismatch samples. The gate voltages
 are held to the rating in the last column by the rows of section 4.2. Those
 of the bias block's release delay, logic on VDD, stand above 1.98 V at ff
 and are listed as unmet: they carry the die supply, which ripples above the
-1.98 V pin in transmit, and overshoot the rails on fast edges. Vds is recorded and not held. Above
+1.98 V pin in transmit, and overshoot the rails on fast edges. The other
+devices of the bias block are not held to 1.98 V, and its transmit hold
+driver XMHOLDP fails that limit: its gate-drain voltage exceeds 1.98 V
+briefly at every transmit edge at every corner, tt included, because the
+drawn weak_leg route couples its drain below VSS. Vds is recorded and not held. Above
 1.98 V it belongs to an off device standing at VDD plus ripple: the LNA
 cascode in transmit and the transmit pull-up XMTXP in receive.
 

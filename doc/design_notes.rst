@@ -1403,11 +1403,16 @@ a scratch deck (a copy of a committed bench with the change the row gives).
      - These are logic gates on VDD. At ff the supply pin is at 1.98 V, the
        die supply ripples up to 1.983 V in transmit and 1.996 V when the
        strong divider lets go, and at a fast edge release_bar rose 36 mV
-       above VDD while tx_late fell 44 mV below VSS for under 1 ns. Every
-       other logic gate of palna_bias stands the same way and is not probed.
-     - None yet. The rows stay in signoff/pending with these figures. Slower
-       logic edges would take off the overshoot, but not the die supply's
-       own ripple above the pin.
+       above VDD while tx_late fell 44 mV below VSS for under 1 ns. The
+       other devices of palna_bias are not held to 1.98 V by any row, and
+       one of them fails for another cause: the transmit hold driver
+       XMHOLDP exceeds 1.98 V gate-drain briefly at every transmit edge at
+       every corner, tt included, because the drawn route of weak_leg
+       couples its drain, hold_drive, below VSS while its gate is still at
+       VDD.
+     - None yet, for either. The rows stay in signoff/pending with these
+       figures. Slower logic edges would take off the overshoot, but not
+       the die supply's own ripple above the pin.
 The table below compares the ways of keeping the gate shunt inside 1.98 V,
 with the receive figures at tt and ss_hot, the transmit PAE at ff_hot and
 the worst thin-oxide device left, each on the network of that time. Option

@@ -290,8 +290,9 @@ The signed-off front end in its package was run again with more probes, the
 carrier overlapping both MODE edges and every device of palna_lna measured.
 The table below gives what was found and how each finding was fixed. The
 probes that came with the fix of R29 found the bias block's release delay,
-logic on VDD, above 1.98 V at ff (design note D68). No fix has been tried
-yet, and its rows stand open in signoff/pending.
+logic on VDD, above 1.98 V at ff (design note D68), and R33 is still open.
+No fix has been tried for either; both stand in the pending row on the
+release delay.
 
 .. list-table::
    :header-rows: 1
@@ -352,3 +353,10 @@ yet, and its rows stand open in signoff/pending.
        than three bias time constants.
      - frontend_turn_on at five corners; the burst's output against
        tx.pout_dbm at the same drive at ss_cold (design note D65).
+   * - R33
+     - Every transmit edge, every corner: XMHOLDP's gate-drain voltage
+       exceeds 1.98 V, the drawn weak_leg route coupling hold_drive below
+       VSS.
+     - major
+     - None yet (design note D68).
+     - No row; the pending row on the bias release delay.

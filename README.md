@@ -138,7 +138,11 @@ transmit inverter of the LNA, whose gate sits at VDD in receive, at ff_cold)
 and the PA's g5v0d10v5 switches at or under 2.59 V, against 1.98 V and
 5.0 V. The bias block's release delay, logic on VDD, is not inside 1.98 V
 at ff: it reads the die supply's ripple (1.983 V in transmit) and up to
-2.057 V on a fast edge, and its rows stand unmet in signoff/pending. The front
+2.057 V on a fast edge, and its rows stand unmet in signoff/pending. The
+other devices of the bias block are not held to 1.98 V, and its transmit
+hold driver XMHOLDP fails that limit: its gate-drain voltage exceeds 1.98 V
+briefly at every transmit edge at every corner, tt included, because the
+drawn weak_leg route couples its drain below VSS. The front
 end withstands a 3:1 VSWR antenna at any phase, at the drive for 8 dBm into
 50 ohm and 1 dB more. In the same run, at the 0 and 45 degree phases that CI
 runs, every thin-oxide device of the off LNA peaks at most at 1.83 V (XMSW's
